@@ -1,0 +1,63 @@
+# kulora: build, run a pulse, test and sign off.
+#   make pulse    one biphasic pulse at typical (schematic): figures, and docs/pulse.png
+#   make test     the measurement tests, then `signoff run` on each configuration in
+#                 signoff/, then the pending list
+#   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
+# Nothing built is committed: all of it lands in build/.
+
+ROOT    := $(CURDIR)
+PY      ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup rtl pulse test test-measure signoff pending clean
+
+all: rtl
+
+# Python packages the project imports (tests and plots).
+setup: build/.setup
+build/.setup:
+	mkdir -p build
+	$(PY) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PY) -m pip install -q pytest matplotlib numpy
+	touch $@
+
+# ---- logic: d_cosim shared libraries through ngspice's vlnggen (Verilator) ----
+rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so
+
+# vlnggen names the library after the first .v file among its arguments.
+VLNG = rm -rf build/rtl/$*_obj_dir $@; cd build/rtl && ngspice vlnggen $(1) $*.v > $*.log 2>&1; \
+       test -f $*.so || { cat $*.log; exit 1; }
+
+build/rtl/kulora_seq.so: build/rtl/%.so: build/rtl/%.v rtl/kulora_pkg.sv rtl/sequencer.sv
+	$(call VLNG,$(ROOT)/rtl/kulora_pkg.sv $(ROOT)/rtl/sequencer.sv)
+
+build/rtl/lin_driver.so: build/rtl/%.so: build/rtl/%.v rtl/kulora_pkg.sv
+	$(call VLNG,$(ROOT)/rtl/kulora_pkg.sv)
+
+build/rtl/kulora_seq.v: rtl/kulora_seq.sv
+	mkdir -p build/rtl && cp $< $@
+
+build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
+	mkdir -p build/rtl && cp $< $@
+
+# ---- one pulse at typical ----
+pulse: setup rtl
+	$(PY) benches/pulse.py
+
+# ---- tests and sign-off ----
+test: test-measure signoff pending
+
+test-measure: setup
+	$(PY) -m pytest -q tests
+
+signoff: rtl
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

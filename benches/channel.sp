@@ -1,0 +1,57 @@
+kulora channel: the whole channel with its sequencer, one biphasic pulse
+* Rows: function_tt and function (channel.amp_err_pct), residual (channel.residual_mv),
+* overhead_power (channel.overhead_mw), and the project's row electrode_min (channel.emin_v).
+* Figures:
+*   amp_err_pct  = 100 * (mean load current over the first 5 us of the cathodic phase
+*                  / (48 x 15.625 uA) - 1); the phase starts when E2's sink opens
+*                  (the sequencer's snk_e2 at the H-bridge pin falls through VDD/2).
+*   residual_mv  = V(E1) - V(E2) with no current flowing (E2 tied to VSS, E1 open),
+*                  read 0.5 us before BUSY falls at the end of balance.
+*   overhead_mw  = mean over the 100 us cathodic phase of VDD*I(VDD) + VDDH*I(VDDH)
+*                  - VDDH*I(load).
+*   emin_v       = least of V(E1) and V(E2) from TRIG to the end of balance.
+* Load: the specification's bench load 3.7 kOhm + 240 nF between E1 and E2.
+* Inputs: 1 MHz clock with 5 ns edges, TRIG, RST_N and the codes through 1 kOhm each;
+* IREF 10 uA in parallel with 10 MOhm. CODE 48, RANGE 1 (1 mA), DECAY {decay}, PW 100 us.
+* The run also writes pulse.txt (V(E1), V(E2), I(load)) for the pulse plot (benches/pulse.py).
+.include benches/top_common.inc
+.model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
+* CODE = 48 = 110000, RANGE = 1, PW = 100 = 01100100
+RC5 hi_s c5 1k
+RC4 hi_s c4 1k
+RC3 lo_s c3 1k
+RC2 lo_s c2 1k
+RC1 lo_s c1 1k
+RC0 lo_s c0 1k
+RRG hi_s rng 1k
+* DECAY from the parameter decay (default 7; `--at decay=0` runs the constant current)
+.param decay=7
+VK3 k3_s 0 {vdd * (floor(decay / 8) - 2 * floor(decay / 16))}
+VK2 k2_s 0 {vdd * (floor(decay / 4) - 2 * floor(decay / 8))}
+VK1 k1_s 0 {vdd * (floor(decay / 2) - 2 * floor(decay / 4))}
+VK0 k0_s 0 {vdd * (decay - 2 * floor(decay / 2))}
+RK3 k3_s k3 1k
+RK2 k2_s k2 1k
+RK1 k1_s k1 1k
+RK0 k0_s k0 1k
+RP7 lo_s p7 1k
+RP6 hi_s p6 1k
+RP5 hi_s p5 1k
+RP4 lo_s p4 1k
+RP3 lo_s p3 1k
+RP2 hi_s p2 1k
+RP1 lo_s p1 1k
+RP0 lo_s p0 1k
+* TRIG at 5 us
+VTRG trg_s 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
+RTRG trg_s trig 1k
+
+* bench load: access resistance and double layer; the current is read in VLOAD
+RLOAD e2 nl 3.7k
+VLOAD nl nc 0
+CLOAD nc e1 240n
+.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) i(vdd) i(vddh)
+.control
+source benches/channel.ngs
+.endc
+.end

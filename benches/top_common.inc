@@ -1,0 +1,20 @@
+* The common part of the benches that run the whole top cell: supplies, IREF, the clock,
+* reset, the top cell and a load on BUSY. Each deck adds the sequencer's model, TRIG, the
+* CODE, RANGE, DECAY and PW sources, the electrodes' load and its own .control.
+.include cells/kulora.spice
+
+VDDH vddh 0 {vddh}
+VDD  vdd  0 {vdd}
+IREF 0 iref dc 10u
+RIREF iref 0 10meg
+VCLK clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+RCLK clk_s clk 1k
+VRST rst_s 0 pwl(0 0 2u 0 2.005u {vdd})
+RRST rst_s rst_n 1k
+VHI hi_s 0 {vdd}
+VLO lo_s 0 0
+
+XDUT vddh vdd 0 iref clk rst_n trig c5 c4 c3 c2 c1 c0 rng k3 k2 k1 k0
++ p7 p6 p5 p4 p3 p2 p1 p0 e1 e2 busy kulora
+CBUSY busy 0 10f
+

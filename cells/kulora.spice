@@ -1,0 +1,130 @@
+* kulora: single-channel biphasic current stimulator, top cell.
+*
+* A 6-bit DAC's current is replicated by a current copier into three switched arrays
+* MA, MB, MC; in each phase two of them drive a cascoded 5 V H-bridge through a 1:2.5 or
+* 1:25 PMOS mirror, while a sub-nanoamp leak from a current splitter drains MA's (MB's)
+* storage gate, so that the current decays and the electrode voltage stays flat. A
+* comparator reads the electrodes for active charge balance. The sequencer (rtl/) runs
+* inside this cell through XSPICE d_cosim: the deck that instantiates kulora defines the
+* model "kulora_seq" as
+*   .model kulora_seq d_cosim(simulation="<root>/build/rtl/kulora_seq.so")
+* built by `make rtl`.
+*
+* Ports (in order):
+*   VDDH    supply 5 V (4.5..5.5)      output stage, its level shifters and biases
+*   VDD     supply 1.8 V (1.62..1.98)  everything else
+*   VSS     ground
+*   IREF    in, 1.8 V domain: 10 uA sourced into the pin
+*   CLK     in, 1 MHz clock; RST_N in, asynchronous reset, low; TRIG in, a pulse per rising edge
+*   CODE5..CODE0  in, amplitude (LSB = full scale / 64)
+*   RANGE   in, 0 = 100 uA, 1 = 1 mA full scale
+*   DECAY3..DECAY0 in, leak setting, 0 = constant current
+*   PW7..PW0 in, phase width in us (0 = no pulse)
+*   E1 E2   out, 5 V domain: electrode pins; the cathodic phase sinks at E1, sources at E2
+*   BUSY    out, 1.8 V: high from an accepted TRIG to the end of balance
+*
+* Digital interface: every input pin passes a kit-device buffer (its real load and edge)
+* before the XSPICE bridge; every sequencer output leaves its bridge (2 ns edges) through
+* a kit-device buffer that drives the block's control pin, never a switch's gate
+* directly.
+
+* Two kit inverters; the second is sized for a few hundred fF of control load.
+.subckt kulora_buf A Y VDD VSS
+XMN1 Y1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: input load of a pin
+XMP1 Y1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the hole mobility
+XMN2 Y Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out of about 3
+XMP2 Y Y1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
+.ends kulora_buf
+
+.subckt kulora VDDH VDD VSS IREF CLK RST_N TRIG CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
++ DECAY3 DECAY2 DECAY1 DECAY0 PW7 PW6 PW5 PW4 PW3 PW2 PW1 PW0 E1 E2 BUSY
+
+* ---- input buffers ----
+XBI0  CLK    b_clk   VDD VSS kulora_buf
+XBI1  RST_N  b_rst   VDD VSS kulora_buf
+XBI2  TRIG   b_trig  VDD VSS kulora_buf
+XBI3  CODE5  b_c5    VDD VSS kulora_buf
+XBI4  CODE4  b_c4    VDD VSS kulora_buf
+XBI5  CODE3  b_c3    VDD VSS kulora_buf
+XBI6  CODE2  b_c2    VDD VSS kulora_buf
+XBI7  CODE1  b_c1    VDD VSS kulora_buf
+XBI8  CODE0  b_c0    VDD VSS kulora_buf
+XBI9  RANGE  b_rng   VDD VSS kulora_buf
+XBI10 DECAY3 b_k3    VDD VSS kulora_buf
+XBI11 DECAY2 b_k2    VDD VSS kulora_buf
+XBI12 DECAY1 b_k1    VDD VSS kulora_buf
+XBI13 DECAY0 b_k0    VDD VSS kulora_buf
+XBI14 PW7    b_p7    VDD VSS kulora_buf
+XBI15 PW6    b_p6    VDD VSS kulora_buf
+XBI16 PW5    b_p5    VDD VSS kulora_buf
+XBI17 PW4    b_p4    VDD VSS kulora_buf
+XBI18 PW3    b_p3    VDD VSS kulora_buf
+XBI19 PW2    b_p2    VDD VSS kulora_buf
+XBI20 PW1    b_p1    VDD VSS kulora_buf
+XBI21 PW0    b_p0    VDD VSS kulora_buf
+
+* ---- sequencer (rtl/sequencer.sv through d_cosim) ----
+AIN [b_clk b_rst b_trig b_c5 b_c4 b_c3 b_c2 b_c1 b_c0 b_rng b_k3 b_k2 b_k1 b_k0
++ b_p7 b_p6 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 cmp]
++ [d_clk d_rst d_trig d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rng d_k3 d_k2 d_k1 d_k0
++ d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_cmp] kulora_adc
+ASEQ [d_clk d_rst d_trig d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rng d_k3 d_k2 d_k1 d_k0
++ d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_cmp]
++ [q_busy q_en q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_rep q_aon q_bon q_con q_la q_lb q_zero
++ q_g4 q_g3 q_g2 q_g1 q_g0 q_k3 q_k2 q_k1 q_k0 q_se1 q_se2 q_sd q_ke1 q_ke2 q_rng q_cen]
++ kulora_seq
+AOUT [q_busy q_en q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_rep q_aon q_bon q_con q_la q_lb q_zero
++ q_g4 q_g3 q_g2 q_g1 q_g0 q_k3 q_k2 q_k1 q_k0 q_se1 q_se2 q_sd q_ke1 q_ke2 q_rng q_cen]
++ [s_busy s_en s_d5 s_d4 s_d3 s_d2 s_d1 s_d0 s_rep s_aon s_bon s_con s_la s_lb s_zero
++ s_g4 s_g3 s_g2 s_g1 s_g0 s_k3 s_k2 s_k1 s_k0 s_se1 s_se2 s_sd s_ke1 s_ke2 s_rng s_cen]
++ kulora_dac
+.model kulora_adc adc_bridge(in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
+.model kulora_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=2n t_fall=2n)
+
+* ---- output buffers: the sequencer's registers to the blocks' control pins ----
+XBO0  s_busy BUSY    VDD VSS kulora_buf
+XBO1  s_en   dac_en  VDD VSS kulora_buf
+XBO2  s_d5   dac_d5  VDD VSS kulora_buf
+XBO3  s_d4   dac_d4  VDD VSS kulora_buf
+XBO4  s_d3   dac_d3  VDD VSS kulora_buf
+XBO5  s_d2   dac_d2  VDD VSS kulora_buf
+XBO6  s_d1   dac_d1  VDD VSS kulora_buf
+XBO7  s_d0   dac_d0  VDD VSS kulora_buf
+XBO8  s_rep  rep     VDD VSS kulora_buf
+XBO9  s_aon  a_on    VDD VSS kulora_buf
+XBO10 s_bon  b_on    VDD VSS kulora_buf
+XBO11 s_con  c_on    VDD VSS kulora_buf
+XBO12 s_la   leak_a  VDD VSS kulora_buf
+XBO13 s_lb   leak_b  VDD VSS kulora_buf
+XBO14 s_zero zero    VDD VSS kulora_buf
+XBO15 s_g4   reg4    VDD VSS kulora_buf
+XBO16 s_g3   reg3    VDD VSS kulora_buf
+XBO17 s_g2   reg2    VDD VSS kulora_buf
+XBO18 s_g1   reg1    VDD VSS kulora_buf
+XBO19 s_g0   reg0    VDD VSS kulora_buf
+XBO20 s_k3   dec3    VDD VSS kulora_buf
+XBO21 s_k2   dec2    VDD VSS kulora_buf
+XBO22 s_k1   dec1    VDD VSS kulora_buf
+XBO23 s_k0   dec0    VDD VSS kulora_buf
+XBO24 s_se1  src_e1  VDD VSS kulora_buf
+XBO25 s_se2  src_e2  VDD VSS kulora_buf
+XBO26 s_sd   src_dump VDD VSS kulora_buf
+XBO27 s_ke1  snk_e1  VDD VSS kulora_buf
+XBO28 s_ke2  snk_e2  VDD VSS kulora_buf
+XBO29 s_rng  rng     VDD VSS kulora_buf
+XBO30 s_cen  cmp_en  VDD VSS kulora_buf
+
+* ---- analog blocks ----
+XBIAS IREF ib_dac ib_cmp is_spl ib_cp ib_hb VDD VDDH VSS bias
+XDAC  ib_dac dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_en idac VDD VSS dac
+XCP   idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
++     dec0 dec1 dec2 dec3 is_spl ib_cp VDD VSS copier
+XHB   icp ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero E1 E2 VDD VDDH VSS hbridge
+XCMP  E1 E2 cmp_en cmp ib_cmp VDD VSS comparator
+
+* ---- estimated wire loads ----
+Cw_idac idac VSS 30f  $ estimated wire load: DAC to copier, about 300 um
+Cw_icp  icp  VSS 30f  $ estimated wire load: copier to H-bridge, about 300 um
+Cw_e1   E1   VSS 200f $ estimated wire load: H-bridge to the E1 pad
+Cw_e2   E2   VSS 200f $ estimated wire load: H-bridge to the E2 pad
+.ends kulora

@@ -1,0 +1,283 @@
+// Kulora sequencer: steps one biphasic pulse through the channel's analog blocks.
+//
+// Clock: 1 MHz (one cycle = 1 us). Asynchronous reset, active low. TRIG and the
+// comparator's output pass two-flop synchronisers. CODE, RANGE, DECAY and PW are
+// registered on a TRIG accepted in IDLE; the blocks see only those registers, TRIG is
+// ignored while BUSY and PW = 0 gives no pulse. Every output is a flop, so no decode
+// glitch reaches an analog switch. Every encoding of the state register that is not a
+// state decodes to IDLE, outputs and next state alike.
+//
+// Timeline of one pulse (cycles of 1 us; E = electrode):
+//   IDLE       E1, E2 to VSS, source off, DAC off, copier holds.
+//   PREPARE    4: DAC on with every unit in its dump (D = 0), so its gates settle.
+//   REPLICATE 16: D = CODE, the copier's three arrays replicate I_DAC / 3 each.
+//   WARM_C     1: arrays A + C hold and drive, the source flows into the dump.
+//   MBB_C      1: source steered to E2 while E2's sink is still closed (make before break).
+//   CATHODIC  PW: E2's sink opens: current into E2, out of E1; MA's gate leaks (DECAY).
+//   INTER     18: source to the dump, E1 to VSS, E2 floats; DAC on with D = 0 for 2,
+//                 then D = CODE and a second replication for 16.
+//   WARM_A     1: arrays B + C drive into the dump.
+//   MBB_A      1: source steered to E1 while E1's sink is still closed.
+//   ANODIC    PW: sinks swap (E2 to VSS, E1 open): current into E1; MB's gate leaks.
+//              The electrical interphase (INTER + WARM_A + MBB_A) is 20 us.
+//   BALANCE  <= 16 pulses: MC alone; E2 to VSS and E1 floating while the comparator
+//              reads V(E1) - V(E2); after a settling time, two agreeing reads choose a
+//              1 us pulse of I/2 toward zero (through the same make-before-break steps);
+//              stops when the agreed direction flips or after 16 pulses, then IDLE.
+`timescale 1ns/1ps
+module sequencer
+    import kulora_pkg::*;
+#(
+    parameter int PREP_CYC   = 4,
+    parameter int REP_CYC    = 16,
+    parameter int INTER_CYC  = 18,   // + WARM_A + MBB_A = 20 us of interphase
+    parameter int INTER_REP  = 16,   // replication in the last 16 us of INTER
+    parameter int SETTLE_CYC = 4,    // comparator settling before a read
+    parameter int BAL_MAX    = 16
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trig,
+    input  logic [5:0] code,
+    input  logic       rng,
+    input  logic [3:0] decay,
+    input  logic [7:0] pw,
+    input  logic       cmp,        // comparator: 1 when V(E1) > V(E2)
+    output logic       busy,
+    output logic       dac_en,
+    output logic [5:0] dac_d,
+    output logic       rep,
+    output logic       a_on,
+    output logic       b_on,
+    output logic       c_on,
+    output logic       leak_a,
+    output logic       leak_b,
+    output logic       zero,       // code 0: storage gates and the output mirror's gate off
+    output logic [4:0] reg_sel,    // copier array region, one-hot
+    output logic [3:0] decay_q,
+    output logic       src_e1,
+    output logic       src_e2,
+    output logic       src_dump,
+    output logic       snk_e1,
+    output logic       snk_e2,
+    output logic       rng_q,
+    output logic       cmp_en
+);
+    // ---- state encoding: binary; unused codes decode to IDLE ----
+    typedef enum logic [3:0] {
+        S_IDLE      = 4'd0,
+        S_PREPARE   = 4'd1,
+        S_REPLICATE = 4'd2,
+        S_WARM_C    = 4'd3,
+        S_MBB_C     = 4'd4,
+        S_CATHODIC  = 4'd5,
+        S_INTER     = 4'd6,
+        S_WARM_A    = 4'd7,
+        S_MBB_A     = 4'd8,
+        S_ANODIC    = 4'd9,
+        S_BAL_WAIT  = 4'd10,  // rest: E2 to VSS, E1 floating, comparator settling, then reads
+        S_BAL_PULSE = 4'd11   // the five steps of one balance pulse
+    } state_t;
+
+    state_t     state, state_d;
+    logic [7:0] cnt, cnt_d;          // cycles spent in the state
+    logic [4:0] npulse, npulse_d;    // balance pulses given
+    logic       dir, dir_d;          // balance direction: 1 = current into E2
+    logic       first, first_d;      // no pulse given yet in BALANCE
+    logic       rd_valid, rd_valid_d;
+    logic       rd_prev, rd_prev_d;
+
+    logic [5:0] code_r;
+    logic       rng_r;
+    logic [3:0] decay_r;
+    logic [7:0] pw_r;
+    logic       zero_r;
+    logic [4:0] reg_r;
+
+    // ---- synchronisers ----
+    logic [2:0] trig_s;              // two flops, then the edge detector's third
+    logic [1:0] cmp_s;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trig_s <= 3'b000;
+            cmp_s  <= 2'b00;
+        end else begin
+            trig_s <= {trig_s[1:0], trig};
+            cmp_s  <= {cmp_s[0], cmp};
+        end
+    end
+    wire trig_rise = trig_s[1] & ~trig_s[2];
+    wire cmp_q     = cmp_s[1];
+
+    // ---- next state ----
+    wire accept = trig_rise && (pw != 8'd0);
+    always_comb begin
+        state_d    = state;
+        cnt_d      = cnt + 8'd1;
+        npulse_d   = npulse;
+        dir_d      = dir;
+        first_d    = first;
+        rd_valid_d = rd_valid;
+        rd_prev_d  = rd_prev;
+        case (state)
+            S_IDLE: begin
+                cnt_d = 8'd0;
+                if (accept) state_d = S_PREPARE;
+            end
+            S_PREPARE:   if (cnt == 8'(PREP_CYC - 1))  begin state_d = S_REPLICATE; cnt_d = 8'd0; end
+            S_REPLICATE: if (cnt == 8'(REP_CYC - 1))   begin state_d = S_WARM_C;    cnt_d = 8'd0; end
+            S_WARM_C:    begin state_d = S_MBB_C; cnt_d = 8'd0; end
+            S_MBB_C:     begin state_d = S_CATHODIC; cnt_d = 8'd0; end
+            S_CATHODIC:  if (cnt == pw_r - 8'd1)       begin state_d = S_INTER;     cnt_d = 8'd0; end
+            S_INTER:     if (cnt == 8'(INTER_CYC - 1)) begin state_d = S_WARM_A;    cnt_d = 8'd0; end
+            S_WARM_A:    begin state_d = S_MBB_A; cnt_d = 8'd0; end
+            S_MBB_A:     begin state_d = S_ANODIC; cnt_d = 8'd0; end
+            S_ANODIC:    if (cnt == pw_r - 8'd1) begin
+                             state_d = S_BAL_WAIT; cnt_d = 8'd0;
+                             npulse_d = 5'd0; first_d = 1'b1; rd_valid_d = 1'b0;
+                         end
+            S_BAL_WAIT: begin
+                if (cnt >= 8'(SETTLE_CYC - 1)) begin
+                    // one read a cycle; act on two that agree
+                    rd_valid_d = 1'b1;
+                    rd_prev_d  = cmp_q;
+                    if (cnt == 8'(SETTLE_CYC + 8)) begin
+                        state_d = S_IDLE;                  // no two reads agreed: give up
+                    end else if (rd_valid && (rd_prev == cmp_q)) begin
+                        if (!first && (cmp_q != dir)) begin
+                            state_d = S_IDLE;              // the residual changed sign
+                        end else if (npulse == 5'(BAL_MAX)) begin
+                            state_d = S_IDLE;              // pulse budget spent
+                        end else begin
+                            state_d  = S_BAL_PULSE;
+                            dir_d    = cmp_q;              // V(E1) > V(E2): current into E2
+                            first_d  = 1'b0;
+                            cnt_d    = 8'd0;
+                        end
+                    end
+                end
+            end
+            S_BAL_PULSE: if (cnt == 8'd4) begin
+                state_d    = S_BAL_WAIT;
+                cnt_d      = 8'd0;
+                npulse_d   = npulse + 5'd1;
+                rd_valid_d = 1'b0;
+            end
+            default: begin state_d = S_IDLE; cnt_d = 8'd0; end
+        endcase
+    end
+
+    // ---- registers ----
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= S_IDLE;
+            cnt      <= 8'd0;
+            npulse   <= 5'd0;
+            dir      <= 1'b0;
+            first    <= 1'b1;
+            rd_valid <= 1'b0;
+            rd_prev  <= 1'b0;
+            code_r   <= 6'd0;
+            rng_r    <= 1'b0;
+            decay_r  <= 4'd0;
+            pw_r     <= 8'd0;
+            zero_r   <= 1'b1;                 // after reset the storage gates sit at VSS
+            reg_r    <= 5'b00001;
+        end else begin
+            state    <= state_d;
+            cnt      <= cnt_d;
+            npulse   <= npulse_d;
+            dir      <= dir_d;
+            first    <= first_d;
+            rd_valid <= rd_valid_d;
+            rd_prev  <= rd_prev_d;
+            if (state == S_IDLE && accept) begin
+                code_r  <= code;
+                rng_r   <= rng;
+                decay_r <= decay;
+                pw_r    <= pw;
+                zero_r  <= (code == 6'd0);
+                reg_r   <= region(code);
+            end
+        end
+    end
+
+    // ---- outputs: decoded from the next state and registered ----
+    typedef struct packed {
+        logic       busy, dac_en;
+        logic [5:0] dac_d;
+        logic       rep, a_on, b_on, c_on, leak_a, leak_b;
+        logic       src_e1, src_e2, src_dump, snk_e1, snk_e2, cmp_en;
+    } ctl_t;
+
+    function automatic ctl_t decode(input state_t s, input logic [7:0] n, input logic d,
+                                    input logic [5:0] c, input logic [3:0] dk);
+        ctl_t o;
+        o = '0;
+        o.snk_e1 = 1'b1;                  // IDLE: both electrodes to VSS
+        o.snk_e2 = 1'b1;
+        case (s)
+            S_IDLE: ;
+            S_PREPARE:   begin o.busy = 1; o.dac_en = 1; end
+            S_REPLICATE: begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.rep = 1; end
+            S_WARM_C:    begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_dump = 1; end
+            S_MBB_C:     begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_e2 = 1; end
+            S_CATHODIC:  begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_e2 = 1;
+                               o.snk_e2 = 0; o.leak_a = (dk != 4'd0); end
+            S_INTER: begin
+                o.busy = 1; o.src_dump = 1; o.snk_e2 = 0; o.dac_en = 1;
+                if (n >= 8'(INTER_CYC - INTER_REP)) begin o.dac_d = c; o.rep = 1; end
+            end
+            S_WARM_A:    begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_dump = 1; o.snk_e2 = 0; end
+            S_MBB_A:     begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1; o.snk_e2 = 0; end
+            S_ANODIC:    begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1;
+                               o.snk_e1 = 0; o.leak_b = (dk != 4'd0); end
+            S_BAL_WAIT:  begin o.busy = 1; o.c_on = 1; o.src_dump = 1; o.snk_e1 = 0; o.cmp_en = 1; end
+            S_BAL_PULSE: begin
+                // 0: both sinks; 1: source to the chosen electrode (its sink closed);
+                // 2: that sink opens, 1 us of current; 3: the sink closes; 4: back to rest
+                o.busy = 1; o.c_on = 1; o.cmp_en = 1;
+                case (n)
+                    8'd0: o.src_dump = 1;
+                    8'd1, 8'd3: begin o.src_e2 = d; o.src_e1 = ~d; end
+                    8'd2: begin
+                        o.src_e2 = d; o.src_e1 = ~d;
+                        if (d) o.snk_e2 = 0; else o.snk_e1 = 0;
+                    end
+                    default: begin o.src_dump = 1; o.snk_e1 = 0; end
+                endcase
+            end
+            default: ;                    // illegal state: IDLE's outputs
+        endcase
+        return o;
+    endfunction
+
+    ctl_t ctl_q;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) ctl_q <= decode(S_IDLE, 8'd0, 1'b0, 6'd0, 4'd0);
+        else        ctl_q <= decode(state_d, cnt_d, dir_d,
+                                    (state == S_IDLE && accept) ? code : code_r,
+                                    (state == S_IDLE && accept) ? decay : decay_r);
+    end
+
+    assign busy     = ctl_q.busy;
+    assign dac_en   = ctl_q.dac_en;
+    assign dac_d    = ctl_q.dac_d;
+    assign rep      = ctl_q.rep;
+    assign a_on     = ctl_q.a_on;
+    assign b_on     = ctl_q.b_on;
+    assign c_on     = ctl_q.c_on;
+    assign leak_a   = ctl_q.leak_a;
+    assign leak_b   = ctl_q.leak_b;
+    assign src_e1   = ctl_q.src_e1;
+    assign src_e2   = ctl_q.src_e2;
+    assign src_dump = ctl_q.src_dump;
+    assign snk_e1   = ctl_q.snk_e1;
+    assign snk_e2   = ctl_q.snk_e2;
+    assign cmp_en   = ctl_q.cmp_en;
+    // the registers that the blocks see
+    assign zero     = zero_r;
+    assign reg_sel  = reg_r;
+    assign decay_q  = decay_r;
+    assign rng_q    = rng_r;
+endmodule
