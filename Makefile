@@ -9,7 +9,7 @@ ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl pulse test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse test test-measure signoff pending clean
 
 all: rtl
 
@@ -20,18 +20,24 @@ build/.setup:
 	$(PY) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PY) -m pip install -q pytest matplotlib numpy
 	touch $@
 
+# ---- generated cells ----
+cells: cells/dac.spice
+cells/dac.spice: tools/gen_dac.py
+	$(PY) tools/gen_dac.py
+
 # ---- logic: d_cosim shared libraries through ngspice's vlnggen (Verilator) ----
 rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so
 
 # vlnggen names the library after the first .v file among its arguments.
-VLNG = rm -rf build/rtl/$*_obj_dir $@; cd build/rtl && ngspice vlnggen $(1) $*.v > $*.log 2>&1; \
+# POSIXLY_CORRECT keeps ngspice from taking Verilator's options (--timing) for its own.
+VLNG = rm -rf build/rtl/$*_obj_dir $@; cd build/rtl && POSIXLY_CORRECT=1 ngspice vlnggen $(1) $*.v > $*.log 2>&1; \
        test -f $*.so || { cat $*.log; exit 1; }
 
 build/rtl/kulora_seq.so: build/rtl/%.so: build/rtl/%.v rtl/kulora_pkg.sv rtl/sequencer.sv
 	$(call VLNG,$(ROOT)/rtl/kulora_pkg.sv $(ROOT)/rtl/sequencer.sv)
 
 build/rtl/lin_driver.so: build/rtl/%.so: build/rtl/%.v rtl/kulora_pkg.sv
-	$(call VLNG,$(ROOT)/rtl/kulora_pkg.sv)
+	$(call VLNG,--timing $(ROOT)/rtl/kulora_pkg.sv)
 
 build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 	mkdir -p build/rtl && cp $< $@

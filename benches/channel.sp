@@ -15,6 +15,7 @@ kulora channel: the whole channel with its sequencer, one biphasic pulse
 * IREF 10 uA in parallel with 10 MOhm. CODE 48, RANGE 1 (1 mA), DECAY {decay}, PW 100 us.
 * The run also writes pulse.txt (V(E1), V(E2), I(load)) for the pulse plot (benches/pulse.py).
 .include benches/top_common.inc
+.include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 * CODE = 48 = 110000, RANGE = 1, PW = 100 = 01100100
 RC5 hi_s c5 1k
@@ -24,8 +25,8 @@ RC2 lo_s c2 1k
 RC1 lo_s c1 1k
 RC0 lo_s c0 1k
 RRG hi_s rng 1k
-* DECAY from the parameter decay (default 7; `--at decay=0` runs the constant current)
-.param decay=7
+* DECAY from the parameter decay (default 9, the trim at tt; `--at decay=0` runs the constant current)
+.param decay=9
 VK3 k3_s 0 {vdd * (floor(decay / 8) - 2 * floor(decay / 16))}
 VK2 k2_s 0 {vdd * (floor(decay / 4) - 2 * floor(decay / 8))}
 VK1 k1_s 0 {vdd * (floor(decay / 2) - 2 * floor(decay / 4))}
@@ -50,7 +51,7 @@ RTRG trg_s trig 1k
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
-.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) i(vdd) i(vddh)
+.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
 .control
 source benches/channel.ngs
 .endc

@@ -6,6 +6,7 @@ kulora channel with its inputs changed in mid-pulse
 * The sequencer registered its inputs on the accepted TRIG, so the figures must be those
 * of channel.sp. Figures as in channel.sp.
 .include benches/top_common.inc
+.include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 * a pin that changes: from level a to level b at 15 us, with a 5 ns edge
 VCH_HL chl_s 0 pwl(0 {vdd} 15u {vdd} 15.005u 0)
@@ -41,7 +42,7 @@ RTRG trg_s trig 1k
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
-.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) i(vdd) i(vddh)
+.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
 .control
 source benches/channel.ngs
 .endc

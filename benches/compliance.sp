@@ -1,13 +1,15 @@
 kulora compliance: output current against the voltage left across the output stage
 * Row: headroom (compliance.droop_pct), with the rail at 4.5 V.
 * The real sequencer replicates CODE 48 from the DAC (1 mA range, DECAY 0, PW 90 us);
-* E2 reads into a bench source that holds VDDH - 2 V, steps (1 us edge) to VDDH - 0.7 V
-* at 60 us and back at 90 us; E1 into 0 V. The cathodic phase starts at 29.5 us (checked:
-* the run fails unless E2's sink opens between 28 and 31 us).
+* E2 reads into a bench source that holds 0 V while E2's sink is closed, rises to VDDH - 2 V
+* once the cathodic phase has started (29.5 us: the run fails unless E2's sink opens between
+* 29.3 and 29.7 us), steps (1 us edges) to VDDH - 0.7 V at 60 us and back at 90 us; E1 into
+* 0 V.
 *   droop_pct = 100 * (I2 - I07) / I2, where I07 is the mean current over 70..88 us
-*   (at 0.7 V) and I2 the mean of the means over 45..58 us and 100..125 us (at 2 V, on
+*   (at 0.7 V) and I2 the mean of the means over 40..58 us and 98..117 us (at 2 V, on
 *   both sides, so that the copier's slow hold droop cancels).
 .include benches/top_common.inc
+.include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 VTRG trg_s 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
 RTRG trg_s trig 1k
@@ -31,23 +33,23 @@ RP3 hi_s p3 1k
 RP2 lo_s p2 1k
 RP1 hi_s p1 1k
 RP0 lo_s p0 1k
-VREAD e2 0 pwl(0 {vddh - 2} 60u {vddh - 2} 61u {vddh - 0.7} 90u {vddh - 0.7} 91u {vddh - 2})
+VREAD e2 0 pwl(0 0 29.8u 0 30.8u {vddh - 2} 60u {vddh - 2} 61u {vddh - 0.7} 90u {vddh - 0.7} 91u {vddh - 2})
 VE1 e1 0 0
 .save v(xdut.snk_e2) i(vread)
 .control
-tran 50n 128u
+tran 50n 128u 0 0.1u
 meas tran t0 when v(xdut.snk_e2)=0.9 fall=1
-if t0 < 28u
+if t0 < 29.3u
   echo "compliance: the phase started at $&t0, expected 29.5 us"
   quit 1
 end
-if t0 > 31u
+if t0 > 29.7u
   echo "compliance: the phase started at $&t0, expected 29.5 us"
   quit 1
 end
-meas tran i2a avg i(vread) from=45u to=58u
+meas tran i2a avg i(vread) from=40u to=58u
 meas tran i07 avg i(vread) from=70u to=88u
-meas tran i2b avg i(vread) from=100u to=125u
+meas tran i2b avg i(vread) from=98u to=117u
 let i2 = (i2a + i2b) / 2
 let droop_pct = 100 * (i2 - i07) / i2
 echo "droop_pct = $&droop_pct"

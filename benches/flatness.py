@@ -32,6 +32,7 @@ DECK = """kulora flatness run, DECAY = {d}
 .include {header}
 .include {netlist}
 .include benches/top_common.inc
+.include benches/clock.inc
 .model kulora_seq d_cosim(simulation="{root}/build/rtl/kulora_seq.so")
 .option {options}
 VTRG trg_s 0 pwl(0 0 5u 0 5.005u {{vdd}} 8u {{vdd}} 8.005u 0)
@@ -60,7 +61,7 @@ CLOAD nc e1 240n
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 236u
+tran 50n 236u 0 0.1u
 wrdata {table} v(e1) v(e2) v(xdut.snk_e2)
 .endc
 .end
@@ -135,7 +136,7 @@ def main():
         deck = os.path.join(run_dir, f"flat_{d}.sp")
         with open(deck, "w") as f:
             f.write(DECK.format(d=d, header=header, netlist=netlist, root=root,
-                                options="reltol=1e-4", decay_pins=decay_pins(d), table=table))
+                                options="klu bypass=1", decay_pins=decay_pins(d), table=table))
         with open(os.path.join(run_dir, f"flat_{d}.log"), "w") as log:
             rc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT).returncode

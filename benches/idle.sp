@@ -9,6 +9,7 @@ kulora idle: output current at code 0 right after a code-63 pulse
 * a mean over at least 5 us, so that the ns charge of a switching edge is not read as
 * output current.
 .include benches/top_common.inc
+.include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 VTRG trg_s 0 pulse(0 {vdd} 5u 5n 5n 2u 4u)
 RTRG trg_s trig 1k
@@ -40,7 +41,7 @@ VLOAD nl nc 0
 CLOAD nc e1 240n
 .save v(busy) v(xdut.snk_e1) v(xdut.snk_e2) i(vload)
 .control
-tran 50n 760u
+tran 50n 760u 0 0.1u
 meas tran tb2 when v(busy)=0.9 rise=2
 meas tran tc0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb2
 meas tran ta0 when v(xdut.snk_e1)=0.9 fall=1 td=$&tb2

@@ -2,18 +2,20 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 * Rows: inl_100u, dnl_100u, inl_1m, dnl_1m and their stretch rows (linearity.inl_lsb,
 * linearity.dnl_lsb); {range_ma} picks the range (0.1 or 1).
 * The top cell runs with a bench driver (benches/drivers/lin_driver.sv) in the sequencer's
-* place: it steps CODE 0..63 in rising order, each with the sequencer's timing (PREPARE
-* 4 us from the DAC off, REPLICATE 16 us, one warm-up microsecond into the dump, one
-* make-before-break microsecond, then 3 us into E2), and marks the last microsecond on
-* BUSY. E2 reads into a bench source at VDDH - 2 V (the rail minus the load voltage at
-* 2 V), E1 into 0 V. benches/measure.py (post) averages I(VREAD) over each window and
-* prints the end-point INL and DNL in LSB: inl_lsb = max |INL|, dnl_lsb = max |DNL|.
+* place: it steps CODE 0..63 in rising order from its own timing, with no clock: PREPARE
+* 4 us, then each code REPLICATE (16 us for codes 0..2 as the sequencer, 8 us after) and
+* READ 3 us (8 us for codes 0..2) with arrays A + C driving, the source steered to E2 throughout; BUSY is high
+* during each READ. CLK is held low. E2 reads into a bench source at VDDH - 2 V (the rail
+* minus the load voltage at 2 V), E1 into 0 V. benches/measure.py (post) averages I(VREAD)
+* over the last microsecond of each READ and prints the end-point INL and DNL in LSB:
+* inl_lsb = max |INL|, dnl_lsb = max |DNL|.
 
 .include benches/top_common.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
 VRG rg_s 0 {(range_ma > 0.5) ? vdd : 0}
 RRG rg_s rng 1k
-* inputs the driver ignores, held low through 1 kOhm
+* inputs the driver ignores, the clock among them, held low through 1 kOhm
+RCLK lo_s clk 1k
 RTRG lo_s trig 1k
 RC5 lo_s c5 1k
 RC4 lo_s c4 1k
@@ -43,7 +45,7 @@ VE1 e1 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 1606u
+tran 50n 755u 0 0.2u
 wrdata lin.txt i(vread) v(busy)
 .endc
 .end

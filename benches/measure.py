@@ -126,7 +126,9 @@ def linearity(path, window=1e-6):
     t = column(cols, "time")
     i = column(cols, "i(vread)")
     win = column(cols, "v(busy)")
-    spans = windows(t, win, 0.9)
+    # a high BUSY shorter than the averaging window is no read (the bench's outputs settle
+    # for a few ns at power-up); the count check below catches a read that went missing
+    spans = [(a, b) for a, b in windows(t, win, 0.9) if b - a >= window]
     if len(spans) != 64:
         raise MeasureError(f"{len(spans)} read windows, need 64")
     # average over the window's last microsecond (the window is 1 us long)

@@ -1,14 +1,12 @@
-* The common part of the benches that run the whole top cell: supplies, IREF, the clock,
-* reset, the top cell and a load on BUSY. Each deck adds the sequencer's model, TRIG, the
-* CODE, RANGE, DECAY and PW sources, the electrodes' load and its own .control.
+* The common part of the benches that run the whole top cell: supplies, IREF, reset, the top
+* cell and a load on BUSY. Each deck adds the sequencer's model, the clock (clock.inc), TRIG,
+* the CODE, RANGE, DECAY and PW sources, the electrodes' load and its own .control.
 .include cells/kulora.spice
 
 VDDH vddh 0 {vddh}
 VDD  vdd  0 {vdd}
 IREF 0 iref dc 10u
 RIREF iref 0 10meg
-VCLK clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
-RCLK clk_s clk 1k
 VRST rst_s 0 pwl(0 0 2u 0 2.005u {vdd})
 RRST rst_s rst_n 1k
 VHI hi_s 0 {vdd}

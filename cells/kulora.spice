@@ -23,49 +23,27 @@
 *   E1 E2   out, 5 V domain: electrode pins; the cathodic phase sinks at E1, sources at E2
 *   BUSY    out, 1.8 V: high from an accepted TRIG to the end of balance
 *
-* Digital interface: every input pin passes a kit-device buffer (its real load and edge)
-* before the XSPICE bridge; every sequencer output leaves its bridge (2 ns edges) through
-* a kit-device buffer that drives the block's control pin, never a switch's gate
-* directly.
+* Digital interface: the input pins and the comparator's output enter the sequencer through
+* XSPICE bridges (thresholds 0.6 and 1.2 V), as they would enter its synthesised logic;
+* every sequencer output leaves its bridge (2 ns edges) through a kit-device buffer that
+* drives the block's control pin, never a switch's gate directly. (A kit-device buffer on
+* each input pin as well cost about 50 simulator time points at every clock edge, a
+* channel run of over half an hour: docs/failures.md.)
 
-* Two kit inverters; the second is sized for a few hundred fF of control load.
+* Output buffer: a kit inverter, sized for a few hundred fF of control load. The sequencer's
+* output vector is the complement of its registers (rtl/kulora_seq.sv), so the block pin
+* carries the register's own sense.
 .subckt kulora_buf A Y VDD VSS
-XMN1 Y1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: input load of a pin
-XMP1 Y1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the hole mobility
-XMN2 Y Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out of about 3
-XMP2 Y Y1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~1 kOhm: a few ns into the largest control load
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the hole mobility: rise matched to fall
 .ends kulora_buf
 
 .subckt kulora VDDH VDD VSS IREF CLK RST_N TRIG CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
 + DECAY3 DECAY2 DECAY1 DECAY0 PW7 PW6 PW5 PW4 PW3 PW2 PW1 PW0 E1 E2 BUSY
 
-* ---- input buffers ----
-XBI0  CLK    b_clk   VDD VSS kulora_buf
-XBI1  RST_N  b_rst   VDD VSS kulora_buf
-XBI2  TRIG   b_trig  VDD VSS kulora_buf
-XBI3  CODE5  b_c5    VDD VSS kulora_buf
-XBI4  CODE4  b_c4    VDD VSS kulora_buf
-XBI5  CODE3  b_c3    VDD VSS kulora_buf
-XBI6  CODE2  b_c2    VDD VSS kulora_buf
-XBI7  CODE1  b_c1    VDD VSS kulora_buf
-XBI8  CODE0  b_c0    VDD VSS kulora_buf
-XBI9  RANGE  b_rng   VDD VSS kulora_buf
-XBI10 DECAY3 b_k3    VDD VSS kulora_buf
-XBI11 DECAY2 b_k2    VDD VSS kulora_buf
-XBI12 DECAY1 b_k1    VDD VSS kulora_buf
-XBI13 DECAY0 b_k0    VDD VSS kulora_buf
-XBI14 PW7    b_p7    VDD VSS kulora_buf
-XBI15 PW6    b_p6    VDD VSS kulora_buf
-XBI16 PW5    b_p5    VDD VSS kulora_buf
-XBI17 PW4    b_p4    VDD VSS kulora_buf
-XBI18 PW3    b_p3    VDD VSS kulora_buf
-XBI19 PW2    b_p2    VDD VSS kulora_buf
-XBI20 PW1    b_p1    VDD VSS kulora_buf
-XBI21 PW0    b_p0    VDD VSS kulora_buf
-
 * ---- sequencer (rtl/sequencer.sv through d_cosim) ----
-AIN [b_clk b_rst b_trig b_c5 b_c4 b_c3 b_c2 b_c1 b_c0 b_rng b_k3 b_k2 b_k1 b_k0
-+ b_p7 b_p6 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 cmp]
+AIN [CLK RST_N TRIG CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE DECAY3 DECAY2 DECAY1 DECAY0
++ PW7 PW6 PW5 PW4 PW3 PW2 PW1 PW0 cmp]
 + [d_clk d_rst d_trig d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rng d_k3 d_k2 d_k1 d_k0
 + d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_cmp] kulora_adc
 ASEQ [d_clk d_rst d_trig d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rng d_k3 d_k2 d_k1 d_k0

@@ -82,13 +82,16 @@ def test_mean_over_uneven_grid():
 
 
 def make_lin_table(path, levels, tail_open=False, drop=None):
-    """A linearity record: each code a 25 us slot, the window its last 1 us."""
+    """A linearity record: each code a 25 us slot, its read window 3 us with odd codes still
+    settling in its first half: averaged over the last 1 us it reads the level; averaged
+    over the whole window it would show a DNL of about 0.1 LSB at every step."""
     rows, t = [], 0.0
     for k, lv in enumerate(levels):
         if drop is not None and k == drop:
             continue
-        for tt, i, w in ((0.5e-6, 0.0, 0), (20e-6, lv * 0.5, 0), (22e-6, lv, 0),
-                         (24e-6, lv, 0), (24.001e-6, lv, 1.8), (24.999e-6, lv, 1.8),
+        early = lv * (0.9 if k % 2 else 1.0)      # odd codes still settling early on
+        for tt, i, w in ((0.5e-6, 0.0, 0), (20e-6, lv * 0.5, 0), (22e-6, early, 0),
+                         (22.001e-6, early, 1.8), (23.5e-6, lv, 1.8), (24.999e-6, lv, 1.8),
                          (25e-6, lv, 0)):
             rows.append((t + tt, i, w))
         t += 25e-6
@@ -107,6 +110,15 @@ def test_linearity_file_known_answer(tmp_path):
     assert f["inl_lsb"] == pytest.approx(0.25, abs=1e-3)
     assert f["dnl_lsb"] == pytest.approx(0.35, abs=1e-3)
     assert f["lsb_ua"] == pytest.approx(15.625, rel=1e-4)
+
+
+def test_linearity_ignores_power_up_glitch(tmp_path):
+    p = tmp_path / "lin.txt"
+    make_lin_table(p, ideal())
+    lines = p.read_text().splitlines()
+    glitch = ["0 0 1.8", "2e-9 0 1.8", "3e-9 0 0"]
+    p.write_text("\n".join([lines[0]] + glitch + [l for l in lines[1:]]) + "\n")
+    assert measure.linearity(str(p))["inl_lsb"] < 1e-6
 
 
 def test_linearity_missing_window_fails(tmp_path):

@@ -1,10 +1,22 @@
 // Bench driver of the linearity bench: it takes the sequencer's place in the top cell
-// (same vectors as rtl/kulora_seq.sv) and steps CODE 0..63 in rising order, each with
-// the sequencer's timing: PREPARE 4 us (DAC on, all units in the dump), REPLICATE 16 us,
-// WARM 1 us (arrays A + C into the dump), MBB 1 us (source to E2, sink closed), then
-// READ 3 us with E2's sink open, the current flowing into the bench's source at E2.
-// BUSY marks the last 1 us of READ: the bench averages the current there. Decay is off.
-// RANGE passes through from the pin; the other inputs are ignored.
+// (same vectors as rtl/kulora_seq.sv, the output complemented like it) and steps CODE 0..63
+// in rising order from its own timing, with no clock, so that the simulator's time steps
+// follow only the controls' edges: two edges a code.
+//   REPLICATE: D = CODE, the copier's arrays replicate (A and C off).
+//   READ 3 us (8 us for codes 0..2): replication off, arrays A + C hold and drive; the
+//              source stays steered to E2, into the bench's source there. BUSY is high for
+//              the whole READ; the bench averages its last microsecond. The longer reads of
+//              the first codes let the output mirror's gate come down from VDDH (where ZERO
+//              held it during code 0) on code 1's 0.625 uA.
+// Code 0 starts with PREPARE, 4 us of the DAC on with every unit in its dump, as the
+// sequencer does after IDLE. REPLICATE is the sequencer's 16 us for codes 0..2 (code 1
+// starts from storage gates at VSS, held there by ZERO during code 0) and 8 us from code 3
+// on, where the gates start one code away and settle in a few time constants of well under
+// 1 us: a shorter replication can only leave a larger error, so the bench is no kinder
+// than the sequencer. The DAC stays on from PREPARE to the end (its restart is the function
+// and residual rows' matter, not the transfer's); E2's sink stays open (the bench source
+// holds E2; a closed sink would short it); E1's sink is closed. Decay is off; RANGE passes
+// through from the pin; the other inputs are ignored.
 `timescale 1ns/1ps
 module lin_driver
     import kulora_pkg::*;
@@ -12,45 +24,46 @@ module lin_driver
     input  logic [22:0] vin,
     output logic [30:0] vout
 );
-    wire clk = vin[22], rst_n = vin[21], rng = vin[13];
-    wire unused = &{1'b0, vin[20:14], vin[12:0]};   // the other inputs are ignored
-    logic [6:0] code;                 // 64 = done
-    logic [4:0] t;                    // cycle within the code's 25 us
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin code <= 7'd0; t <= 5'd0; end
-        else if (code != 7'd64) begin
-            if (t == 5'd24) begin t <= 5'd0; code <= code + 7'd1; end
-            else t <= t + 5'd1;
-        end
-    end
-    wire [5:0] c    = code[5:0];
-    wire       run  = (code != 7'd64);
-    wire       prep = run && (t < 5'd4);
-    wire       repl = run && (t >= 5'd4) && (t < 5'd20);
-    wire       warm = run && (t == 5'd20);
-    wire       mbb  = run && (t == 5'd21);
-    wire       rd   = run && (t >= 5'd22);
-    wire       win  = run && (t == 5'd24);
+    wire rng = vin[13];
+    wire unused = &{1'b0, vin[22:14], vin[12:0]};   // the other inputs are ignored
+
+    logic       dac_en, rep, hold;
+    logic [5:0] dac_d, code;
     logic [30:0] o;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) o <= 31'd0;
-        else begin
-            o        <= '0;
-            o[30]    <= win;                       // busy: the read window
-            o[29]    <= prep | repl;               // dac_en
-            o[28:23] <= repl ? c : 6'd0;           // dac_d
-            o[22]    <= repl;                      // rep
-            o[21]    <= warm | mbb | rd;           // a_on
-            o[19]    <= warm | mbb | rd;           // c_on
-            o[16]    <= (c == 6'd0);               // zero
-            o[15:11] <= region(c);                 // reg_sel
-            o[6]     <= 1'b0;                      // src_e1
-            o[5]     <= mbb | rd;                  // src_e2
-            o[4]     <= warm;                      // src_dump
-            o[3]     <= 1'b1;                      // snk_e1
-            o[2]     <= ~rd;                       // snk_e2
-            o[1]     <= rng;                       // rng_q
-        end
+    assign vout = ~o;                           // complemented, as rtl/kulora_seq.sv
+    always_comb begin
+        o        = '0;
+        o[30]    = hold;                        // busy: the read
+        o[29]    = dac_en;
+        o[28:23] = dac_d;
+        o[22]    = rep;
+        o[21]    = hold;                        // a_on
+        o[19]    = hold;                        // c_on
+        o[16]    = (code == 6'd0);              // zero
+        o[15:11] = region(code);                // reg_sel
+        o[5]     = dac_en;                      // src_e2: from PREPARE on
+        o[3]     = 1'b1;                        // snk_e1: E1 to VSS
+        o[2]     = 1'b0;                        // snk_e2: open, E2 is the bench's
+        o[1]     = rng;
     end
-    assign vout = o;
+
+    initial begin
+        {dac_en, rep, hold} = '0;
+        dac_d = 6'd0;
+        code  = 6'd0;
+        #3000;                                  // 3 us for the bias to settle
+        dac_en = 1'b1;                          // PREPARE
+        #4000;
+        for (int k = 0; k < 64; k++) begin
+            code  = 6'(k);                      // REPLICATE
+            dac_d = 6'(k);
+            hold  = 1'b0;
+            rep   = 1'b1;
+            if (k <= 2) #16000; else #8000;
+            rep   = 1'b0;                       // READ
+            hold  = 1'b1;
+            if (k <= 2) #8000; else #3000;
+        end
+        hold = 1'b0;
+    end
 endmodule

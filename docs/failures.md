@@ -24,3 +24,56 @@ corner given.
 5. **Off current 59 nA at ff_hot.** Cause: subthreshold leakage of 0.15 um logic devices and
    of the IB series switch (and the bench's load inverter counted in VDD). Fix: inverters at
    L = 0.5 um, the switch at L = 1 um, the load on its own supply: 0.036 nA.
+
+## dac and bias
+6. **The DAC's IB pin sat too low for a resistor level shift.** Cause: the kit's long-L
+   PMOS needs a Vsg of 1.17 V (tt) to 1.22 V (ss_cold) at the unit's current density, so
+   the unit gate G sits at 0.40 V at ss_cold; a resistor shift in the diode branch would
+   have put IB near 0.15 V. Fix: a separate cascode-bias branch, and a bias output
+   (IB_DAC) that works down to about 0.3 V.
+7. **Gate node too slow to restart.** Cause: 1% unit sigma needs about 60 um2 a unit, so G
+   is about 25 pF; slewing it down from VDD at 10 uA takes about 3 us. Fix: G is held at
+   VSS while the DAC is off and the diode pulls it up with its full overdrive: within
+   3e-5 LSB 3 us after EN (tt).
+8. **Off current 177 nA at ff_hot.** Cause: 1.8 V PMOS at L = 0.15 um leak about 24 nA/um
+   at ff_hot (0.4 pA/um at L = 0.25 um). Fix: every PMOS at L >= 0.25 um: 0.32 nA.
+9. **Compliance -0.058 LSB (tt, ff_hot) between OUT at 0.5 V and VDD - 0.5 V.** Cause: the
+   unit's Vsd was only 0.19 V. Fix: the cascode-bias diode from W/L 1/4 to 0.5/4, lowering
+   the cascode gates by 50 to 80 mV: -0.008 LSB.
+10. **Bias mirror sigma 0.9%** with 5/2 units. Fix: 5/4 units, 0.55%; the reference units
+   then had only 0.14 V of Vds at ss_cold, so the cascode-gate diode went from L = 4 to L = 8
+   (0.22 V).
+
+## copier and splitter
+11. **MOS-capacitor storage on MC drooped 0.44% in 250 us at tt (budget 0.1% at ff_hot).**
+   Cause: in the kit's model a thin-oxide MOS capacitor with source and drain at VSS draws
+   1.2 pA (tt) to 7 pA (ff_hot) from its gate. Fix: MC stores on MIM like MA and MB:
+   0.002% at tt, 0.034% at ff_hot. This departs from the plan (MC on a MOS capacitor).
+12. **Memory sized by the square law sat at 0.26..0.40 V overdrive in regions 3 and 4.**
+   Cause: KP taken from an L = 4 um device; the large devices run in moderate inversion.
+   Fix: each region's W refitted to the simulated overdrive at its end codes: 0.30..0.45 V
+   at tt.
+13. **Held current drifted 1 to 4% over 250 us with DECAY 0.** Cause: the simulator's
+   charge error with a 0.5 us largest time step, not the circuit. Fix: every bench that
+   holds a copied current sets a largest step of 0.1 us; the copy is then flat to 0.1%.
+14. **Part of the output current bypassed the ammeter in the copier's bench.** Cause: the
+   bench load's wells on VDDH. Fix: the wells are tied to the measured node.
+
+## channel (top cell and benches)
+15. **A channel run would have taken over half an hour.** Cause: a kit-device buffer on every
+   input pin made each 1 MHz clock edge cost about 50 simulator time points, at 825 devices.
+   Fix: the input pins enter the sequencer's bridges directly (the sequencer is logic; its
+   bridges stand for its synthesised inputs); one inverter (with an inverted bridge) in
+   place of two on each control output; the DAC's units and the H-bridge's nine
+   range segments as multi-finger devices (one instance each); the KLU solver. About 2.5
+   times faster.
+16. **The DAC gave 46.85 uA at code 48, 4.1% high, after its units were merged.** Cause:
+   each unit had become one 7.5 um device and the diode four 20 um devices; the kit's
+   models shift the threshold with the width, so the 3/32 ratio no longer held. Fix: every
+   device of the ratio is built of 2.5 um fingers (nf = 3 a unit, nf = 8 a diode device), so
+   all fall in the same model bin: 45.0 uA expected, the compliance run read 745.7 uA at the
+   output (-0.6%).
+17. **The compliance bench shorted its own source.** Cause: the bench held E2 at VDDH - 2 V
+   from the start, while the sequencer ties E2 to VSS outside the phase: 30 mA through the
+   sink. Fix: the bench source stays at 0 V until E2's sink has opened, then steps to
+   VDDH - 2 V; the linearity bench's driver keeps E2's sink open.
