@@ -72,12 +72,15 @@ def decay_pins(d):
     return "\n".join(f"RK{b} {'hi_s' if (d >> b) & 1 else 'lo_s'} k{b} 1k" for b in range(4))
 
 
-def phase_start(t, snk):
-    """The first fall of E2's sink control through 0.9 V."""
+def phase_start(t, snk, hold=10e-6):
+    """The first fall of E2's sink control through 0.9 V after which it stays low for at
+    least `hold` (the controls settle for a few ns at power-up; the phase lasts 200 us)."""
     for k in range(1, len(t)):
         if snk[k - 1] > 0.9 >= snk[k]:
-            return t[k]
-    raise measure.MeasureError("E2's sink never opened: no cathodic phase")
+            end = t[k] + hold
+            if end <= t[-1] and all(snk[j] <= 0.9 for j in range(k, len(t)) if t[j] <= end):
+                return t[k]
+    raise measure.MeasureError("E2's sink never opened for a phase: no cathodic phase")
 
 
 def evaluate(table):

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""make pulse: one biphasic pulse of the whole channel at typical, with decay (DECAY 7)
+"""make pulse: one biphasic pulse of the whole channel at typical, with decay (DECAY 11)
 and with constant current (DECAY 0). Runs the channel bench through
-`signoff sim signoff/kulora.toml channel --corner tt --at decay=0,7` (schematic), prints
+`signoff sim signoff/kulora.toml channel --corner tt --at decay=0,11` (schematic), prints
 its figures, and plots the electrode voltage V(E2) - V(E1) and the load current of both
 runs into docs/pulse.png."""
 import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -17,7 +18,7 @@ OUT = "docs/pulse.png"
 
 def main():
     cmd = ["signoff", "sim", "signoff/kulora.toml", "channel", "--corner", "tt",
-           "--at", "decay=0,7"]
+           "--at", "decay=0,11"]
     print("$ " + " ".join(cmd), flush=True)
     rc = subprocess.run(cmd).returncode
     if rc != 0:
@@ -25,18 +26,17 @@ def main():
     tables = sorted(glob.glob("build/signoff/kulora.sim.channel/spec/channel/*/pulse.txt"))
     runs = {}
     for path in tables:
-        folder = os.path.basename(os.path.dirname(path))
-        for d in ("0", "7"):
-            if folder.endswith(f"decay={d}") or folder.endswith(f"decay_{d}") or f"decay={d}" in folder:
-                runs[d] = path
-    if set(runs) != {"0", "7"}:
-        print(f"pulse.py: expected the records of decay 0 and 7, found {tables}", file=sys.stderr)
+        m = re.search(r"decay[_=](\d+)(\.0+)?$", os.path.basename(os.path.dirname(path)))
+        if m:
+            runs[m.group(1)] = path
+    if set(runs) != {"0", "11"}:
+        print(f"pulse.py: expected the records of decay 0 and 11, found {tables}", file=sys.stderr)
         return 1
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for d, label in (("7", "DECAY 7 (decaying current)"), ("0", "DECAY 0 (constant current)")):
+    for d, label in (("11", "DECAY 11 (decaying current)"), ("0", "DECAY 0 (constant current)")):
         cols = measure.read_table(runs[d])
         t = [x * 1e6 for x in measure.column(cols, "time")]
         ve = [b - a for a, b in zip(measure.column(cols, "v(e1)"), measure.column(cols, "v(e2)"))]

@@ -241,6 +241,12 @@ def test_phase_start_and_evaluate(tmp_path):
         flatness.evaluate(str(p))
 
 
+def test_phase_start_skips_power_up_glitch():
+    t = [0, 1e-9, 2e-9, 3e-9] + [i * 1e-6 for i in range(1, 236)]
+    snk = [0.0, 0.0, 1.8, 1.8] + [1.8 if x < 29.5e-6 else 0.0 for x in t[4:]]
+    assert flatness.phase_start(t, snk) == pytest.approx(29e-6 + 1e-6)
+
+
 # ---- offset ----
 
 def triangle_record(path, up_mv, dn_mv, flips=1, start_glitch=False):
