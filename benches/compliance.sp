@@ -38,7 +38,7 @@ VE1 e1 0 0
 .save v(xdut.snk_e2) i(vread)
 .control
 tran 50n 128u 0 0.1u
-meas tran t0 when v(xdut.snk_e2)=0.9 fall=1
+meas tran t0 when v(xdut.snk_e2)=0.9 fall=1 td=1u
 if t0 < 29.3u
   echo "compliance: the phase started at $&t0, expected 29.5 us"
   quit 1

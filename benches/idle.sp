@@ -42,7 +42,7 @@ CLOAD nc e1 240n
 .save v(busy) v(xdut.snk_e1) v(xdut.snk_e2) i(vload)
 .control
 tran 50n 760u 0 0.1u
-meas tran tb2 when v(busy)=0.9 rise=2
+meas tran tb2 when v(busy)=0.9 rise=2 td=1u
 meas tran tc0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb2
 meas tran ta0 when v(xdut.snk_e1)=0.9 fall=1 td=$&tb2
 let tc5 = tc0 + 5u

@@ -134,7 +134,8 @@ def linearity(path, window=1e-6):
     # average over the window's last microsecond (the window is 1 us long)
     levels = [mean_over(t, i, max(a, b - window), b) for a, b in spans]
     inl, dnl, lsb = inl_dnl(levels)
-    return {"inl_lsb": abs(worst(inl)), "dnl_lsb": abs(worst(dnl)),
+    # dnl1_lsb: the step from code 0 to code 1, which replicates from storage gates at VSS
+    return {"inl_lsb": abs(worst(inl)), "dnl_lsb": abs(worst(dnl)), "dnl1_lsb": dnl[0],
             "lsb_ua": abs(lsb) * 1e6, "i63_ua": abs(levels[-1]) * 1e6}
 
 

@@ -110,6 +110,16 @@ def test_linearity_file_known_answer(tmp_path):
     assert f["inl_lsb"] == pytest.approx(0.25, abs=1e-3)
     assert f["dnl_lsb"] == pytest.approx(0.35, abs=1e-3)
     assert f["lsb_ua"] == pytest.approx(15.625, rel=1e-4)
+    assert f["dnl1_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_linearity_code1_step_sign(tmp_path):
+    lv = ideal()
+    lv[1] -= 0.4 * 15.625e-6                 # code 1 short of charge: a negative first step
+    p = tmp_path / "lin.txt"
+    make_lin_table(p, lv)
+    f = measure.linearity(str(p))
+    assert f["dnl1_lsb"] == pytest.approx(-0.4, abs=2e-3)
 
 
 def test_linearity_ignores_power_up_glitch(tmp_path):
