@@ -3,12 +3,13 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 * linearity.dnl_lsb); {range_ma} picks the range (0.1 or 1).
 * The top cell runs with a bench driver (benches/drivers/lin_driver.sv) in the sequencer's
 * place: it steps CODE 0..63 in rising order from its own timing, with no clock: PREPARE
-* 4 us, then each code REPLICATE (16 us for codes 0..2 as the sequencer, 8 us after) and
-* READ 3 us (8 us for codes 0..2) with arrays A + C driving, the source steered to E2 throughout; BUSY is high
-* during each READ. CLK is held low. E2 reads into a bench source at VDDH - 2 V (the rail
-* minus the load voltage at 2 V), E1 into 0 V. benches/measure.py (post) averages I(VREAD)
-* over the last microsecond of each READ and prints the end-point INL and DNL in LSB:
-* inl_lsb = max |INL|, dnl_lsb = max |DNL|.
+* 4 us, then each code REPLICATE (16 us for codes 0..2 as the sequencer, 5 us after) and
+* READ (8 us for codes 0..2, 2 us after) with arrays A + C driving, the source steered to E2
+* throughout; BUSY is high during each READ. CLK is held low. E2 reads into a bench source
+* at VDDH - 2 V (the rail minus the load voltage at 2 V), E1 into 0 V. benches/measure.py
+* (post) averages I(VREAD) over the last microsecond of each READ and prints the end-point
+* INL and DNL in LSB: inl_lsb = max |INL|, dnl_lsb = max |DNL|, and dnl1_lsb, the step from
+* code 0 to code 1.
 
 .include benches/top_common.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
@@ -41,11 +42,14 @@ RP0 lo_s p0 1k
 VREAD e2 0 {vddh - 2}
 VE1 e1 0 0
 
+* The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
+* them by about 1 mV, 0.2 LSB of scatter from code to code (docs/failures.md, 18).
+.option reltol=1e-4
 .save i(vread) v(busy)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 755u 0 0.2u
+tran 50n 510u 0 0.2u
 wrdata lin.txt i(vread) v(busy)
 .endc
 .end

@@ -90,12 +90,12 @@ XS E GK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.
 
 * Output segment group: nu segments in parallel, each 2.5 x the mirror input (five units of the
 * input's two), with their three steering cascodes at the input cascode's current density.
-* A segment's five 20/1 units are the fingers of one device (nf = 5 nu, so the model bins on
-* the 20 um finger, like the input's); one instance per group is one mismatch draw of the whole
+* A segment's five 40/2 units are the fingers of one device (nf = 5 nu, so the model bins on
+* the 40 um finger, like the input's); one instance per group is one mismatch draw of the whole
 * group's area, the same spread as the sum of its units' draws. Segments 1..9 always switch
 * together (RANGE), so they are one group of nu = 9 (one ninth of the simulator's work).
 .subckt hb_seg GS CE1 CE2 CD E1 E2 VDDH VSS nu=1
-XM A GS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ mirror: 5 units of 20/1 a segment, 19.7 uA a unit at code 63, vdsat ~0.15 V
+XM A GS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={200*nu} l=2 nf={5*nu} ad={11.6*(5*nu+1)/2} as={11.6*(5*nu+1)/2} pd={80.58*(5*nu+1)/2} ps={80.58*(5*nu+1)/2} $ mirror: 5 units of 40/2 a segment (W/L 20: vdsat ~0.15 V at 19.7 uA a unit, code 63); 80 um2 a unit halves the ratio mismatch that bows the INL
 XC1 E1 CE1 A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ cascode to E1: input cascode's density, vdsat ~0.15 V
 XC2 E2 CE2 A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ cascode to E2: as XC1
 XCD VSS CD A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ cascode to the dump: as XC1, keeps A where it will be in the phase
@@ -121,7 +121,7 @@ XR3 IBH VDDH hb_res
 XR4 IBH VDDH hb_res
 
 * Mirror input: two units and a two-unit cascode, gate tied to IN (cascoded diode).
-XMI AI IN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 $ input: two 20/1 units as fingers, 19.7 uA a unit at code 63, as a segment's unit
+XMI AI IN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=17.4 as=17.4 pd=120.87 ps=120.87 $ input: two 40/2 units as fingers, as a segment's unit; 160 um2: its 12 mV/sqrt(um2) Vt spread would bow the INL by ~0.5 LSB at 40 um2
 XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 $ input cascode at the output cascodes' density: equal mirror Vds
 
 * Segment gate lines: GA (segment 0) follows IN unless MOFF; GR (segments 1..9) only when RANGE.

@@ -3,17 +3,17 @@
 // in rising order from its own timing, with no clock, so that the simulator's time steps
 // follow only the controls' edges: two edges a code.
 //   REPLICATE: D = CODE, the copier's arrays replicate (A and C off).
-//   READ 3 us (8 us for codes 0..2): replication off, arrays A + C hold and drive; the
+//   READ 2 us (8 us for codes 0..2): replication off, arrays A + C hold and drive; the
 //              source stays steered to E2, into the bench's source there. BUSY is high for
 //              the whole READ; the bench averages its last microsecond. The longer reads of
 //              the first codes let the output mirror's gate come down from VDDH (where ZERO
 //              held it during code 0) on code 1's 0.625 uA.
 // Code 0 starts with PREPARE, 4 us of the DAC on with every unit in its dump, as the
 // sequencer does after IDLE. REPLICATE is the sequencer's 16 us for codes 0..2 (code 1
-// starts from storage gates at VSS, held there by ZERO during code 0) and 8 us from code 3
-// on, where the gates start one code away and settle in a few time constants of well under
-// 1 us: a shorter replication can only leave a larger error, so the bench is no kinder
-// than the sequencer. The DAC stays on from PREPARE to the end (its restart is the function
+// starts from storage gates at VSS, held there by ZERO during code 0) and 5 us from code 3
+// on, where the gates start one code away and settle with time constants under 0.5 us
+// (code 3: 2.3 pF on about 5 uS): a shorter replication can only leave a larger error, so
+// the bench is no kinder than the sequencer. The DAC stays on from PREPARE to the end (its restart is the function
 // and residual rows' matter, not the transfer's); E2's sink stays open (the bench source
 // holds E2; a closed sink would short it); E1's sink is closed. Decay is off; RANGE passes
 // through from the pin; the other inputs are ignored.
@@ -59,10 +59,10 @@ module lin_driver
             dac_d = 6'(k);
             hold  = 1'b0;
             rep   = 1'b1;
-            if (k <= 2) #16000; else #8000;
+            if (k <= 2) #16000; else #5000;
             rep   = 1'b0;                       // READ
             hold  = 1'b1;
-            if (k <= 2) #8000; else #3000;
+            if (k <= 2) #8000; else #2000;
         end
         hold = 1'b0;
     end

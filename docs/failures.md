@@ -77,3 +77,13 @@ corner given.
    from the start, while the sequencer ties E2 to VSS outside the phase: 30 mA through the
    sink. Fix: the bench source stays at 0 V until E2's sink has opened, then steps to
    VDDH - 2 V; the linearity bench's driver keeps E2's sink open.
+18. **Code-to-code scatter of 0.2 LSB in the linearity bench.** Cause: the simulator's
+   default reltol (1e-3) lets the solution move a held storage gate (about 0.9 V) by about
+   1 mV between time points: a sample's INL read 0.49 LSB with spikes at single codes. Fix:
+   the linearity bench runs at reltol 1e-4: the same sample read 0.28 LSB, a smooth bow.
+19. **INL up to 0.62 LSB on the 100 uA range across mismatch (tt, 10 samples; limit 0.5).**
+   Cause: the kit's 5 V PMOS has a Vt spread of 12 mV/sqrt(um2); the output mirror's input
+   (2 x 20/1 um) and segments (5 x 20/1 um) gave its ratio an error that changes from weak
+   inversion at code 1 to 0.15 V of overdrive at code 63, about 3% across the range: a bow
+   of about 0.5 LSB. Fix: mirror units of 40/2 um (the same W/L and headroom, four times the
+   area): 0.49 LSB at reltol 1e-3 (see 18), and 0.28 LSB for the worst sample at 1e-4.
