@@ -3,13 +3,14 @@
 #   make test     the measurement tests, then `signoff run` on each configuration in
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
+#   make blocks   the blocks' development benches at typical
 # Nothing built is committed: all of it lands in build/.
 
 ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse blocks test test-measure signoff pending clean
 
 all: rtl
 
@@ -48,6 +49,12 @@ build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 # ---- one pulse at typical ----
 pulse: setup rtl
 	$(PY) benches/pulse.py
+
+# ---- the blocks' development benches at typical (not sign-off rows) ----
+blocks:
+	for b in dac_unit copier_unit hbridge_unit comparator_unit; do \
+	  signoff sim benches/blocks/blocks.toml $$b --corner tt || exit 1; done
+	signoff sim benches/blocks/splitter.toml splitter_unit --corner tt
 
 # ---- tests and sign-off ----
 test: test-measure signoff pending

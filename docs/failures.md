@@ -87,3 +87,10 @@ corner given.
    inversion at code 1 to 0.15 V of overdrive at code 63, about 3% across the range: a bow
    of about 0.5 LSB. Fix: mirror units of 40/2 um (the same W/L and headroom, four times the
    area): 0.49 LSB at reltol 1e-3 (see 18), and 0.28 LSB for the worst sample at 1e-4.
+20. **Code 1 after code 0 reads 0.8 to 0.9 LSB low on the 1 mA range at ss_cold (INL, DNL
+   limit 0.5 LSB; tt 0.46).** Cause: ZERO holds the output mirror's gate at VDDH during code
+   0; after fix 19 the ten segments' gate is about 7 pF, and code 1's 0.625 uA needs more
+   than 10 us to bring it to its operating point, while the linearity bench reads code 1
+   after 8 us. The same slow start would cost a code-1 phase on the 1 mA range its first
+   microseconds after a code-0 pulse or a long idle. Open (signoff/pending): a precharge of
+   the mirror's gate to its replica's voltage in PREPARE is the next step.
