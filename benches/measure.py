@@ -131,7 +131,7 @@ def linearity(path, window=1e-6):
     spans = [(a, b) for a, b in windows(t, win, 0.9) if b - a >= window]
     if len(spans) != 64:
         raise MeasureError(f"{len(spans)} read windows, need 64")
-    # average over the window's last microsecond (the window is 1 us long)
+    # average over each window's last microsecond (a read lasts 2 to 8 us; its start settles)
     levels = [mean_over(t, i, max(a, b - window), b) for a, b in spans]
     inl, dnl, lsb = inl_dnl(levels)
     # dnl1_lsb: the step from code 0 to code 1, which replicates from storage gates at VSS
