@@ -1,5 +1,5 @@
 # kulora: build, run a pulse, test and sign off.
-#   make pulse    one biphasic pulse at typical (schematic): figures, and docs/pulse.png
+#   make pulse    one biphasic pulse at typical (schematic): figures, and doc/pulse.png
 #   make test     the measurement tests, then `signoff run` on each configuration in
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries

@@ -43,7 +43,7 @@ VREAD e2 0 {vddh - 2}
 VE1 e1 0 0
 
 * The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
-* them by about 1 mV, 0.2 LSB of scatter from code to code (docs/failures.md, 18).
+* them by about 1 mV, 0.2 LSB of scatter from code to code (doc/failures.md, 18).
 .option reltol=1e-4
 .save i(vread) v(busy)
 .control

@@ -3,7 +3,7 @@
 and with constant current (DECAY 0). Runs the channel bench through
 `signoff sim signoff/kulora.toml channel --corner tt --at decay=0,11` (schematic), prints
 its figures, and plots the electrode voltage V(E2) - V(E1) and the load current of both
-runs into docs/pulse.png."""
+runs into doc/pulse.png."""
 import glob
 import os
 import re
@@ -13,7 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-OUT = "docs/pulse.png"
+OUT = "doc/pulse.png"
 
 
 def main():

@@ -28,7 +28,7 @@
 * every sequencer output leaves its bridge (2 ns edges) through a kit-device buffer that
 * drives the block's control pin, never a switch's gate directly. (A kit-device buffer on
 * each input pin as well cost about 50 simulator time points at every clock edge, a
-* channel run of over half an hour: docs/failures.md.)
+* channel run of over half an hour: doc/failures.md.)
 
 * Output buffer: a kit inverter, sized for a few hundred fF of control load. The sequencer's
 * output vector is the complement of its registers (rtl/kulora_seq.sv), so the block pin

@@ -45,7 +45,7 @@ WUNIT = 3 * WU       # a unit source: one device of three 2.5 um fingers
 WD = 8 * WU          # a diode device of eight fingers: four of them carry IB = 10 uA
 WC, LC = 6, 0.5      # cascode width per unit
 WS, LS = 2, 0.25    # steering switch width per unit
-WX, LX = 0.5, 4       # cascode-bias diode MX (failure 9 in docs/failures.md)
+WX, LX = 0.5, 4       # cascode-bias diode MX (failure 9 in doc/failures.md)
 P = "sky130_fd_pr__pfet_01v8"
 N = "sky130_fd_pr__nfet_01v8"
 o = []

@@ -40,9 +40,9 @@ samples (linearity) or mean +-3 sigma of 30 (offset). LSB is full scale / 64.
 | inputs changed in mid-pulse: amplitude, residual (channel_change; project rows) | +-5 %, +-50 mV | -0.75 %, 1.39 mV | -1.38 %, -1.22 mV | 0.04 %, 1.30 mV | met |
 | replication_pm, model_charge, sequencer and flow rows | - | - | - | - | not built yet (pending) |
 
-![One pulse at typical](docs/pulse.png)
+![One pulse at typical](doc/pulse.png)
 
-docs/pulse.png: one biphasic pulse at code 48 on the 1 mA range into 3.7 kOhm + 240 nF, with
+doc/pulse.png: one biphasic pulse at code 48 on the 1 mA range into 3.7 kOhm + 240 nF, with
 DECAY 11 (the electrode voltage stays flat through each phase) and with DECAY 0 (it climbs
 with the double layer's charge); schematic, tt, from `make pulse`.
 
@@ -56,7 +56,7 @@ CI prints that list.
 On a fresh machine of this project's kind (the tools below are on it; `.ci/run` installs the
 Debian and Python packages the project uses):
 
-    make pulse    # one biphasic pulse at typical: prints its figures, writes docs/pulse.png
+    make pulse    # one biphasic pulse at typical: prints its figures, writes doc/pulse.png
     make test     # the measurement tests, `signoff run` on each configuration, the pending list
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`): it
@@ -76,6 +76,6 @@ with pytest, NumPy and matplotlib, and the sky130A kit under $PDK_ROOT.
 - signoff/: kulora.toml (cells, benches, settings, the project's own rows), the unchanged
   locked limits kulora.limits.toml, and pending.
 - tests/: tests of the project's own measurements.
-- docs/: design.md (the design and its departures from the plan), failures.md (each design
+- doc/: design.md (the design and its departures from the plan), failures.md (each design
   failure with cause and fix), review.md (the plan's review findings and what shows them
   handled), pulse.png; doc/design_review.rst (cases from a second reading of the plan).

@@ -10,7 +10,7 @@ by `signoff run` in CI, whose figures and misses stand in signoff/pending.
 | R1 | Replication switch can't pass the stored gate at ss_cold | transmission-gate replication and dummy switches in cells/copier.spice | replication_pm (loop bench, not built yet); linearity at ss_cold in CI | open: the loop bench is pending; switch overdrive at the extremes not yet printed |
 | R2 | Four regions can't hold 0.30..0.46 V | five one-hot regions (REG[4:0]); decode in rtl/kulora_pkg.sv (codes 1-2, 3-5, 6-12, 13-28, 29-63) | copier development bench: 0.30..0.45 V over each region at tt (0.28..0.42 V at ss_cold, 0.33..0.51 V at ff_hot); linearity rows (100 uA range met at every corner: INL <= 0.40 LSB) | partly: the window holds at tt only; the DECAY trim absorbs the corners (flatness 0.19..0.36 %, trim at DECAY 11) |
 | R3 | Copier node window at both extremes; 5 V cascode from VDDH | the copier's 5 V output cascodes take their gate from a VSS-referred replica (VB5) | copier bench: IN at 0.83..0.97 V in replication, below VDD - 0.5 V at ss_cold; linearity and compliance at ss_cold and ff_hot in CI | shown at block level; corner rows in CI |
-| R4 | Cold output stage at each phase start | dump path: WARM_C / WARM_A states steer the held current into the dump for 1 us before each phase; VC reservoir 29.6 pF MIM with a 15 uA branch | function_tt and function (channel.amp_err_pct, first 5 us): -0.83 % tt, -1.68 % ss_cold, -0.24 % ff_hot (schematic, signoff run) | met at code 48; open at code 1 on the 1 mA range after code 0 or a long idle: the mirror's gate starts at VDDH and code 1's current needs over 10 us to bring it down (docs/failures.md, 20; signoff/pending, inl_1m) |
+| R4 | Cold output stage at each phase start | dump path: WARM_C / WARM_A states steer the held current into the dump for 1 us before each phase; VC reservoir 29.6 pF MIM with a 15 uA branch | function_tt and function (channel.amp_err_pct, first 5 us): -0.83 % tt, -1.68 % ss_cold, -0.24 % ff_hot (schematic, signoff run) | met at code 48; open at code 1 on the 1 mA range after code 0 or a long idle: the mirror's gate starts at VDDH and code 1's current needs over 10 us to bring it down (doc/failures.md, 20; signoff/pending, inl_1m) |
 | R5 | DAC restart inside replication | PREPARE state (4 us, DAC on, units in the dump) before REPLICATE; the interphase starts the DAC 2 us before its replication | dac bench: 3e-5 LSB 3 us after EN (tt); function rows; residual -0.95..1.05 mV over the corners | met |
 | R6 | Inputs not captured at a pulse's start | the sequencer registers CODE, RANGE, DECAY, PW on an accepted TRIG; TRIG ignored while BUSY; PW = 0 gives no pulse | the project rows inputs_registered and inputs_registered_residual (channel_change bench: inputs changed in mid-pulse): -1.38..0.04 % and -1.22..1.39 mV over the three corners (schematic) | met |
 | R7 | Balance adds charge when the comparator never flips | at most 16 pulses; comparator on for the whole BALANCE; two-flop synchroniser; a direction only from two agreeing reads; a read time-out ends BALANCE | residual row; a stuck-comparator case in the logic bench (not built yet) | partly: the logic bench is pending |

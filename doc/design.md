@@ -47,12 +47,12 @@ into the closed sink (the same in both phases).
    mirror gate would otherwise reach the load (doc/design_review.rst, case 2).
 3. **MC stores on MIM, like MA and MB** (plan: a MOS capacitor). The kit's thin-oxide MOS
    capacitor draws 1.2 pA (tt) to 7 pA (ff_hot) from its gate: 0.44% droop in 250 us at tt,
-   against a 0.1% budget (docs/failures.md, 11).
+   against a 0.1% budget (doc/failures.md, 11).
 4. **The copier selects its region by switching each region's own cascode**, not by
    switching the memory gates, and its three 5 V output cascodes are also its hold switches;
    the memory drain stays at 0.33..0.39 V in every region.
 5. **The sequencer's input pins enter its bridges directly**, without a kit-device buffer:
-   those buffers cost about 50 simulator time points a clock edge (docs/failures.md, 15).
+   those buffers cost about 50 simulator time points a clock edge (doc/failures.md, 15).
    Every output still leaves its bridge (2 ns edges) through a kit inverter to the block pin.
 6. **Segments 1..9 of the output mirror are one multi-finger instance**, and each DAC unit
    one three-finger instance: the same area (the same mismatch spread) in fewer simulated
