@@ -4,13 +4,14 @@
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
 #   make blocks   the blocks' development benches at typical
+#   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
 # Nothing built is committed: all of it lands in build/.
 
 ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse blocks balance test test-measure signoff pending clean
 
 all: rtl
 
@@ -56,11 +57,17 @@ blocks:
 	  signoff sim benches/blocks/blocks.toml $$b --corner tt || exit 1; done
 	signoff sim benches/blocks/splitter.toml splitter_unit --corner tt
 
+# ---- balance over 10 mismatch samples at tt (outside CI; about 10 CPU-minutes) ----
+balance: rtl
+	signoff sim benches/balance.toml channel --corner tt --samples 10 -j 2 --out build/balance
+	tclsh benches/balance.tcl build/balance/spec/channel doc/balance_table.md
+
 # ---- tests and sign-off ----
 test: test-measure signoff pending
 
 test-measure: setup
 	$(PY) -m pytest -q tests
+	for t in tests/*.test; do tclsh $$t || exit 1; done
 
 signoff: rtl
 	@for c in $(CONFIGS); do \

@@ -51,7 +51,7 @@ RTRG trg_s trig 1k
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
-.save v(e1) v(e2) v(busy) v(xdut.snk_e2) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
+.save v(e1) v(e2) v(busy) v(xdut.snk_e2) v(xdut.src_e1) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
 .control
 source benches/channel.ngs
 .endc

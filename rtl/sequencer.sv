@@ -1,29 +1,4 @@
-// Kulora sequencer: steps one biphasic pulse through the channel's analog blocks.
-//
-// Clock: 1 MHz (one cycle = 1 us). Asynchronous reset, active low. TRIG and the
-// comparator's output pass two-flop synchronisers. CODE, RANGE, DECAY and PW are
-// registered on a TRIG accepted in IDLE; the blocks see only those registers, TRIG is
-// ignored while BUSY and PW = 0 gives no pulse. Every output is a flop, so no decode
-// glitch reaches an analog switch. Every encoding of the state register that is not a
-// state decodes to IDLE, outputs and next state alike.
-//
-// Timeline of one pulse (cycles of 1 us; E = electrode):
-//   IDLE       E1, E2 to VSS, source off, DAC off, copier holds.
-//   PREPARE    4: DAC on with every unit in its dump (D = 0), so its gates settle.
-//   REPLICATE 16: D = CODE, the copier's three arrays replicate I_DAC / 3 each.
-//   WARM_C     1: arrays A + C hold and drive, the source flows into the dump.
-//   MBB_C      1: source steered to E2 while E2's sink is still closed (make before break).
-//   CATHODIC  PW: E2's sink opens: current into E2, out of E1; MA's gate leaks (DECAY).
-//   INTER     18: source to the dump, E1 to VSS, E2 floats; DAC on with D = 0 for 2,
-//                 then D = CODE and a second replication for 16.
-//   WARM_A     1: arrays B + C drive into the dump.
-//   MBB_A      1: source steered to E1 while E1's sink is still closed.
-//   ANODIC    PW: sinks swap (E2 to VSS, E1 open): current into E1; MB's gate leaks.
-//              The electrical interphase (INTER + WARM_A + MBB_A) is 20 us.
-//   BALANCE  <= 16 pulses: MC alone; E2 to VSS and E1 floating while the comparator
-//              reads V(E1) - V(E2); after a settling time, two agreeing reads choose a
-//              1 us pulse of I/2 toward zero (through the same make-before-break steps);
-//              stops when the agreed direction flips or after 16 pulses, then IDLE.
+// Sequencer of one kulora biphasic pulse, with its balance and the code-to-region decode.
 `timescale 1ns/1ps
 module sequencer
     import kulora_pkg::*;
@@ -32,7 +7,7 @@ module sequencer
     parameter int REP_CYC    = 16,
     parameter int INTER_CYC  = 18,   // + WARM_A + MBB_A = 20 us of interphase
     parameter int INTER_REP  = 16,   // replication in the last 16 us of INTER
-    parameter int SETTLE_CYC = 4,    // comparator settling before a read
+    parameter int SETTLE_CYC = 4,    // comparator settling, from cmp_en to the first sample read
     parameter int BAL_MAX    = 16
 ) (
     input  logic       clk,
@@ -95,11 +70,13 @@ module sequencer
     logic [4:0] reg_r;
 
     // ---- synchronisers ----
+    // trig_s resets high, so a TRIG held high through reset must be seen low before its
+    // rising edge counts: a reset used as an abort never restarts stimulation.
     logic [2:0] trig_s;              // two flops, then the edge detector's third
     logic [1:0] cmp_s;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trig_s <= 3'b000;
+            trig_s <= 3'b111;
             cmp_s  <= 2'b00;
         end else begin
             trig_s <= {trig_s[1:0], trig};
@@ -108,6 +85,10 @@ module sequencer
     end
     wire trig_rise = trig_s[1] & ~trig_s[2];
     wire cmp_q     = cmp_s[1];
+
+    // cmp_q read in cycle n of BAL_WAIT was sampled at the edge that began cycle n - 1,
+    // so the first read waits one cycle past SETTLE_CYC for the synchroniser.
+    localparam int READ_FROM = SETTLE_CYC + 1;
 
     // ---- next state ----
     wire accept = trig_rise && (pw != 8'd0);
@@ -124,7 +105,9 @@ module sequencer
                 cnt_d = 8'd0;
                 if (accept) state_d = S_PREPARE;
             end
-            S_PREPARE:   if (cnt == 8'(PREP_CYC - 1))  begin state_d = S_REPLICATE; cnt_d = 8'd0; end
+            // a PW that fell to 0 at the capture edge is refused here: no 256 us phase
+            S_PREPARE:   if (pw_r == 8'd0)                  begin state_d = S_IDLE;      cnt_d = 8'd0; end
+                         else if (cnt == 8'(PREP_CYC - 1))  begin state_d = S_REPLICATE; cnt_d = 8'd0; end
             S_REPLICATE: if (cnt == 8'(REP_CYC - 1))   begin state_d = S_WARM_C;    cnt_d = 8'd0; end
             S_WARM_C:    begin state_d = S_MBB_C; cnt_d = 8'd0; end
             S_MBB_C:     begin state_d = S_CATHODIC; cnt_d = 8'd0; end
@@ -137,11 +120,11 @@ module sequencer
                              npulse_d = 5'd0; first_d = 1'b1; rd_valid_d = 1'b0;
                          end
             S_BAL_WAIT: begin
-                if (cnt >= 8'(SETTLE_CYC - 1)) begin
+                if (cnt >= 8'(READ_FROM)) begin
                     // one read a cycle; act on two that agree
                     rd_valid_d = 1'b1;
                     rd_prev_d  = cmp_q;
-                    if (cnt == 8'(SETTLE_CYC + 8)) begin
+                    if (cnt == 8'(READ_FROM + 9)) begin
                         state_d = S_IDLE;                  // no two reads agreed: give up
                     end else if (rd_valid && (rd_prev == cmp_q)) begin
                         if (!first && (cmp_q != dir)) begin
@@ -196,9 +179,10 @@ module sequencer
                 rng_r   <= rng;
                 decay_r <= decay;
                 pw_r    <= pw;
-                zero_r  <= (code == 6'd0);
-                reg_r   <= region(code);
             end
+            // decoded from the captured code, one cycle later, so they always agree with it
+            zero_r <= (code_r == 6'd0);
+            reg_r  <= region(code_r);
         end
     end
 
@@ -255,9 +239,7 @@ module sequencer
     ctl_t ctl_q;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) ctl_q <= decode(S_IDLE, 8'd0, 1'b0, 6'd0, 4'd0);
-        else        ctl_q <= decode(state_d, cnt_d, dir_d,
-                                    (state == S_IDLE && accept) ? code : code_r,
-                                    (state == S_IDLE && accept) ? decay : decay_r);
+        else        ctl_q <= decode(state_d, cnt_d, dir_d, code_r, decay_r);
     end
 
     assign busy     = ctl_q.busy;
