@@ -4,6 +4,8 @@
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
 #   make blocks   the blocks' development benches at typical
+#   make crossings  each block's bench at the crossings of the supply, temperature and
+#                 process ranges, figures in build/crossings/figures.md
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
 # Nothing built is committed: all of it lands in build/.
 
@@ -11,7 +13,7 @@ ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks balance test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse blocks balance crossings test test-measure signoff pending clean
 
 all: rtl
 
@@ -61,6 +63,11 @@ blocks:
 balance: rtl
 	signoff sim benches/balance.toml channel --corner tt --samples 10 -j 2 --out build/balance
 	tclsh benches/balance.tcl build/balance/spec/channel doc/balance_table.md
+
+# ---- the blocks' benches at the crossings of the ranges (outside CI) ----
+crossings:
+	mkdir -p build/crossings
+	tclsh benches/blocks/crossings.tcl build/crossings/figures.md
 
 # ---- tests and sign-off ----
 test: test-measure signoff pending

@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/blocks/crossings.tcl OUT.md
+
+set corners {ss_cold_rctyp ff_hot_low ss_rclow ff_rchigh}
+set runs {
+    benches/blocks/crossings.toml dac_unit
+    benches/blocks/crossings.toml copier_unit
+    benches/blocks/crossings.toml hbridge_unit
+    benches/blocks/crossings.toml comparator_unit
+    benches/blocks/crossings_splitter.toml splitter_unit
+}
+
+# FIGURES OF ONE BENCH AT ONE CORNER
+# signoff sim prints "BENCH CORNER: name=value, ..." for each run; a run that printed no
+# such line, or whose command failed, is recorded as failed.
+proc run_one {config bench corner} {
+    set command [list signoff sim $config $bench --corner $corner --out build/crossings/$bench.$corner]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        return [list $command failed [lindex [split [string trim $output] \n] end]]
+    }
+    foreach line [split $output \n] {
+        if {[regexp "^$bench $corner: (.*)$" $line -> figures]} {
+            return [list $command ran $figures]
+        }
+    }
+    return [list $command failed "no figures printed"]
+}
+
+set out [lindex $argv 0]
+set lines {}
+set failures 0
+foreach {config bench} $runs {
+    foreach corner $corners {
+        lassign [run_one $config $bench $corner] command status figures
+        if {$status ne "ran"} { incr failures }
+        lappend lines "### $bench at $corner ($status)" "" "    [join $command]" "" $figures ""
+        puts "$bench $corner: $status"
+    }
+}
+set fh [open $out w]
+puts $fh [join $lines \n]
+close $fh
+exit [expr {$failures > 0}]
