@@ -94,3 +94,21 @@ corner given.
    after 8 us. The same slow start would cost a code-1 phase on the 1 mA range its first
    microseconds after a code-0 pulse or a long idle. Open (signoff/pending): a precharge of
    the mirror's gate to its replica's voltage in PREPARE is the next step.
+
+## sequencer
+21. **Balance read the comparator 2 and 3 us after enabling it.** Cause: the two
+   synchroniser flops count inside SETTLE_CYC, so with a comparator valid only 3 us after
+   EN the first two reads could agree on a stale low and pulse the wrong way. Fix: the
+   first read waits SETTLE_CYC + 1 cycles (READ_FROM), so the first sample read is taken
+   4 us after enable. A self-checking Icarus run with a comparator valid 3 us after EN fails
+   on the old sequencer and passes on the new one.
+22. **TRIG held high through reset fired a pulse about 2.5 us after RST_N rose.** Cause:
+   the TRIG synchroniser reset to 000, so a high TRIG looked like a rising edge. Fix: it
+   resets to 111, and a TRIG must be seen low after reset before its edge counts (same
+   Icarus run).
+23. **A pin moving at the capture edge could give registers that disagree.** Cause: the
+   region, ZERO and the first state's controls were decoded from the raw pins beside the
+   registers that capture them, and PW falling to 0 at that edge could be accepted with
+   pw_r = 0 (a 256 us phase). Fix: ZERO and the region are registered from code_r one cycle
+   after capture, the controls decode code_r and decay_r only, and PREPARE returns to IDLE
+   when pw_r is 0 (same Icarus run, with pw_r forced to 0 after capture).
