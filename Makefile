@@ -4,13 +4,14 @@
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
 #   make blocks   the blocks' development benches at typical
+#   make layout   the copier's layout, build/copier.gds
 # Nothing built is committed: all of it lands in build/.
 
 ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse blocks layout test test-measure signoff pending clean
 
 all: rtl
 
@@ -45,6 +46,15 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
+
+# ---- the copier drawn in Magic from the kit's device generators ----
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/copier.gds
+build/copier.gds: layout/copier.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/copier.tcl > build/copier_layout.log 2>&1 || { tail -20 build/copier_layout.log; exit 1; }
+	test -f $@ || { tail -20 build/copier_layout.log; exit 1; }
 
 # ---- one pulse at typical ----
 pulse: setup rtl
