@@ -18,6 +18,8 @@
 * Ports (in order):
 *   IN      in    1.8 V  I_DAC = code x 0.9375 uA sourced in; in replication IN = storage gate
 *                        (0.75..1.05 V over corners); in hold parked on a diode at ~0.5 V
+*   INS     in    1.8 V  the diode switches' side of the replication loop (IN to G through INS);
+*                        tied to IN outside the loop bench
 *   OUT     out   5 V    sinks Icp = 2/3 I_DAC (two arrays on) through a 5 V NMOS cascode; 1.5..5.5 V
 *   REP     in    1.8 V logic  high = replicate (all arrays diode-connected at IN)
 *   A_ON B_ON C_ON  in  1.8 V logic  array MA/MB/MC drives OUT
@@ -36,7 +38,7 @@
 * VSS-referred replica, never from VDDH (R3); storage droop of MC <= 0.1 % in 250 us at ff_hot;
 * replication settled to 0.1 LSB; loop phase margin >= 60 deg.
 
-.subckt copier IN OUT REP A_ON B_ON C_ON LEAK_A LEAK_B ZERO REG0 REG1 REG2 REG3 REG4
+.subckt copier IN INS OUT REP A_ON B_ON C_ON LEAK_A LEAK_B ZERO REG0 REG1 REG2 REG3 REG4
 + DECAY0 DECAY1 DECAY2 DECAY3 IS IBC VDD VSS
 
 *---------------------------------------------------------------- control logic
@@ -56,6 +58,16 @@ XILA LEAK_A lab VDD VSS copier_inv
 XILB LEAK_B lbb VDD VSS copier_inv
 XNOR2 LEAK_A LEAK_B lpk VDD VSS copier_nor2
 XILP lpk lpkb VDD VSS copier_inv
+* dump enables, low active: an array that is off while another array drives
+XNAB A_ON B_ON nab VDD VSS copier_nor2
+XNAC A_ON C_ON nac VDD VSS copier_nor2
+XNBC B_ON C_ON nbc VDD VSS copier_nor2
+XNDA A_ON nbc dma VDD VSS copier_nor2
+XNDB B_ON nac dmb VDD VSS copier_nor2
+XNDC C_ON nab dmc VDD VSS copier_nor2
+XIDA dma dmab VDD VSS copier_inv
+XIDB dmb dmbb VDD VSS copier_inv
+XIDC dmc dmcb VDD VSS copier_inv
 XIR0 REG0 reg0b VDD VSS copier_inv
 XIR1 REG1 reg1b VDD VSS copier_inv
 XIR2 REG2 reg2b VDD VSS copier_inv
@@ -79,8 +91,8 @@ XDR dr vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1
 XHR vb5 vb5 yr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/4 of an output cascode at 1 uA
 XYR yr vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode: ~0.6 V at 1 uA, tracks D
 * reservoirs: the region and hold switches draw their gate charge from these nodes
-XCV1 vcas VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MOS cap ~0.5 pF on VCAS
-XCV2 vb5 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap ~0.8 pF on VB5: 5 V gate charge < 20 mV dip
+XCV1 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MOS cap ~0.5 pF, gate on VCAS
+XCV2 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ MOS cap ~15 pF, gate on VB5: two output cascode gates switched on together take ~0.25 pC
 
 *---------------------------------------------------------------- IN park and ZERO
 XPD pk pk VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ park diode, W/L 3: takes a settling DAC (<= 59 uA) below 1.0 V; ~0.5 V at 0.5 uA
@@ -108,9 +120,9 @@ XGHB vhb bonb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XGHC vhc conb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *---------------------------------------------------------------- the three arrays
-XAA IN ga ya vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
-XAB IN gb yb vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
-XAC IN gc yc vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
+XAA IN INS ga ya vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
+XAB IN INS gb yb vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
+XAC IN INS gc yc vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
 * storage: MIM on all three gates (constant C: the decay needs a linear gate ramp). MC's storage is
 * MIM too, not a MOS capacitor: a thin-oxide MOS capacitor with source and drain at VSS draws
 * 1.2 pA (tt) to 7 pA (ff_hot) from its gate in the kit's model, 3..20x the 0.1 % hold budget.
@@ -122,6 +134,16 @@ XHA OUT vha ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80
 XHB OUT vhb yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
 XHC OUT vhc yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
 
+* dump cascodes, gate static on VB5 and the same size as the output cascodes: an array that does
+* not drive keeps Y, and so its memory drain, at the hold voltage. The switch sits in the drain so
+* that no gate charge is drawn from VB5 at a handover.
+XDA nda vb5 ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
+XDB ndb vb5 yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
+XDC ndc vb5 yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
+XSA nda dmab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~60 mV at 20 uA, ss_cold; l=0.35: its ff_hot off-current stays out of Icp
+XSB ndb dmbb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSA
+XSC ndc dmcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSA
+
 *---------------------------------------------------------------- leak
 XSPL IS DECAY0 DECAY1 DECAY2 DECAY3 lk VDD VSS splitter
 XTLA lk ga LEAK_A lab VDD VSS copier_tg wn=0.42 wp=0.42 l=0.5 $ l=0.5: off-current << 5 % of 0.12 nA
@@ -130,7 +152,7 @@ XTLP lk IBC lpk lpkb VDD VSS copier_tg wn=0.42 wp=0.42 l=0.5 $ park the leak on 
 .ends copier
 
 * one array: five memory transistors with their cascodes, replication switches and dummies
-.subckt copier_array IN G Y VC0 VC1 VC2 VC3 VC4 S1 S1B S2 S2B VDD VSS
+.subckt copier_array IN INS G Y VC0 VC1 VC2 VC3 VC4 S1 S1B S2 S2B VDD VSS
 * memory: W/L from the region's geometric-mean current (square law, then fitted at tt with
 * copier_unit): Vov 0.37 V at the mean, 0.30..0.46 V at the ends
 XM0 d0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ REG0, 0.31..0.63 uA: W/L 0.040
@@ -146,7 +168,7 @@ XK3 Y VC3 d3 VSS sky130_fd_pr__nfet_01v8 w=3.56 l=2 ad=1.0324 as=1.0324 pd=7.7 p
 XK4 Y VC4 d4 VSS sky130_fd_pr__nfet_01v8 w=7.37 l=2 ad=2.1373 as=2.1373 pd=15.32 ps=15.32 $ W/L 3.7
 * replication switches (R1: transmission gates)
 XT1 IN Y S1 S1B VDD VSS copier_tg wn=2 wp=4 l=0.15 $ drain switch: <= 20 uA at a few 10 mV drop
-XT2 IN G S2 S2B VDD VSS copier_tg wn=0.84 wp=0.84 l=0.3 $ diode switch: no DC current; l=0.3 for low off-current
+XT2 INS G S2 S2B VDD VSS copier_tg wn=0.84 wp=0.84 l=0.3 $ diode switch: no DC current; l=0.3 for low off-current
 XT2D G G S2B S2 VDD VSS copier_tg wn=0.42 wp=0.42 l=0.3 $ half-size dummy, opposite phase: cancels the switch's channel charge
 .ends copier_array
 

@@ -95,7 +95,7 @@ XBO30 s_cen  cmp_en  VDD VSS kulora_buf
 * ---- analog blocks ----
 XBIAS IREF ib_dac ib_cmp is_spl ib_cp ib_hb VDD VDDH VSS bias
 XDAC  ib_dac dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_en idac VDD VSS dac
-XCP   idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
+XCP   idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 +     dec0 dec1 dec2 dec3 is_spl ib_cp VDD VSS copier
 XHB   icp ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero E1 E2 VDD VDDH VSS hbridge
 XCMP  E1 E2 cmp_en cmp ib_cmp VDD VSS comparator

@@ -77,7 +77,7 @@ RD2 d2s decay2 1k
 RD3 d3s decay3 1k
 
 * ---- DUT
-XDUT in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
+XDUT in in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + decay0 decay1 decay2 decay3 is ibc vdd 0 copier
 
 * ---- load: cascoded PMOS diode of 5 V devices at VDDH (H-bridge input); wells on the measured
