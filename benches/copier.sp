@@ -1,5 +1,9 @@
 copier: held output current against the replicated DAC current, code 48
 
+* OPTIONS
+* Gear integration: trapezoidal rule rings on the extracted OUT node (+-5 uA at 0.1 mV)
+.options method=gear
+
 * PARAMETERS
 .param idac=45u
 
@@ -45,7 +49,7 @@ RD2 lows decay2 1k
 RD3 lows decay3 1k
 
 * DUT
-XDUT in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
+XDUT in in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + decay0 decay1 decay2 decay3 is ibc vdd 0 copier
 
 * H-bridge input as the load: cascoded 5 V PMOS diode, its cascode gate from a 15 uA diode
@@ -59,11 +63,10 @@ RBH vc 0 10Meg
 
 * CONTROL
 .control
-save i(vmeas) i(vin) v(out)
+save i(vmeas) i(vin)
 tran 50n 28.5u 0 0.1u
-meas tran irep find i(vin) at=17u
-meas tran icp find i(vmeas) at=28u
-meas tran vout find v(out) at=28u
+meas tran irep avg i(vin) from=16u to=17u
+meas tran icp avg i(vmeas) from=27.5u to=28.5u
 let err = 100*(icp - 2*irep/3)/(2*irep/3)
 echo "amp_err_pct = $&err"
 .endc

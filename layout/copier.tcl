@@ -7,7 +7,7 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/copier.tcl
 
-set ports {IN OUT REP A_ON B_ON C_ON LEAK_A LEAK_B ZERO REG0 REG1 REG2 REG3 REG4
+set ports {IN INS OUT REP A_ON B_ON C_ON LEAK_A LEAK_B ZERO REG0 REG1 REG2 REG3 REG4
            DECAY0 DECAY1 DECAY2 DECAY3 IS IBC VDD VSS}
 
 # Magic saves a cell under the path it was given, so work inside the build folder.
@@ -71,6 +71,7 @@ proc nor2 {name a b y} {
 hvnmos hv xhr 10 0.5 vb5 vb5 yr
 foreach arr {a b c} {
     hvnmos hv xh$arr 10 0.5 OUT vh$arr y$arr 4
+    hvnmos hv xd$arr 10 0.5 nd$arr vb5 y$arr 4
 }
 
 # memory cascodes: each region's three side by side between dummies
@@ -102,15 +103,16 @@ for {set i 0} {$i < 5} {incr i} {
     dummy m m${i}_dr $wf $l
 }
 
-# storage capacitors, alike and between dummies of the same plate
+# storage capacitors, alike and between dummies of the same plate; the VB5 reservoir beside them
 mim c cdl 26.5 26.5 VSS VSS
 foreach arr {a b c} n {1 2 3} { mim c xc$n 26.5 26.5 g$arr VSS }
 mim c cdr 26.5 26.5 VSS VSS
+nmos c xcv2 22.5 20 VSS vb5 VSS 4
 
 # replication switches of each array
 foreach arr {a b c} {
     tg xt1$arr IN y$arr s1 s1b 2 4 0.15
-    tg xt2$arr IN g$arr s2 s2b 0.84 0.84 0.3
+    tg xt2$arr INS g$arr s2 s2b 0.84 0.84 0.3
     tg xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.3
 }
 
@@ -135,8 +137,7 @@ nmos sw xbm 0.65 8 pb IBC VSS
 nmos sw xcr 0.64 2 vcas vcas dr
 nmos sw xdr 0.42 14 dr vcas VSS
 nmos sw xyr 0.42 17 yr vcas VSS
-nmos sw xcv1 8 8 vcas VSS VSS
-nmos sw xcv2 10 10 vb5 VSS VSS
+nmos sw xcv1 8 8 VSS vcas VSS
 pmos p xp0 4 1 pb pb VDD
 pmos p xp1 4 1 vb5 pb VDD
 pmos p xp2 4 1 vcas pb VDD
@@ -163,6 +164,18 @@ inv xilb LEAK_B lbb
 nor2 xnor2 LEAK_A LEAK_B lpk
 inv xilp lpk lpkb
 for {set i 0} {$i < 5} {incr i} { inv xir$i REG$i reg${i}b }
+
+# dump enables, low active
+nor2 xnab A_ON B_ON nab
+nor2 xnac A_ON C_ON nac
+nor2 xnbc B_ON C_ON nbc
+nor2 xnda A_ON nbc dma
+nor2 xndb B_ON nac dmb
+nor2 xndc C_ON nab dmc
+foreach arr {a b c} {
+    inv xid$arr dm$arr dm${arr}b
+    pmos p xs$arr 2 0.35 nd$arr dm${arr}b VDD
+}
 
 # splitter bit steering: bit k's arm ends at sp_t(14-k)
 for {set k 0} {$k < 4} {incr k} {
