@@ -1,12 +1,3 @@
-# Copier with its three arrays, MIM storage and splitter, drawn from the kit's device generators.
-#
-# Every device sits in a row. Above each row runs a channel of metal3 tracks for the source and
-# drain nets, below it one for the gate and bulk nets, a track a net. Each terminal climbs to its
-# track on metal2 (metal4 from a MIM plate), and a net that lives in more than one channel is joined
-# by a metal4 strap in the spine right of the rows.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/copier.tcl
-
 set ports {IN INS OUT REP A_ON B_ON C_ON LEAK_A LEAK_B ZERO REG0 REG1 REG2 REG3 REG4
            DECAY0 DECAY1 DECAY2 DECAY3 IS IBC VDD VSS}
 
@@ -126,10 +117,12 @@ for {set i 0} {$i < 5} {incr i} {
     tg xtr$i vcas vc$i REG$i reg${i}b 0.42 0.42 0.15
     nmos sw xgr$i 0.42 0.15 vc$i reg${i}b VSS
 }
-foreach arr {a b c} pin {A_ON B_ON C_ON} {
-    tg xth$arr vb5 vh$arr $pin ${arr}onb 0.84 0.84 0.15
-    nmos sw xgh$arr 0.84 0.15 vh$arr ${arr}onb VSS
-}
+tg xtha vb5 vha A_ON aonb 0.84 0.84 0.15
+tg xthb vb5 vhb B_ON bonb 0.84 0.84 0.15
+tg xthc vb5 vhc C_ON conb 0.84 0.84 0.15
+nmos sw xgha 0.84 0.15 vha aonb VSS
+nmos sw xghb 0.84 0.15 vhb bonb VSS
+nmos sw xghc 0.84 0.15 vhc conb VSS
 
 # bias replicas and reservoirs
 nmos sw xbr 1.3 8 IBC IBC VSS
@@ -339,6 +332,9 @@ proc place {name x y} {
 }
 
 # ---------------------------------------------------------------- ROWS AND CHANNELS
+# Above each row runs a channel of metal3 tracks for the source and drain nets, below it one
+# for the gate and bulk nets, a track a net. A terminal climbs to its track on metal2 (metal4
+# from a MIM plate); a net in more than one channel is joined by a metal4 strap right of the rows.
 # nets of each channel, in order of first use. A storage gate's track runs between two VSS
 # tracks (VSS:gate:lo, VSS:gate:hi), and its spine strap between two VSS straps: the drains and
 # the park node next to it swing by 0.3 to 0.4 V as replication ends.

@@ -94,3 +94,21 @@ corner given.
    after 8 us. The same slow start would cost a code-1 phase on the 1 mA range its first
    microseconds after a code-0 pulse or a long idle. Open (signoff/pending): a precharge of
    the mirror's gate to its replica's voltage in PREPARE is the next step.
+
+## copier layout
+21. **Held current 13.7% low on the first extracted copier (tt; limit 5%).** Cause: each net
+   had one metal3 track a channel, run to the metal4 spine right of the rows, so a storage
+   gate's track ran next to an array drain (YA, YB, YC) or the park node for up to 400 um,
+   about 85 fF a pair. Those nodes fall by 0.3 to 0.4 V when replication ends and pulled the
+   gates down by about 25 mV. Fix: every storage-gate track and spine strap runs between two
+   VSS tracks or straps: -0.54% at tt (extracted, `signoff sim signoff/copier.toml copier`).
+22. **1064 capm.11 errors in Magic's DRC (MIM to unrelated metal3 < 1.34 um).** Cause: the
+   five MIM capacitors stood 0.4 um apart, each with its own bottom plate, so every plate was
+   unrelated metal3 to its neighbour. Fix: the bottom plates are one VSS plate of metal3
+   over the whole capacitor row.
+23. **The copier bench read +9.8% at tt (extracted) after the dump cascodes were added.**
+   Cause: the trapezoidal rule rang on the extracted OUT node, +-5 uA at 0.1 mV, and the
+   bench read the current at one time point; its mean (14.83 uA) equalled the current through
+   the output cascode (14.82 uA). Fix: Gear integration, and the held current averaged over
+   1 us: -0.27% (tt), -1.11% (ss_cold), +0.33% (ff_hot), extracted, `signoff run
+   signoff/copier.toml`.
