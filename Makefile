@@ -4,6 +4,7 @@
 #                 signoff/, then the pending list
 #   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
 #   make blocks   the blocks' development benches at typical
+#   make layout   the copier's layout, build/copier.gds
 #   make crossings  each block's bench at the crossings of the supply, temperature and
 #                 process ranges, figures in build/crossings/figures.md
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
@@ -13,7 +14,7 @@ ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks balance crossings test test-measure signoff pending clean
+.PHONY: all setup cells rtl pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
 
@@ -49,6 +50,15 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
 
+# ---- the copier drawn in Magic from the kit's device generators ----
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/copier.gds
+build/copier.gds: layout/copier.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/copier.tcl > build/copier_layout.log 2>&1 || { tail -20 build/copier_layout.log; exit 1; }
+	test -f $@ || { tail -20 build/copier_layout.log; exit 1; }
+
 # ---- one pulse at typical ----
 pulse: setup rtl
 	$(PY) benches/pulse.py
@@ -76,7 +86,7 @@ test-measure: setup
 	$(PY) -m pytest -q tests
 	for t in tests/*.test; do tclsh $$t || exit 1; done
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || exit 1; \
