@@ -204,7 +204,9 @@ module sequencer
             S_IDLE: ;
             S_PREPARE:   begin o.busy = 1; o.dac_en = 1; end
             S_REPLICATE: begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.rep = 1; end
-            S_WARM_C:    begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_dump = 1; end
+            // the DAC stays on for the first hold cycle: IN must not fall while the
+            // diode switches are still opening
+            S_WARM_C:    begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.a_on = 1; o.c_on = 1; o.src_dump = 1; end
             S_MBB_C:     begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_e2 = 1; end
             S_CATHODIC:  begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_e2 = 1;
                                o.snk_e2 = 0; o.leak_a = (dk != 4'd0); end
@@ -212,7 +214,7 @@ module sequencer
                 o.busy = 1; o.src_dump = 1; o.snk_e2 = 0; o.dac_en = 1;
                 if (n >= 8'(INTER_CYC - INTER_REP)) begin o.dac_d = c; o.rep = 1; end
             end
-            S_WARM_A:    begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_dump = 1; o.snk_e2 = 0; end
+            S_WARM_A:    begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.b_on = 1; o.c_on = 1; o.src_dump = 1; o.snk_e2 = 0; end
             S_MBB_A:     begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1; o.snk_e2 = 0; end
             S_ANODIC:    begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1;
                                o.snk_e1 = 0; o.leak_b = (dk != 4'd0); end

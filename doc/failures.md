@@ -130,3 +130,12 @@ corner given.
    the output cascode (14.82 uA). Fix: Gear integration, and the held current averaged over
    1 us: -0.27% (tt), -1.11% (ss_cold), +0.33% (ff_hot), extracted, `signoff run
    signoff/copier.toml`.
+
+## channel with the extracted copier
+27. **The cathodic phase started 11.5% low at tt with the extracted copier (schematic
+   -1.0%).** Cause: the sequencer turned the DAC off at the same clock edge that ended the
+   replication. With the extracted wiring the copier's switch controls take about 10 ns, so
+   IN fell while the diode switches were still closing and all three storage gates followed
+   it down by 21 mV. Fix: the DAC stays on through WARM_C and WARM_A, the first hold cycle,
+   and its current goes to the IN park while the gates are released: -3.8% (extracted, tt,
+   a 150 us cut of the channel bench), gates within 1.7 mV of their replicated value.
