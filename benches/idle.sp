@@ -1,47 +1,60 @@
 kulora idle: output current at code 0 right after a code-63 pulse
-* Row: leakage (idle.iout_na), at 70 C.
-* The real sequencer runs two pulses on the 1 mA range with PW = 100 us: CODE 63, then,
-* as soon as BUSY falls (TRIG is a 4 us pulse train that the sequencer ignores while busy),
-* CODE 0. The output mirror's gate and the copier's storage gates still carry the first
-* pulse's charge when the code-0 pulse starts. The figure is the largest magnitude of the
-* mean load current over the first 5 us and over the whole of the code-0 pulse's
-* cathodic and anodic phases (each phase from its sink opening to PW later), in nA:
-* a mean over at least 5 us, so that the ns charge of a switching edge is not read as
-* output current.
+
+* INCLUDE
 .include benches/top_common.inc
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
+
+* SOURCES
+* TRIG every 4 us from 5 us: the code-63 pulse is accepted at 7.5 us, and the code-0 pulse
+* at the first rise after BUSY falls, while the output mirror's gate and the copier's
+* storage gates still carry the first pulse's charge.
 VTRG trg_s 0 pulse(0 {vdd} 5u 5n 5n 2u 4u)
 RTRG trg_s trig 1k
-* CODE 63 until 12 us (the first pulse is accepted at 7.5 us), then 0
+
+* CODE 63 and PW 20 (00010100) until 12 us, then CODE 0 and PW 100 (01100100)
 VCODE code_s 0 pwl(0 {vdd} 12u {vdd} 12.005u 0)
+VPW pw_s 0 pwl(0 0 12u 0 12.005u {vdd})
 RC5 code_s c5 1k
 RC4 code_s c4 1k
 RC3 code_s c3 1k
 RC2 code_s c2 1k
 RC1 code_s c1 1k
 RC0 code_s c0 1k
-* RANGE 1, DECAY 0, PW = 100 = 01100100
+
+RP7 lo_s p7 1k
+RP6 pw_s p6 1k
+RP5 pw_s p5 1k
+RP4 code_s p4 1k
+RP3 lo_s p3 1k
+RP2 hi_s p2 1k
+RP1 lo_s p1 1k
+RP0 lo_s p0 1k
+
+* RANGE 1, DECAY 0
 RRG hi_s rng 1k
 RK3 lo_s k3 1k
 RK2 lo_s k2 1k
 RK1 lo_s k1 1k
 RK0 lo_s k0 1k
-RP7 lo_s p7 1k
-RP6 hi_s p6 1k
-RP5 hi_s p5 1k
-RP4 lo_s p4 1k
-RP3 lo_s p3 1k
-RP2 hi_s p2 1k
-RP1 lo_s p1 1k
-RP0 lo_s p0 1k
-* bench load
+
+* LOAD
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
-.save v(busy) v(xdut.snk_e1) v(xdut.snk_e2) i(vload)
+
+* SAVES
+.save v(busy) v(xdut.snk_e2) v(xdut.snk_e1) i(vload)
+
+* CONTROL
+* Each phase of the code-0 pulse runs from its sink opening to PW later. The figure is the
+* largest mean load current over its first 5 us or over the whole phase: a mean, so that
+* the charge of a switching edge is not read as output current.
+* XSPICE cuts trtol to 1 for the sequencer's model; the clock's edges are breakpoints in
+* any case, so xtrtol restores the default (doc/failures.md, 22).
 .control
-tran 50n 760u 0 0.1u
+set xtrtol=7
+tran 50n 420u 0 0.1u
 meas tran tb2 when v(busy)=0.9 rise=2 td=1u
 meas tran tc0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb2
 meas tran ta0 when v(xdut.snk_e1)=0.9 fall=1 td=$&tb2

@@ -1,20 +1,19 @@
 kulora linearity: output current of codes 0..63 at the electrode pins, decay off
-* Rows: inl_100u, dnl_100u, inl_1m, dnl_1m and their stretch rows (linearity.inl_lsb,
-* linearity.dnl_lsb); {range_ma} picks the range (0.1 or 1).
-* The top cell runs with a bench driver (benches/drivers/lin_driver.sv) in the sequencer's
-* place: it steps CODE 0..63 in rising order from its own timing, with no clock: PREPARE
-* 4 us, then each code REPLICATE (16 us for codes 0..2 as the sequencer, 5 us after) and
-* READ (8 us for codes 0..2, 2 us after) with arrays A + C driving, the source steered to E2
-* throughout; BUSY is high during each READ. CLK is held low. E2 reads into a bench source
-* at VDDH - 2 V (the rail minus the load voltage at 2 V), E1 into 0 V. benches/measure.py
-* (post) averages I(VREAD) over the last microsecond of each READ and prints the end-point
-* INL and DNL in LSB: inl_lsb = max |INL|, dnl_lsb = max |DNL|, and dnl1_lsb, the step from
-* code 0 to code 1.
 
+* INCLUDE
+* The top cell with the bench driver (benches/drivers/lin_driver.sv) in the sequencer's place.
 .include benches/top_common.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
+
+* OPTIONS
+* The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
+* them by about 1 mV, 0.2 LSB of scatter from code to code (doc/failures.md, 18).
+.option reltol=1e-4
+
+* SOURCES
 VRG rg_s 0 {(range_ma > 0.5) ? vdd : 0}
 RRG rg_s rng 1k
+
 * inputs the driver ignores, the clock among them, held low through 1 kOhm
 RCLK lo_s clk 1k
 RTRG lo_s trig 1k
@@ -37,19 +36,23 @@ RP2 lo_s p2 1k
 RP1 lo_s p1 1k
 RP0 lo_s p0 1k
 
-
-* the electrodes read into bench sources
+* LOAD
+* E2 reads into the rail minus the load voltage at 2 V, E1 into 0 V
 VREAD e2 0 {vddh - 2}
 VE1 e1 0 0
 
-* The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
-* them by about 1 mV, 0.2 LSB of scatter from code to code (doc/failures.md, 18).
-.option reltol=1e-4
+* SAVES
 .save i(vread) v(busy)
+
+* CONTROL
+* XSPICE cuts trtol from 7 to 1 whenever the deck holds a digital model, which doubles the
+* time points at every edge. The driver's edges are breakpoints in any case, so xtrtol
+* restores the default: levels within 0.015 LSB of trtol 1 (doc/failures.md, 22).
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 50n 510u 0 0.2u
+tran 50n 485u 0 0.2u
 wrdata lin.txt i(vread) v(busy)
 .endc
 .end

@@ -50,6 +50,16 @@ XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ min L: logic
 .ends hb_nor2
 
+* 1.8 V three-input NOR (logic helper)
+.subckt hb_nor3 A B C Y VDD VSS
+XP1 m1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series triple: 3x width
+XP2 m2 B m1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP3 Y C m2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends hb_nor3
+
 * Level shifter 1.8 V -> VDDH: OUT follows A, OUTB is its complement; no static current.
 .subckt hb_ls A OUT OUTB VDD VDDH VSS
 XI A AB VDD VSS hb_inv18
@@ -132,6 +142,21 @@ XSWA MOFFB GA IN VDD VDDH VSS hb_sw
 XSWR ENR GR IN VDD VDDH VSS hb_sw
 Cw_gr GR VDDH 20f $ estimated wire load
 Cw_ga GA VDDH 5f $ estimated wire load
+
+* MIRROR GATE PRECHARGE
+* While every SRC is low the gate is pulled to where XMI carries about 0.4 uA, just under
+* code 1's 0.625 uA, so a pulse after code 0 or a long idle does not slew 7 pF from VDDH on
+* code 1's own current. XPD follows two diode drops (XRP, XFP) under VDDH: it pulls hard
+* while the gate is high and stops where XMI and XPD carry equal currents.
+XPRE SRC_E1 SRC_E2 SRC_DUMP pre VDD VSS hb_nor3
+XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/32 of XMB: I2 about 0.47 uA
+XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS vclamp nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I2 through the replica stack
+XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one mirror unit: half of XMI, so XMI carries 2 I2 at vrep
+XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source, as XPD
+XPD pdrain vclamp IN IN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of XFP: XMI settles at I2 sqrt(2 x 1/4), 0.7 I2
+XPS pdrain pre VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drain: little charge taken from IN as it turns off
+Cw_pre vclamp VSS 10f $ estimated wire load
 
 * Steering lines: at VC = that cascode on, at VDDH = off. Segment 0 and segments 1..9 have their
 * own lines, so on the 100 uA range only segment 0's lines move: a tenth of the charge into VC and
