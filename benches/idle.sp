@@ -50,10 +50,7 @@ CLOAD nc e1 240n
 * Each phase of the code-0 pulse runs from its sink opening to PW later. The figure is the
 * largest mean load current over its first 5 us or over the whole phase: a mean, so that
 * the charge of a switching edge is not read as output current.
-* XSPICE cuts trtol to 1 for the sequencer's model; the clock's edges are breakpoints in
-* any case, so xtrtol restores the default (doc/failures.md, 22).
 .control
-set xtrtol=7
 tran 50n 420u 0 0.1u
 meas tran tb2 when v(busy)=0.9 rise=2 td=1u
 meas tran tc0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb2

@@ -8,7 +8,7 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 * OPTIONS
 * The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
 * them by about 1 mV, 0.2 LSB of scatter from code to code (doc/failures.md, 18).
-.option reltol=1e-4
+.option reltol=1e-4 method=gear
 
 * SOURCES
 VRG rg_s 0 {(range_ma > 0.5) ? vdd : 0}
@@ -47,7 +47,9 @@ VE1 e1 0 0
 * CONTROL
 * XSPICE cuts trtol from 7 to 1 whenever the deck holds a digital model, which doubles the
 * time points at every edge. The driver's edges are breakpoints in any case, so xtrtol
-* restores the default: levels within 0.015 LSB of trtol 1 (doc/failures.md, 22).
+* restores the default. With trtol 7 the trapezoidal rule rings from point to point in
+* I(VREAD) on the 100 uA range (0.19 LSB at one code), so the bench integrates with gear
+* (doc/failures.md, 22).
 .control
 set xtrtol=7
 set wr_singlescale

@@ -97,28 +97,36 @@ corner given.
 21. **Code 1 after code 0 on the 1 mA range, attempt 2: a precharge of the mirror's gate.**
    The H-bridge pulls the gate of its output mirror, whenever the source is off (every SRC
    low), to where the input diode XMI carries about 0.4 uA, just under code 1's 0.625 uA.
-   The pull-down is a PMOS follower whose gate sits two replica diode drops under VDDH, so it
-   pulls hard while the gate is far up and stops where the replica says. MOFF still parks the
-   segments at VDDH during code 0, and the precharge never turns the mirror on. When MOFF
-   falls in PREPARE the 7 pF come within 40 mV of the target in 1 us, and every code then starts just
-   above its operating point. A first sizing (follower half its replica) settled 0.9 mV from
-   code 1's point at tt, too close to survive mismatch: the follower went to a quarter, 17 mV
-   above at tt and 13 mV at ss_cold. The linearity bench's driver turns the source off in
-   the replication of codes 0 to 2, as a pulse does, or the precharge would never act there.
-   Figures (schematic, nominal, `signoff sim`): code 0 to code 1 step 0.008 LSB at tt and
-   ss_cold (was -0.38 and -0.84), INL 0.041 and 0.074 LSB, DNL 0.036 and 0.033 LSB on the
-   1 mA range; the new row code1_start (a code-1 pulse after a code-0 pulse) reads +0.54 %
-   at tt and +0.02 % at ss_cold.
+   The pull-down is a PMOS follower whose gate sits two replica diode drops under VDDH, so
+   it pulls hard while the gate is far up and stops where the replica says. MOFF still parks
+   the segments at VDDH during code 0, and the precharge never turns the mirror on. When
+   MOFF falls in PREPARE the 7 pF come within 40 mV of the target in 1 us, and every code
+   then starts just above its operating point. A first sizing (follower half its replica)
+   settled 0.9 mV from code 1's point at tt, too close to survive mismatch: the follower
+   went to a quarter, 17 mV above at tt and 13 mV at ss_cold. The linearity bench's driver
+   turns the source off in the replication of codes 0 to 2, as a pulse does, or the
+   precharge would never act there.
+   Figures (schematic, `signoff sim`, 1 mA range): the step from code 0 to code 1 reads
+   0.001 LSB at tt and 0.004 LSB at ss_cold without mismatch (was -0.38 and -0.84), INL
+   0.038 and 0.059 LSB, DNL 0.039 and 0.042 LSB; with mismatch samples 1 and 2 at ss_cold
+   the step is 0.010 to 0.021 LSB, INL 0.18 to 0.24 LSB and DNL 0.10 to 0.11 LSB. The new
+   row code1_start (a code-1 pulse after a code-0 pulse) reads +0.54 % at tt, +0.02 % at
+   ss_cold and +2.26 % at ff_hot.
 22. **CI over its time budget (257 CPU-minutes, 232 of them the 60 linearity runs).**
    Cause: at every edge of the linearity driver the simulator spent about 145 time points,
-   most of them in the first 4 ns, and the log said why: XSPICE cuts the truncation-error
-   tolerance trtol from 7 to 1 for the whole circuit as soon as the deck holds a digital
-   model. Fix: the benches with a d_cosim model set `xtrtol=7`, which gives the analog
-   circuit its default back. Its edges are breakpoints of the driver or the clock in any
-   case. On one linearity run (tt, nominal) the points went from 22,894 to 13,141 and the
-   levels moved by at most 0.013 LSB. The linearity bench also reads codes 0 to 2 for 2 to
-   4 us instead of 8, and replicates code 0 for 5 us instead of 16, which the precharge of
-   fix 21 allows. Against the bench as it was (same circuit and seed, codes 1 and 2 read for
-   8 us, trtol 1) every level is within 0.015 LSB at tt and 0.012 LSB at ss_cold, and the
-   INL within 0.021 and 0.022 LSB. reltol 1e-3 (with bypass off) was tried as well and moved
-   the INL by 0.085 LSB, so the bench keeps 1e-4.
+   most of them in the first 4 ns, because XSPICE cuts the truncation-error tolerance trtol
+   from 7 to 1 for the whole circuit as soon as a deck holds a digital model. Setting
+   `xtrtol=7` alone took a run from 22,894 to 13,141 points, but with the trapezoidal rule
+   I(VREAD) then rang from point to point on the 100 uA range and code 2 read 0.19 LSB
+   low. Fix: the linearity bench sets `xtrtol=7` and integrates with gear. It also reads
+   codes 0 to 2 for 2 to 4 us instead of 8, and replicates code 0 for 5 us instead of 16,
+   which the precharge of fix 21 allows. Against the bench's old timing and trtol on the
+   same circuit with gear, every level of the 100 uA range is within 0.008 LSB at tt and
+   0.012 LSB at ss_cold, and the INL within 0.003 LSB.
+   Against the bench as it was (trapezoidal, trtol 1) the levels are within 0.016 LSB on
+   the 1 mA range at tt and ss_cold, and within 0.055 and 0.075 LSB on the 100 uA range,
+   where the old bench's own ringing put its INL at 0.10 and 0.11 LSB against 0.04 and
+   0.06 with gear. reltol 1e-3 (with bypass off) moved the INL by 0.085 LSB, so the bench
+   keeps 1e-4. The idle bench read 21.4 nA instead of 16.5 nA with `xtrtol=7`, so the
+   benches with the clock keep trtol 1: the idle bench is shortened by its first pulse
+   (PW 20 us instead of 100) and by ending at the code-0 pulse's anodic phase.
