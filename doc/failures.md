@@ -130,7 +130,7 @@ corner given.
    keeps 1e-4. The idle bench read 21.4 nA instead of 16.5 nA with `xtrtol=7`, so the
    benches with the clock keep trtol 1: the idle bench is shortened by its first pulse
    (PW 20 us instead of 100) and by ending at the code-0 pulse's anodic phase.
-   CPU time of one run, schematic, with at most two other runs on the machine: linearity
+   CPU time of one run, schematic, on the shared machine (load 2 to 5 of 8 cores): linearity
    85 to 100 s at tt, ss_cold and ff_hot (was 105 s at tt and 118 s at ss_cold), idle 72
    to 83 s (was 148 s at tt). Flatness (about 30 s a run, 4 runs at tt and ss_cold) and
    the channel runs (about 65 s) were inside their budgets and are unchanged.
