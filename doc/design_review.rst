@@ -1,38 +1,74 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each checked here by the shortest
-simulation or reading that shows it, and kept where it held for the plan.
+The plan was read by reviewers who had no part in it (findings R1 to R11), and the first
+channel as built was read again in its netlists and in whole-channel runs (findings F1 to
+F10). P1 and P2 are cases found while building the first channel. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures name their run: "signoff run" is `signoff run signoff/kulora.toml` on a clean clone,
+and "schematic" or "extracted" says which copier the channel benches simulated.
 
-1. Replication at code 1 could not charge the storage gates in 4 us
---------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
 
-Held for the plan. After reset or a code-0 pulse the storage gates sit at VSS; code 1 gives
-0.94 uA to the three arrays, 0.31 uA each into about 2.3 pF (1.4 pF MIM and the memory gate),
-which needs several microseconds to reach the memory's threshold plus overdrive. A 4 us
-replication left the cathodic phase nearly empty while the interphase replication
-(continuing from there) filled the anodic one.
-
-Fix: REPLICATE lasts 16 us (rtl/sequencer.sv), and the interphase replicates in its last
-16 us. The copier's development bench (benches/blocks/copier_unit.sp) lands code 1 from VSS
-within -0.03 LSB after 16 us at tt. The linearity bench runs code 1 directly after code 0
-with the sequencer's 16 us (benches/drivers/lin_driver.sv), and the project's row
-code1_from_zero holds that step: on the 100 uA range it reads -0.08..+0.27 LSB over the
-corners and 10 mismatch samples (schematic, signoff run). On the 1 mA range the same step
-reads -0.46 LSB at tt and -0.88 LSB at ss_cold, for another cause: the ten-segment output
-mirror's gate, held at VDDH during code 0, comes down too slowly on code 1's current. That
-miss stands in signoff/pending.
-
-2. Code 0 soon after a pulse could exceed 50 nA through the output mirror's gate
---------------------------------------------------------------------------------
-
-Held for the plan. Grounding the copier's gates stops the mirror's input current, but the
-PMOS mirror's gate (a few pF) then discharges only through its own diode, so tens of
-microseconds after a large pulse it still carries nanoamps, which the 1:25 mirror multiplies.
-
-Fix: while the registered code is 0, the sequencer's ZERO output holds the copier's storage
-gates at VSS and, on the H-bridge's MOFF pin, switches every output segment's gate to VDDH,
-from the accepted TRIG on (cells/hbridge.spice). The idle bench (benches/idle.sp) runs its
-code-0 pulse as soon as BUSY falls after a code-63 pulse, at 70 C, and reads the mean load
-current over the first 5 us and the whole of each phase: the leakage row holds the case,
-16.5 to 17.3 nA over the three corners (limit 50 nA) (schematic, signoff run).
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - ss_cold: an NMOS replication switch has about 0.6 V of Vgs against a 0.75 V threshold, about 1 MOhm, loop phase margin about 20 deg
+     - high
+     - transmission-gate replication and dummy switches (cells/copier.spice)
+     - replication_pm at every corner (benches/loop.sp); linearity rows at ss_cold
+   * - R2
+     - four regions span 31:1 against 63:1; code 63 needs 0.66 V of overdrive
+     - high
+     - five one-hot regions, decoded in rtl/kulora_pkg.sv
+     - linearity rows (INL, DNL at the region boundaries) at every corner
+   * - R3
+     - the DAC node and the copier's X node leave their window at ss_cold and ff_hot; a VDDH-referred 5 V cascode gives a saw-tooth INL
+     - high
+     - the copier's 5 V cascodes take their gate from a VSS-referred replica (VB5)
+     - linearity and compliance rows at ss_cold and ff_hot
+   * - R4
+     - a cold output stage starves the first 0.2 to 0.5 us of each phase
+     - high
+     - a dump path warms the mirror for 1 us before each phase (WARM_C, WARM_A); 29.6 pF MIM reservoir on VC
+     - function_tt and function (first 5 us of the cathodic phase)
+   * - R5
+     - the DAC restarts inside replication, so the two phases copy different currents
+     - medium
+     - PREPARE (4 us) before REPLICATE; the DAC starts 2 us before the interphase replication
+     - function_tt, residual
+   * - R6
+     - inputs changed while busy change the pulse (CODE 48 to 24 leaves about 150 mV)
+     - high
+     - CODE, RANGE, DECAY and PW are registered on an accepted TRIG; the blocks see only the registers
+     - inputs_registered and inputs_registered_residual (benches/channel_change.sp)
+   * - R7
+     - a comparator that never flips gives 64 pulses, about 100 mV
+     - medium
+     - at most 16 pulses; comparator on through BALANCE; two agreeing reads through a two-flop synchroniser
+     - residual at every corner; the stuck-comparator case of the logic bench is pending
+   * - R8
+     - an electrode driven below VSS at a handover (-0.3 V to -1 V)
+     - high
+     - make before break at every handover; the comparator's inner inputs at VSS while open
+     - electrode_min (channel.emin_v >= -0.3 V) at every corner
+   * - R9
+     - a stopped clock or an upset state leaves DC into the electrode
+     - medium
+     - illegal states decode to IDLE; a clock-independent time-out is beyond the specification
+     - the illegal-state case of the logic bench is pending
+   * - R10
+     - a compliance bench without the DAC would need an ideal current source
+     - medium
+     - every bench that replicates holds the DAC
+     - the bench decks (benches/)
+   * - R11
+     - code 63 does not fit a rising load; 60 linearity runs exceed the CI time
+     - medium
+     - each code reads into a bench source at VDDH - 2 V; each bench has a CPU budget
+     - headroom row; the wall and CPU time that .ci/run prints

@@ -11,19 +11,24 @@ set runs {
 }
 
 # FIGURES OF ONE BENCH AT ONE CORNER
-# signoff sim prints "BENCH CORNER: name=value, ..." for each run; a run that printed no
-# such line, or whose command failed, is recorded as failed.
+# Every "name = number" line of the run's log; a failed command or a log without figures
+# is recorded as failed.
 proc run_one {config bench corner} {
-    set command [list signoff sim $config $bench --corner $corner --out build/crossings/$bench.$corner]
+    set folder build/crossings/$bench.$corner
+    set command [list signoff sim $config $bench --corner $corner --out $folder]
     if {[catch {exec {*}$command 2>@1} output]} {
         return [list $command failed [lindex [split [string trim $output] \n] end]]
     }
-    foreach line [split $output \n] {
-        if {[regexp "^$bench $corner: (.*)$" $line -> figures]} {
-            return [list $command ran $figures]
-        }
+    set log [file join $folder spec $bench $corner run.log]
+    if {![file isfile $log]} { return [list $command failed "no run log"] }
+    set fh [open $log]
+    set figures {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { lappend figures "$name = $value" }
     }
-    return [list $command failed "no figures printed"]
+    close $fh
+    if {[llength $figures] == 0} { return [list $command failed "no figures printed"] }
+    return [list $command ran [join $figures ", "]]
 }
 
 set out [lindex $argv 0]

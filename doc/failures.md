@@ -94,19 +94,59 @@ corner given.
    after 8 us. The same slow start would cost a code-1 phase on the 1 mA range its first
    microseconds after a code-0 pulse or a long idle. Open (signoff/pending): a precharge of
    the mirror's gate to its replica's voltage in PREPARE is the next step.
+21. **Code 1 after code 0 on the 1 mA range, attempt 2: a precharge of the mirror's gate.**
+   The H-bridge pulls the gate of its output mirror, whenever the source is off (every SRC
+   low), to where the input diode XMI carries about 0.4 uA, just under code 1's 0.625 uA.
+   The pull-down is a PMOS follower whose gate sits two replica diode drops under VDDH, so
+   it pulls hard while the gate is far up and stops where the replica says. MOFF still parks
+   the segments at VDDH during code 0, and the precharge never turns the mirror on. When
+   MOFF falls in PREPARE the 7 pF come within 40 mV of the target in 1 us, and every code
+   then starts just above its operating point. A first sizing (follower half its replica)
+   settled 0.9 mV from code 1's point at tt, too close to survive mismatch: the follower
+   went to a quarter, 17 mV above at tt and 13 mV at ss_cold. The linearity bench's driver
+   turns the source off in the replication of codes 0 to 2, as a pulse does, or the
+   precharge would never act there.
+   Figures (schematic, `signoff sim`, 1 mA range): the step from code 0 to code 1 reads
+   0.001 LSB at tt and 0.004 LSB at ss_cold without mismatch (was -0.38 and -0.84), INL
+   0.038 and 0.059 LSB, DNL 0.039 and 0.042 LSB; with mismatch samples 1 and 2 at ss_cold
+   the step is 0.010 to 0.021 LSB, INL 0.18 to 0.24 LSB and DNL 0.10 to 0.11 LSB. The new
+   row code1_start (a code-1 pulse after a code-0 pulse) reads +0.54 % at tt, +0.02 % at
+   ss_cold and +2.26 % at ff_hot.
+22. **CI over its time budget (257 CPU-minutes, 232 of them the 60 linearity runs).**
+   Cause: at every edge of the linearity driver the simulator spent about 145 time points,
+   most of them in the first 4 ns, because XSPICE cuts the truncation-error tolerance trtol
+   from 7 to 1 for the whole circuit as soon as a deck holds a digital model. Setting
+   `xtrtol=7` alone took a run from 22,894 to 13,141 points, but with the trapezoidal rule
+   I(VREAD) then rang from point to point on the 100 uA range and code 2 read 0.19 LSB
+   low. Fix: the linearity bench sets `xtrtol=7` and integrates with gear. It also reads
+   codes 0 to 2 for 2 to 4 us instead of 8, and replicates code 0 for 5 us instead of 16,
+   which the precharge of fix 21 allows. Against the bench's old timing and trtol on the
+   same circuit with gear, every level of the 100 uA range is within 0.008 LSB at tt and
+   0.012 LSB at ss_cold, and the INL within 0.003 LSB.
+   Against the bench as it was (trapezoidal, trtol 1) the levels are within 0.016 LSB on
+   the 1 mA range at tt and ss_cold, and within 0.055 and 0.075 LSB on the 100 uA range,
+   where the old bench's own ringing put its INL at 0.10 and 0.11 LSB against 0.04 and
+   0.06 with gear. reltol 1e-3 (with bypass off) moved the INL by 0.085 LSB, so the bench
+   keeps 1e-4. The idle bench read 21.4 nA instead of 16.5 nA with `xtrtol=7`, so the
+   benches with the clock keep trtol 1: the idle bench is shortened by its first pulse
+   (PW 20 us instead of 100) and by ending at the code-0 pulse's anodic phase.
+   CPU time of one run, schematic, on the shared machine (load 2 to 5 of 8 cores): linearity
+   85 to 100 s at tt, ss_cold and ff_hot (was 105 s at tt and 118 s at ss_cold), idle 72
+   to 83 s (was 148 s at tt). Flatness (about 30 s a run, 4 runs at tt and ss_cold) and
+   the channel runs (about 65 s) were inside their budgets and are unchanged.
 
 ## sequencer
-21. **Balance read the comparator 2 and 3 us after enabling it.** Cause: the two
+23. **Balance read the comparator 2 and 3 us after enabling it.** Cause: the two
    synchroniser flops count inside SETTLE_CYC, so with a comparator valid only 3 us after
    EN the first two reads could agree on a stale low and pulse the wrong way. Fix: the
    first read waits SETTLE_CYC + 1 cycles (READ_FROM), so the first sample read is taken
    4 us after enable. A self-checking Icarus run with a comparator valid 3 us after EN fails
    on the old sequencer and passes on the new one.
-22. **TRIG held high through reset fired a pulse about 2.5 us after RST_N rose.** Cause:
+24. **TRIG held high through reset fired a pulse about 2.5 us after RST_N rose.** Cause:
    the TRIG synchroniser reset to 000, so a high TRIG looked like a rising edge. Fix: it
    resets to 111, and a TRIG must be seen low after reset before its edge counts (same
    Icarus run).
-23. **A pin moving at the capture edge could give registers that disagree.** Cause: the
+25. **A pin moving at the capture edge could give registers that disagree.** Cause: the
    region, ZERO and the first state's controls were decoded from the raw pins beside the
    registers that capture them, and PW falling to 0 at that edge could be accepted with
    pw_r = 0 (a 256 us phase). Fix: ZERO and the region are registered from code_r one cycle
@@ -114,17 +154,17 @@ corner given.
    when pw_r is 0 (same Icarus run, with pw_r forced to 0 after capture).
 
 ## copier layout
-24. **Held current 13.7% low on the first extracted copier (tt; limit 5%).** Cause: each net
+26. **Held current 13.7% low on the first extracted copier (tt; limit 5%).** Cause: each net
    had one metal3 track a channel, run to the metal4 spine right of the rows, so a storage
    gate's track ran next to an array drain (YA, YB, YC) or the park node for up to 400 um,
    about 85 fF a pair. Those nodes fall by 0.3 to 0.4 V when replication ends and pulled the
    gates down by about 25 mV. Fix: every storage-gate track and spine strap runs between two
    VSS tracks or straps: -0.54% at tt (extracted, `signoff sim signoff/copier.toml copier`).
-25. **1064 capm.11 errors in Magic's DRC (MIM to unrelated metal3 < 1.34 um).** Cause: the
+27. **1064 capm.11 errors in Magic's DRC (MIM to unrelated metal3 < 1.34 um).** Cause: the
    five MIM capacitors stood 0.4 um apart, each with its own bottom plate, so every plate was
    unrelated metal3 to its neighbour. Fix: the bottom plates are one VSS plate of metal3
    over the whole capacitor row.
-26. **The copier bench read +9.8% at tt (extracted) after the dump cascodes were added.**
+28. **The copier bench read +9.8% at tt (extracted) after the dump cascodes were added.**
    Cause: the trapezoidal rule rang on the extracted OUT node, +-5 uA at 0.1 mV, and the
    bench read the current at one time point; its mean (14.83 uA) equalled the current through
    the output cascode (14.82 uA). Fix: Gear integration, and the held current averaged over
@@ -132,7 +172,7 @@ corner given.
    signoff/copier.toml`.
 
 ## channel with the extracted copier
-27. **The cathodic phase started 11.5% low at tt with the extracted copier (schematic
+29. **The cathodic phase started 11.5% low at tt with the extracted copier (schematic
    -1.0%).** Cause: the sequencer turned the DAC off at the same clock edge that ended the
    replication. With the extracted wiring the copier's switch controls take about 10 ns, so
    IN fell while the diode switches were still closing and all three storage gates followed
