@@ -15,17 +15,31 @@ proc u {microns} { return [expr {int(round($microns * 200))}] }
 
 set trackw 80                  ;# metal3 track, 0.4 um
 set trackp 140                 ;# 0.3 um space
-set spinep 160                 ;# metal4 spine, 0.4 um wide and apart
+set trackend 100               ;# space between two tracks in line
+set strapp 160                 ;# metal4 straps, 0.4 um wide and apart
 set devgap [u 0.4]
+set mixgap [u 1.2]             ;# between devices of different wells
 set chgap  [u 1.0]
+set capgap [u 2.0]             ;# MIM plate to the nearest track (capm.11)
+set xvss [u -1.0]              ;# supply straps left of the rows
+set xvdd [u -2.0]
 
 # ---------------------------------------------------------------- DEVICE TABLE
+# Devices are placed cluster by cluster; a cluster starts in every row it uses at the same x,
+# so a block's switches, logic and devices line up across the rows.
 set rows {}
+set clusters {}
+proc cluster {name} {
+    global clusters current
+    lappend clusters $name
+    set current $name
+}
 proc dev {row name type params nets} {
-    global rows devs order
+    global rows devs order current members
     if {[lsearch $rows $row] < 0} { lappend rows $row }
     dict set devs $name [dict create row $row type $type params $params nets $nets]
     dict lappend order $row $name
+    dict lappend members $current $name
 }
 
 proc nmos {row name w l d g s {nf 1}} {
@@ -42,143 +56,26 @@ proc mim {row name w l top bottom} {
 }
 proc dummy {row name w l} { nmos $row $name $w $l VSS VSS VSS }
 
-# the schematic's small cells, N half in row sw (or lg), P half in row p
-proc tg {name x y en enb wn wp l {nrow sw}} {
+# the schematic's small cells, N and P halves in the given rows
+proc tg {name x y en enb wn wp l nrow prow} {
     nmos $nrow ${name}_n $wn $l $x $en $y
-    pmos p ${name}_p $wp $l $x $enb $y
+    pmos $prow ${name}_p $wp $l $x $enb $y
 }
-proc inv {name a y {l 0.15}} {
-    nmos lg ${name}_n 0.42 $l $y $a VSS
-    pmos p ${name}_p 0.84 $l $y $a VDD
+proc inv {name a y nrow prow {l 0.15}} {
+    nmos $nrow ${name}_n 0.42 $l $y $a VSS
+    pmos $prow ${name}_p 0.84 $l $y $a VDD
 }
-proc nor2 {name a b y} {
-    nmos lg ${name}_na 0.42 0.15 $y $a VSS
-    nmos lg ${name}_nb 0.42 0.15 $y $b VSS
-    pmos p ${name}_pa 1.68 0.15 ${name}_m $a VDD
-    pmos p ${name}_pb 1.68 0.15 $y $b ${name}_m
-}
-
-# 5 V output cascodes and their replica
-hvnmos hv xhr 10 0.5 vb5 vb5 yr
-foreach arr {a b c} {
-    hvnmos hv xh$arr 10 0.5 OUT vh$arr y$arr 4
-    hvnmos hv xd$arr 10 0.5 nd$arr vb5 y$arr 4
+proc nor2 {name a b y nrow prow} {
+    nmos $nrow ${name}_na 0.42 0.15 $y $a VSS
+    nmos $nrow ${name}_nb 0.42 0.15 $y $b VSS
+    pmos $prow ${name}_pa 1.68 0.15 ${name}_m $a VDD
+    pmos $prow ${name}_pb 1.68 0.15 $y $b ${name}_m
 }
 
-# memory cascodes: each region's three side by side between dummies
-set kw {0.42 0.84 1.69 3.56 7.37}
-set kl {2.6 2 2 2 2}
-for {set i 0} {$i < 5} {incr i} {
-    set w [lindex $kw $i]; set l [lindex $kl $i]
-    dummy k k${i}_dl $w $l
-    foreach arr {a b c} { nmos k x${arr}k$i $w $l y$arr vc$i ${arr}d$i }
-    dummy k k${i}_dr $w $l
-}
-
-# memory: each region in halves, common centroid A B C C B A between dummies;
-# REG0 is at the kit's least width and stays whole, A B C
-set mw {0.42 0.84 1.69 3.56 7.37}
-set ml {10.4 8 8 8 8}
-for {set i 0} {$i < 5} {incr i} {
-    set w [lindex $mw $i]; set l [lindex $ml $i]
-    if {$i == 0} {
-        set seq {a b c}; set wf $w
-    } else {
-        set seq {a b c c b a}; set wf [expr {$w / 2.0}]
-    }
-    dummy m m${i}_dl $wf $l
-    set half 0
-    foreach arr $seq {
-        nmos m x${arr}m${i}_[incr half] $wf $l ${arr}d$i g$arr VSS
-    }
-    dummy m m${i}_dr $wf $l
-}
-
-# storage capacitors, alike and between dummies of the same plate; the VB5 reservoir beside them
-mim c cdl 26.5 26.5 VSS VSS
-foreach arr {a b c} n {1 2 3} { mim c xc$n 26.5 26.5 g$arr VSS }
-mim c cdr 26.5 26.5 VSS VSS
-nmos c xcv2 22.5 20 VSS vb5 VSS 4
-
-# replication switches of each array
-foreach arr {a b c} {
-    tg xt1$arr IN y$arr s1 s1b 2 4 0.15
-    tg xt2$arr INS g$arr s2 s2b 0.84 0.84 0.3
-    tg xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.3
-}
-
-# IN park and ZERO
-nmos sw xpd 6 2 pk pk VSS
-tg xtpk IN pk s1b s1 2 4 0.15
-nmos sw xz 1 0.15 IN ZERO VSS
-
-# region and hold cascode gates
-for {set i 0} {$i < 5} {incr i} {
-    tg xtr$i vcas vc$i REG$i reg${i}b 0.42 0.42 0.15
-    nmos sw xgr$i 0.42 0.15 vc$i reg${i}b VSS
-}
-tg xtha vb5 vha A_ON aonb 0.84 0.84 0.15
-tg xthb vb5 vhb B_ON bonb 0.84 0.84 0.15
-tg xthc vb5 vhc C_ON conb 0.84 0.84 0.15
-nmos sw xgha 0.84 0.15 vha aonb VSS
-nmos sw xghb 0.84 0.15 vhb bonb VSS
-nmos sw xghc 0.84 0.15 vhc conb VSS
-
-# bias replicas and reservoirs
-nmos sw xbr 1.3 8 IBC IBC VSS
-nmos sw xbm 0.65 8 pb IBC VSS
-nmos sw xcr 0.64 2 vcas vcas dr
-nmos sw xdr 0.42 14 dr vcas VSS
-nmos sw xyr 0.42 17 yr vcas VSS
-nmos sw xcv1 8 8 VSS vcas VSS
-pmos p xp0 4 1 pb pb VDD
-pmos p xp1 4 1 vb5 pb VDD
-pmos p xp2 4 1 vcas pb VDD
-pmos p xp3 2 1 pk pb VDD
-
-# leak steering
-tg xtla lk ga LEAK_A lab 0.42 0.42 0.5
-tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5
-tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5
-
-# control logic
-nor2 xnor1 REP ZERO s2b
-inv xis2 s2b s2
-inv xid1 REP r1 0.6
-inv xid2 r1 r2 0.6
-inv xid3 r2 r3 0.6
-inv xid4 r3 s1 0.6
-inv xis1 s1 s1b
-inv xia A_ON aonb
-inv xib B_ON bonb
-inv xic C_ON conb
-inv xila LEAK_A lab
-inv xilb LEAK_B lbb
-nor2 xnor2 LEAK_A LEAK_B lpk
-inv xilp lpk lpkb
-for {set i 0} {$i < 5} {incr i} { inv xir$i REG$i reg${i}b }
-
-# dump enables, low active
-nor2 xnab A_ON B_ON nab
-nor2 xnac A_ON C_ON nac
-nor2 xnbc B_ON C_ON nbc
-nor2 xnda A_ON nbc dma
-nor2 xndb B_ON nac dmb
-nor2 xndc C_ON nab dmc
-foreach arr {a b c} {
-    inv xid$arr dm$arr dm${arr}b
-    pmos p xs$arr 2 0.35 nd$arr dm${arr}b VDD
-}
-
-# splitter bit steering: bit k's arm ends at sp_t(14-k)
-for {set k 0} {$k < 4} {incr k} {
-    set t sp_t[expr {14 - $k}]
-    inv xsi$k DECAY$k sp_d${k}b
-    nmos lg xsl$k 0.42 0.5 $t DECAY$k lk
-    nmos lg xsk$k 0.42 0.5 $t sp_d${k}b VDD
-}
-
-# splitter ladder in one row: diode arm, then each series arm followed by its shunt arm
+# SPLITTER LADDER
+# one row: diode arm, then each series arm followed by its shunt arm; the four switched arms
+# end under the leak switches
+cluster ladder
 dummy ld ld_l 1 4
 nmos ld xsd1a 1 4 IS IS sp_h1
 nmos ld xsd1b 1 4 sp_h1 IS VSS
@@ -193,8 +90,139 @@ nmos ld xsta 1 4 VDD IS sp_s15
 nmos ld xstb 1 4 sp_s15 IS sp_n14
 dummy ld ld_r 1 4
 
+# VB5 RESERVOIR
+cluster reservoir
+nmos c xcv2 22.5 20 VSS vb5 VSS 4
+
+# storage capacitors, alike and between dummies of the same plate
+cluster storage
+mim c cdl 26.5 26.5 VSS VSS
+foreach arr {a b c} n {1 2 3} { mim c xc$n 26.5 26.5 g$arr VSS }
+mim c cdr 26.5 26.5 VSS VSS
+
+# LEAK
+# The leak switches sit beside the storage capacitors, with the splitter's bit switches and
+# every inverter that drives them, so the leak node stays a few microns long.
+cluster leak
+tg xtla lk ga LEAK_A lab 0.42 0.42 0.5 c c
+tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5 c c
+tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5 c c
+for {set k 3} {$k >= 0} {incr k -1} {
+    set t sp_t[expr {14 - $k}]
+    nmos c xsl$k 0.42 0.5 $t DECAY$k lk
+    nmos c xsk$k 0.42 0.5 $t sp_d${k}b VDD
+}
+inv xila LEAK_A lab c c
+inv xilb LEAK_B lbb c c
+nor2 xnor2 LEAK_A LEAK_B lpk c c
+inv xilp lpk lpkb c c
+for {set k 0} {$k < 4} {incr k} { inv xsi$k DECAY$k sp_d${k}b c c }
+
+# MEMORY
+# each region in halves, common centroid A B C C B A between dummies; REG0 is at the kit's
+# least width and stays whole, A B C. Regions 4, 3 and 0 in one row, 2 and 1 in the next.
+set mw {0.42 0.84 1.69 3.56 7.37}
+set ml {10.4 8 8 8 8}
+cluster memory
+foreach i {4 3 0 2 1} row {ma ma ma mb mb} {
+    set w [lindex $mw $i]; set l [lindex $ml $i]
+    if {$i == 0} {
+        set seq {a b c}; set wf $w
+    } else {
+        set seq {a b c c b a}; set wf [expr {$w / 2.0}]
+    }
+    dummy $row m${i}_dl $wf $l
+    set half 0
+    foreach arr $seq {
+        nmos $row x${arr}m${i}_[incr half] $wf $l ${arr}d$i g$arr VSS
+    }
+    dummy $row m${i}_dr $wf $l
+}
+
+# CASCODES
+# each array's five side by side, so its Y stays short; region gates run along the row
+set kw {0.42 0.84 1.69 3.56 7.37}
+set kl {2.6 2 2 2 2}
+cluster cascode
+dummy k k_dl 7.37 2
+foreach arr {a b c} {
+    for {set i 0} {$i < 5} {incr i} {
+        nmos k x${arr}k$i [lindex $kw $i] [lindex $kl $i] y$arr vc$i ${arr}d$i
+    }
+}
+dummy k k_dr 7.37 2
+
+# REPLICATION
+# switches of each array, the IN park, ZERO, and the chain that orders s2 before s1
+cluster replication
+foreach arr {a b c} {
+    tg xt1$arr IN y$arr s1 s1b 2 4 0.15 sw p
+    tg xt2$arr INS g$arr s2 s2b 0.84 0.84 0.3 sw p
+    tg xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.3 sw p
+}
+nmos sw xpd 6 2 pk pk VSS
+tg xtpk IN pk s1b s1 2 4 0.15 sw p
+nmos sw xz 1 0.15 IN ZERO VSS
+pmos p xp3 2 1 pk pb VDD
+nor2 xnor1 REP ZERO s2b lg p
+inv xis2 s2b s2 lg p
+inv xid1 REP r1 lg p 0.6
+inv xid2 r1 r2 lg p 0.6
+inv xid3 r2 r3 lg p 0.6
+inv xid4 r3 s1 lg p 0.6
+inv xis1 s1 s1b lg p
+
+# OUTPUT AND HOLD
+# 5 V output cascodes and their replica, hold gates and dump enables
+cluster hold
+hvnmos hv xhr 10 0.5 vb5 vb5 yr
+foreach arr {a b c} {
+    hvnmos hv xh$arr 10 0.5 OUT vh$arr y$arr 4
+    hvnmos hv xd$arr 10 0.5 nd$arr vb5 y$arr 4
+}
+tg xtha vb5 vha A_ON aonb 0.84 0.84 0.15 sw p
+tg xthb vb5 vhb B_ON bonb 0.84 0.84 0.15 sw p
+tg xthc vb5 vhc C_ON conb 0.84 0.84 0.15 sw p
+nmos sw xgha 0.84 0.15 vha aonb VSS
+nmos sw xghb 0.84 0.15 vhb bonb VSS
+nmos sw xghc 0.84 0.15 vhc conb VSS
+inv xia A_ON aonb lg p
+inv xib B_ON bonb lg p
+inv xic C_ON conb lg p
+pmos p xp1 4 1 vb5 pb VDD
+nor2 xnab A_ON B_ON nab lg p
+nor2 xnac A_ON C_ON nac lg p
+nor2 xnbc B_ON C_ON nbc lg p
+nor2 xnda A_ON nbc dma lg p
+nor2 xndb B_ON nac dmb lg p
+nor2 xndc C_ON nab dmc lg p
+foreach arr {a b c} {
+    inv xid$arr dm$arr dm${arr}b lg p
+    pmos p xs$arr 2 0.35 nd$arr dm${arr}b VDD
+}
+
+# REGION GATES
+cluster region
+for {set i 0} {$i < 5} {incr i} {
+    tg xtr$i vcas vc$i REG$i reg${i}b 0.42 0.42 0.15 sw p
+    nmos sw xgr$i 0.42 0.15 vc$i reg${i}b VSS
+    inv xir$i REG$i reg${i}b lg p
+}
+
+# BIAS REPLICAS AND RESERVOIRS
+cluster bias
+nmos k xbr 1.3 8 IBC IBC VSS
+nmos k xbm 0.65 8 pb IBC VSS
+nmos k xcr 0.64 2 vcas vcas dr
+nmos k xdr 0.42 14 dr vcas VSS
+nmos k xyr 0.42 17 yr vcas VSS
+nmos k xcv1 8 8 VSS vcas VSS
+pmos p xp0 4 1 pb pb VDD
+pmos p xp2 4 1 vcas pb VDD
+
 # bottom to top
-set rows {hv k m c sw p lg ld}
+set rows {ld c ma mb k hv sw p lg}
+set quiet {ga gb gc}
 
 # ---------------------------------------------------------------- GENERATED GEOMETRY
 # rectangles of the given layers in a saved cell, joined where they touch: {x1 y1 x2 y2} each
@@ -247,9 +275,10 @@ proc paintbox {layer x1 y1 x2 y2} {
 }
 
 # Terminals of a placed device, each {side x y net layer}: side top climbs to the row's upper
-# channel, side bottom to its lower one.
+# channel, side bottom to its lower one. The metal1 joining the fingers' gate contacts is
+# painted once the row has its height.
 proc terminals {name def tx ty} {
-    global devs
+    global devs joins
     set type [dict get $devs $name type]
     set nets [dict get $devs $name nets]
     set out {}
@@ -288,12 +317,11 @@ proc terminals {name def tx ty} {
     foreach grp $pads {
         if {[lindex $grp 1] > [lindex [lindex $stripes 0] 3]} { error "$name: gate contact above the device" }
     }
-    # the fingers' gate contacts joined on metal1
     set first [lindex $pads 0]
     set last [lindex $pads end]
     if {[llength $pads] > 1} {
-        paintbox metal1 [expr {[lindex $first 0] + $tx}] [expr {[lindex $first 1] + $ty}] \
-                        [expr {[lindex $last 2] + $tx}] [expr {[lindex $last 3] + $ty}]
+        lappend joins [list $name [expr {[lindex $first 0] + $tx}] [expr {[lindex $first 1] + $ty}] \
+                                  [expr {[lindex $last 2] + $tx}] [expr {[lindex $last 3] + $ty}]]
     }
     lappend out [list bottom [expr {[cx $last] + $tx}] [expr {[cy $last] + $ty}] $g metal1]
     lappend out [list bottom [expr {[lindex $ring 0] + 40 + $tx}] [expr {[cy $ring] + $ty}] $b metal1]
@@ -302,7 +330,8 @@ proc terminals {name def tx ty} {
 
 # ---------------------------------------------------------------- PLACEMENT
 # The generators' own options: guard ring with its bottom bar on metal1 (the bulk), gate
-# contacts at the bottom only.
+# contacts at the bottom only. Every row is drawn apart first and moved once the channels
+# below it are known (Magic refuses two alike cells on the same spot).
 proc place {name x y} {
     global devs
     set type [dict get $devs $name type]
@@ -331,175 +360,317 @@ proc place {name x y} {
     return [list $bb [terminals $name $def $tx $ty]]
 }
 
-# ---------------------------------------------------------------- ROWS AND CHANNELS
-# Above each row runs a channel of metal3 tracks for the source and drain nets, below it one
-# for the gate and bulk nets, a track a net. A terminal climbs to its track on metal2 (metal4
-# from a MIM plate); a net in more than one channel is joined by a metal4 strap right of the rows.
-# nets of each channel, in order of first use. A storage gate's track runs between two VSS
-# tracks (VSS:gate:lo, VSS:gate:hi), and its spine strap between two VSS straps: the drains and
-# the park node next to it swing by 0.3 to 0.4 V as replication ends.
-set quiet {ga gb gc}
-proc shielded {nets} {
-    set out {}
-    foreach n $nets {
-        if {[lsearch -exact $::quiet $n] >= 0} {
-            lappend out VSS:$n:lo $n VSS:$n:hi
-        } else {
-            lappend out $n
-        }
+proc kind {name} {
+    switch -- [dict get $::devs $name type] {
+        sky130_fd_pr__pfet_01v8 { return p }
+        sky130_fd_pr__nfet_g5v0d10v5 { return hv }
+        sky130_fd_pr__cap_mim_m3_1 { return mim }
+        default { return n }
     }
-    return $out
 }
 
-set channels {}
+set joins {}
+foreach row $rows { dict set xend $row {}; dict set lastkind $row {} }
+foreach cl $clusters {
+    set used {}
+    foreach name [dict get $members $cl] {
+        set row [dict get $devs $name row]
+        if {[lsearch $used $row] < 0} { lappend used $row }
+    }
+    set x0 0
+    foreach row $used {
+        if {[dict get $xend $row] ne ""} { set x0 [expr {max($x0, [dict get $xend $row] + $mixgap)}] }
+    }
+    set started {}
+    foreach name [dict get $members $cl] {
+        set row [dict get $devs $name row]
+        if {[lsearch $started $row] < 0} {
+            set x $x0
+            lappend started $row
+        } else {
+            set gap [expr {[kind $name] eq [dict get $lastkind $row] ? $devgap : $mixgap}]
+            set x [expr {[dict get $xend $row] + $gap}]
+        }
+        set y0 [expr {[lsearch $rows $row] * [u 1000]}]
+        lassign [place $name $x $y0] bb terms
+        lset bb 1 [expr {[lindex $bb 1] - $y0}]
+        lset bb 3 [expr {[lindex $bb 3] - $y0}]
+        dict set devs $name bb $bb
+        dict set devs $name y0 $y0
+        dict set devs $name terms [lmap t $terms { lset t 2 [expr {[lindex $t 2] - $y0}] }]
+        dict set xend $row [lindex $bb 2]
+        dict set lastkind $row [kind $name]
+    }
+}
+
+# ---------------------------------------------------------------- CHANNELS
+# Below each row runs a channel of metal3 tracks for its gate and bulk nets, above it one
+# for its source, drain and plate nets. Tracks are packed left edge first, so a net's track
+# is only as long as its terminals (and its strap) need. A storage gate's track runs between
+# two VSS tracks at the bottom of every channel it is in.
+set index 0
 foreach row $rows {
-    set top {}; set bot {}
+    dict set chindex $row.bottom $index
+    dict set chindex $row.row [expr {$index + 1}]
+    dict set chindex $row.top [expr {$index + 2}]
+    incr index 3
+    set h 0
     foreach name [dict get $order $row] {
-        set nets [dict get $devs $name nets]
-        if {[dict get $devs $name type] eq "sky130_fd_pr__cap_mim_m3_1"} {
-            set tn $nets; set bn {}
-        } else {
-            set tn [list [lindex $nets 0] [lindex $nets 2]]
-            set bn [list [lindex $nets 1] [lindex $nets 3]]
-        }
-        foreach n $tn { if {[lsearch -exact $top $n] < 0} { lappend top $n } }
-        foreach n $bn { if {[lsearch -exact $bot $n] < 0} { lappend bot $n } }
+        set h [expr {max($h, [lindex [dict get $devs $name bb] 3])}]
     }
-    dict set channels $row.bottom [shielded $bot]
-    dict set channels $row.top [shielded $top]
+    dict set rowh $row $h
 }
 
+set xs {}
+foreach name [dict keys $devs] {
+    set row [dict get $devs $name row]
+    foreach t [dict get $devs $name terms] {
+        lassign $t side x y net layer
+        dict lappend xs $row.$side.$net $x
+        dict lappend netch $net $row.$side
+        lappend xall $x
+    }
+}
+set xright [tcl::mathfunc::max {*}$xall]
+
+# ---------------------------------------------------------------- STRAPS
+# A net in more than one channel gets a metal4 strap near its terminals. The supplies run on
+# two straps left of the rows. A storage gate's strap runs between two VSS straps.
+set m4 {}
+proc m4free {x1 x2 i1 i2} {
+    foreach o $::m4 {
+        lassign $o a b c d
+        if {$x1 < $b + 70 && $a < $x2 + 70 && $i1 <= $d && $c <= $i2} { return 0 }
+    }
+    return 1
+}
+
+# the MIM plates and their metal4 risers
+foreach name [dict get $order c] {
+    if {[kind $name] ne "mim"} continue
+    lassign [dict get $devs $name bb] a b c d
+    lappend m4 [list $a $c [dict get $chindex c.row] [dict get $chindex c.row]]
+    foreach t [dict get $devs $name terms] {
+        set x [lindex $t 1]
+        lappend m4 [list [expr {$x - 40}] [expr {$x + 40}] [dict get $chindex c.row] [dict get $chindex c.top]]
+    }
+}
+
+set strapped {}
+dict for {net chs} $netch {
+    set chs [lsort -unique $chs]
+    dict set netch $net $chs
+    if {$net in {VSS VDD}} {
+        dict set strapx $net [expr {$net eq "VSS" ? $xvss : $xvdd}]
+        continue
+    }
+    if {[llength $chs] < 2} continue
+    set is [lmap ch $chs { dict get $chindex $ch }]
+    set i1 [tcl::mathfunc::min {*}$is]
+    set i2 [tcl::mathfunc::max {*}$is]
+    set pts {}
+    foreach ch $chs { set pts [concat $pts [dict get $xs $ch.$net]] }
+    set pts [lsort -integer $pts]
+    set target [lindex $pts [expr {[llength $pts] / 2}]]
+    lappend strapped [list $net $i1 $i2 $target]
+}
+# storage gates first, then the longest straps
+set strapped [lsort -command {apply {{p q} {
+    set qp [expr {[lsearch $::quiet [lindex $p 0]] >= 0}]
+    set qq [expr {[lsearch $::quiet [lindex $q 0]] >= 0}]
+    if {$qp != $qq} { return [expr {$qq - $qp}] }
+    expr {([lindex $q 2] - [lindex $q 1]) - ([lindex $p 2] - [lindex $p 1])}}}} $strapped]
+foreach s $strapped {
+    lassign $s net i1 i2 target
+    set half [expr {[lsearch $quiet $net] >= 0 ? $strapp + 40 : 40}]
+    set found 0
+    for {set k 0} {$k < 20000} {incr k} {
+        set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 20}]
+        if {$x - $half < 0} continue
+        if {[m4free [expr {$x - $half}] [expr {$x + $half}] $i1 $i2]} { set found 1; break }
+    }
+    if {!$found} { error "no column for the strap of $net" }
+    lappend m4 [list [expr {$x - $half}] [expr {$x + $half}] $i1 $i2]
+    dict set strapx $net $x
+}
+
+# ---------------------------------------------------------------- TRACKS
+proc span {ch net} {
+    set pts [dict get $::xs $ch.$net]
+    if {[dict exists $::strapx $net]} { lappend pts [dict get $::strapx $net] }
+    set pts [lsort -integer $pts]
+    # at least 0.8 um long: metal3's least area
+    return [list [lindex $pts 0] [expr {max([lindex $pts end], [lindex $pts 0] + 80)}]]
+}
+
+foreach row $rows {
+    foreach side {bottom top} {
+        set ch $row.$side
+        set gates {}
+        set others {}
+        dict for {net chs} $netch {
+            if {[lsearch $chs $ch] < 0} continue
+            if {[lsearch $quiet $net] >= 0} { lappend gates $net } else { lappend others $net }
+        }
+        # storage gates and their shields
+        set tracks {}
+        set k 0
+        if {[llength $gates]} {
+            set xr 0
+            foreach g $gates {
+                set xr [expr {max($xr, [lindex [span $ch $g] 1])}]
+                if {[dict exists $strapx $g]} { set xr [expr {max($xr, [dict get $strapx $g] + $strapp)}] }
+            }
+            lappend tracks [list VSS $xvss $xr $k shield]
+            foreach g $gates {
+                lassign [span $ch $g] a b
+                lappend tracks [list $g $a $b [incr k]]
+                lappend tracks [list VSS $xvss $xr [incr k] shield]
+            }
+            incr k
+        }
+        # the rest, left edge first
+        set items [lmap n $others { concat $n [span $ch $n] }]
+        set items [lsort -integer -index 1 $items]
+        set lineend {}
+        foreach it $items {
+            lassign $it net a b
+            set t 0
+            while {$t < [llength $lineend] && [lindex $lineend $t] + 80 + $trackend > $a} { incr t }
+            if {$t == [llength $lineend]} { lappend lineend $b } else { lset lineend $t $b }
+            lappend tracks [list $net $a $b [expr {$k + $t}]]
+        }
+        dict set chtracks $ch $tracks
+        dict set chcount $ch [expr {$k + [llength $lineend]}]
+    }
+}
+
+# rows lifted into place
 set y 0
-set xmax 0
-set vias {}
 foreach row $rows {
-    # lower channel
-    set nb [llength [dict get $channels $row.bottom]]
-    set k 0
-    foreach n [dict get $channels $row.bottom] {
-        dict set tracky $row.bottom $n [expr {$y + $trackp / 2 + $k * $trackp}]
-        incr k
-    }
-    set gap [expr {$row eq "c" ? [u 2.0] : $chgap}]
-    set y [expr {$y + $nb * $trackp + $gap}]
+    set gap [expr {$row eq "c" ? $capgap : $chgap}]
+    dict set chy $row.bottom $y
+    set y [expr {$y + [dict get $chcount $row.bottom] * $trackp + $gap}]
+    dict set rowy $row $y
+    set y [expr {$y + [dict get $rowh $row] + $gap}]
+    dict set chy $row.top $y
+    set y [expr {$y + [dict get $chcount $row.top] * $trackp + $chgap}]
+}
+set ytop $y
 
-    # devices
-    set x 0
-    set ytop $y
-    set ybot $y
-    foreach name [dict get $order $row] {
-        lassign [place $name $x $y] bb terms
-        set x [expr {[lindex $bb 2] + $devgap}]
-        set ytop [expr {max($ytop, [lindex $bb 3])}]
-        foreach t $terms { lappend vias [concat $row $t] }
-    }
-    set xmax [expr {max($xmax, $x)}]
-    dict set rowbox $row [list 0 $y [expr {$x - $devgap}] $ytop]
-
-    # upper channel
-    set y [expr {$ytop + $gap}]
-    set k 0
-    foreach n [dict get $channels $row.top] {
-        dict set tracky $row.top $n [expr {$y + $trackp / 2 + $k * $trackp}]
-        incr k
-    }
-    set y [expr {$y + [llength [dict get $channels $row.top]] * $trackp + $chgap}]
+foreach name [dict keys $devs] {
+    set dy [dict get $rowy [dict get $devs $name row]]
+    set move [expr {$dy - [dict get $devs $name y0]}]
+    select cell $name
+    if {$move} { move [expr {$move > 0 ? "n" : "s"}] [expr {abs($move)}] }
+    select clear
+    lassign [dict get $devs $name bb] a b c d
+    dict set devs $name bb [list $a [expr {$b + $dy}] $c [expr {$d + $dy}]]
+    dict set devs $name terms [lmap t [dict get $devs $name terms] {
+        lset t 2 [expr {[lindex $t 2] + $dy}]
+    }]
+}
+foreach j $joins {
+    lassign $j name x1 y1 x2 y2
+    set dy [expr {[dict get $rowy [dict get $devs $name row]] - [dict get $devs $name y0]}]
+    paintbox metal1 $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
 }
 
-# a row's wells merged: every PMOS sits in one VDD well, every 5 V device in one thick-oxide
-# area; the MIM bottom plates are joined into one VSS plate, which no capm.11 spacing concerns
-foreach row {p hv c} layer {nwell hvi metal3} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach name [dict get $order $row] {
-        select cell $name
-        lassign [box values] a b c d
-        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
-        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+# track heights; every (channel, net) keeps the y of its track
+dict for {ch tracks} $chtracks {
+    set y0 [dict get $chy $ch]
+    foreach t $tracks {
+        lassign $t net a b k shield
+        if {$shield ne ""} continue
+        dict set tracky $ch.$net [expr {$y0 + $trackp / 2 + $k * $trackp}]
     }
-    select clear
-    paintbox $layer $x1 $y1 $x2 $y2
+}
+
+# ---------------------------------------------------------------- WELLS AND PLATES
+# each run of PMOS in a row shares one VDD well, the 5 V devices one thick-oxide area; the
+# MIM bottom plates are one VSS plate, which no capm.11 spacing concerns
+foreach row $rows {
+    set runs {}
+    set run {}
+    set runkind {}
+    foreach name [dict get $order $row] {
+        set k [kind $name]
+        if {$k ne $runkind} {
+            if {[llength $run]} { lappend runs [list $runkind $run] }
+            set run {}
+            set runkind $k
+        }
+        lappend run $name
+    }
+    if {[llength $run]} { lappend runs [list $runkind $run] }
+    foreach r $runs {
+        lassign $r k names
+        set layer [dict get {p nwell hv hvi mim metal3 n {}} $k]
+        if {$layer eq ""} continue
+        set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+        foreach name $names {
+            lassign [dict get $devs $name bb] a b c d
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+        }
+        paintbox $layer $x1 $y1 $x2 $y2
+    }
 }
 
 # ---------------------------------------------------------------- WIRES
 # terminal to its track: metal1 pad, via1, metal2 up or down, via2 (metal4 and via3 from a MIM)
-set span {}
-foreach v $vias {
-    lassign $v row side x y net layer
-    set ch [expr {$side eq "top" ? "$row.top" : "$row.bottom"}]
-    set ty [dict get $tracky $ch $net]
-    dict lappend span $ch.$net $x
-    if {$layer eq "metal4"} {
-        paintbox metal4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$ty + 40}]
-        paintbox via3 [expr {$x - 32}] [expr {$ty - 32}] [expr {$x + 32}] [expr {$ty + 32}]
-        continue
+foreach name [dict keys $devs] {
+    set row [dict get $devs $name row]
+    foreach t [dict get $devs $name terms] {
+        lassign $t side x y net layer
+        set ty [dict get $tracky $row.$side.$net]
+        if {$layer eq "metal4"} {
+            paintbox metal4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+            paintbox via3 [expr {$x - 32}] [expr {$ty - 32}] [expr {$x + 32}] [expr {$ty + 32}]
+            continue
+        }
+        if {$side eq "top"} {
+            paintbox metal1 [expr {$x - 26}] [expr {$y - 64}] [expr {$x + 26}] $y
+            paintbox via1 [expr {$x - 26}] [expr {$y - 58}] [expr {$x + 26}] [expr {$y - 6}]
+            paintbox metal2 [expr {$x - 28}] [expr {$y - 64}] [expr {$x + 28}] [expr {$ty + 38}]
+        } else {
+            paintbox metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+            paintbox via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+            paintbox metal2 [expr {$x - 28}] [expr {$ty - 38}] [expr {$x + 28}] [expr {$y + 32}]
+        }
+        paintbox via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
     }
-    if {$side eq "top"} {
-        paintbox metal1 [expr {$x - 26}] [expr {$y - 64}] [expr {$x + 26}] $y
-        paintbox via1 [expr {$x - 26}] [expr {$y - 58}] [expr {$x + 26}] [expr {$y - 6}]
-        paintbox metal2 [expr {$x - 28}] [expr {$y - 64}] [expr {$x + 28}] [expr {$ty + 38}]
-    } else {
-        paintbox metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
-        paintbox via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-        paintbox metal2 [expr {$x - 28}] [expr {$ty - 38}] [expr {$x + 28}] [expr {$y + 32}]
-    }
-    paintbox via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
 }
 
-# nets in more than one channel get a metal4 strap in the spine
 proc strap {x ys} {
     set ys [lsort -integer $ys]
     paintbox metal4 [expr {$x - 40}] [expr {[lindex $ys 0] - 40}] [expr {$x + 40}] [expr {[lindex $ys end] + 40}]
+    foreach y $ys { paintbox via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}] }
 }
-proc spinevia {x y} { paintbox via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}] }
 
-set where {}
-dict for {ch tracks} $tracky {
-    dict for {net ty} $tracks { dict lappend where $net $ch }
-}
-set xs [expr {$xmax + [u 2.0]}]
-set vsscols {}
-dict for {net chs} $where {
-    if {[string match VSS* $net] || [llength $chs] < 2} continue
-    set shield [expr {[lsearch -exact $quiet $net] >= 0}]
-    if {$shield} { lappend vsscols $xs; incr xs $spinep }
-    set ys {}
-    foreach ch $chs {
-        set ty [dict get $tracky $ch $net]
-        lappend ys $ty
-        dict lappend span $ch.$net $xs
-        spinevia $xs $ty
-    }
-    strap $xs $ys
-    incr xs $spinep
-    if {$shield} { dict set shieldx $net $xs; lappend vsscols $xs; incr xs $spinep }
-}
-lappend vsscols $xs
-
-# VSS: a strap in every VSS column, on every VSS track; each shield track ends on the VSS
-# strap right of its gate's strap
-set ys {}
-dict for {ch tracks} $tracky {
-    dict for {net ty} $tracks {
-        if {$net eq "VSS"} {
-            foreach x $vsscols { spinevia $x $ty; dict lappend span $ch.VSS $x }
-            lappend ys $ty
-        } elseif {[regexp {^VSS:(\w+):} $net -> gate]} {
-            set x [dict get $shieldx $gate]
-            spinevia $x $ty
-            dict set span $ch.$net [concat [dict get $span $ch.$gate] $x]
-            lappend ys $ty
+# the tracks, and each strap with a via on every track of its net
+set straps {}
+dict for {ch tracks} $chtracks {
+    foreach t $tracks {
+        lassign $t net a b k
+        set ty [expr {[dict get $chy $ch] + $trackp / 2 + $k * $trackp}]
+        paintbox metal3 [expr {$a - 40}] [expr {$ty - $trackw / 2}] [expr {$b + 40}] [expr {$ty + $trackw / 2}]
+        if {[dict exists $strapx $net]} { dict lappend straps $net $ty }
+        # a storage gate's shield straps land on the VSS tracks beside its own
+        if {[lsearch $quiet $net] >= 0 && [dict exists $strapx $net]} {
+            set x [dict get $strapx $net]
+            foreach dx [list -$strapp $strapp] {
+                dict lappend shields $net.$dx [expr {$ty - $trackp}] [expr {$ty + $trackp}]
+            }
         }
     }
 }
-foreach x $vsscols { strap $x $ys }
-
-# the tracks
-dict for {ch tracks} $tracky {
-    dict for {net ty} $tracks {
-        set xl [lsort -integer [dict get $span $ch.$net]]
-        paintbox metal3 [expr {[lindex $xl 0] - 40}] [expr {$ty - $trackw / 2}] \
-                        [expr {[lindex $xl end] + 40}] [expr {$ty + $trackw / 2}]
-    }
+dict for {net ys} $straps {
+    if {[llength $ys] > 1 || $net in {VSS VDD}} { strap [dict get $strapx $net] $ys }
+}
+dict for {key ys} $shields {
+    lassign [split $key .] net dx
+    strap [expr {[dict get $strapx $net] + $dx}] $ys
 }
 
 # ---------------------------------------------------------------- PORTS
@@ -507,20 +678,28 @@ dict for {ch tracks} $tracky {
 set index 0
 foreach p $ports {
     incr index
-    dict for {ch tracks} $tracky {
-        if {[dict exists $tracks $p]} {
-            set ty [dict get $tracks $p]
-            set x0 [lindex [lsort -integer [dict get $span $ch.$p]] 0]
-            box values [expr {$x0 - 40}] [expr {$ty - 40}] [expr {$x0 + 40}] [expr {$ty + 40}]
-            label $p c metal3
-            port make $index
-            break
+    foreach row $rows {
+        set done 0
+        foreach side {bottom top} {
+            set ch $row.$side
+            foreach t [dict get $chtracks $ch] {
+                lassign $t net a b k
+                if {$net ne $p} continue
+                set ty [expr {[dict get $chy $ch] + $trackp / 2 + $k * $trackp}]
+                box values [expr {$a - 40}] [expr {$ty - 40}] [expr {$a + 40}] [expr {$ty + 40}]
+                label $p c metal3
+                port make $index
+                set done 1
+                break
+            }
+            if {$done} break
         }
+        if {$done} break
     }
 }
 
 select top cell
 save copier
 gds write ../copier.gds
-puts "copier: [llength [dict keys $devs]] devices, [expr {($xs + 40) / 200.0}] x [expr {$y / 200.0}] um"
+puts "copier: [llength [dict keys $devs]] devices, [expr {($xright - $xvdd + 80) / 200.0}] x [expr {$ytop / 200.0}] um"
 quit -noprompt
