@@ -19,12 +19,14 @@ set trackend 100               ;# space between two tracks in line
 set strapp 160                 ;# metal4 straps, 0.4 um wide and apart
 set devgap [u 0.4]
 set mixgap [u 1.2]             ;# between devices of different wells
+set hvgap  [u 2.0]             ;# thin oxide to the thick-oxide area
 set chgap  [u 1.0]
 set capgap [u 2.0]             ;# MIM plate to the nearest track (capm.11)
 set xvss [u -1.0]              ;# supply straps left of the rows
 set xvdd [u -2.0]
 
 # ---------------------------------------------------------------- DEVICE TABLE
+set above {}                   ;# a device placed no further left than another one
 # Devices are placed cluster by cluster; a cluster starts in every row it uses at the same x,
 # so a block's switches, logic and devices line up across the rows.
 set rows {}
@@ -73,26 +75,43 @@ proc nor2 {name a b y nrow prow} {
 }
 
 # SPLITTER LADDER
-# one row: diode arm, then each series arm followed by its shunt arm; the four switched arms
-# end under the leak switches
+# one row, drawn from its far end: termination, then each shunt arm followed by its series
+# arm, the diode arm last; the four switched arms end under the bit switches
 cluster ladder
-dummy ld ld_l 1 4
-nmos ld xsd1a 1 4 IS IS sp_h1
-nmos ld xsd1b 1 4 sp_h1 IS VSS
+set ladder {}
+lappend ladder {dummy ld ld_l 1 4}
+lappend ladder {nmos ld xsd1a 1 4 IS IS sp_h1}
+lappend ladder {nmos ld xsd1b 1 4 sp_h1 IS VSS}
 for {set n 2} {$n <= 14} {incr n} {
     set below [expr {$n == 2 ? "VSS" : "sp_n[expr {$n - 1}]"}]
-    nmos ld xsr[expr {$n - 1}] 1 4 sp_n$n IS $below
+    lappend ladder [list nmos ld xsr[expr {$n - 1}] 1 4 sp_n$n IS $below]
     set top [expr {$n >= 11 ? "sp_t$n" : "VDD"}]
-    nmos ld xss${n}a 1 4 $top IS sp_s$n
-    nmos ld xss${n}b 1 4 sp_s$n IS sp_n$n
+    lappend ladder [list nmos ld xss${n}a 1 4 $top IS sp_s$n]
+    lappend ladder [list nmos ld xss${n}b 1 4 sp_s$n IS sp_n$n]
 }
-nmos ld xsta 1 4 VDD IS sp_s15
-nmos ld xstb 1 4 sp_s15 IS sp_n14
-dummy ld ld_r 1 4
+lappend ladder {nmos ld xsta 1 4 VDD IS sp_s15}
+lappend ladder {nmos ld xstb 1 4 sp_s15 IS sp_n14}
+lappend ladder {dummy ld ld_r 1 4}
+foreach line [lreverse $ladder] { eval $line }
 
-# VB5 RESERVOIR
-cluster reservoir
-nmos c xcv2 22.5 20 VSS vb5 VSS 4
+# LEAK
+# The leak switches sit between the splitter and the storage capacitors: each bit switch over
+# its ladder arm, the leak and park switches under the capacitors, their inverters beside them.
+cluster leak
+inv xila LEAK_A lab lk lk
+inv xilb LEAK_B lbb lk lk
+nor2 xnor2 LEAK_A LEAK_B lpk lk lk
+inv xilp lpk lpkb lk lk
+tg xtla lk ga LEAK_A lab 0.42 0.42 0.5 lk lk
+tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5 lk lk
+tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5 lk lk
+for {set k 0} {$k < 4} {incr k} {
+    set t sp_t[expr {14 - $k}]
+    nmos lk xsl$k 0.42 0.5 $t DECAY$k lk
+    nmos lk xsk$k 0.42 0.5 $t sp_d${k}b VDD
+    dict set above xsl$k xss[expr {14 - $k}]a
+}
+for {set k 0} {$k < 4} {incr k} { inv xsi$k DECAY$k sp_d${k}b lk lk }
 
 # storage capacitors, alike and between dummies of the same plate
 cluster storage
@@ -100,31 +119,29 @@ mim c cdl 26.5 26.5 VSS VSS
 foreach arr {a b c} n {1 2 3} { mim c xc$n 26.5 26.5 g$arr VSS }
 mim c cdr 26.5 26.5 VSS VSS
 
-# LEAK
-# The leak switches sit beside the storage capacitors, with the splitter's bit switches and
-# every inverter that drives them, so the leak node stays a few microns long.
-cluster leak
-tg xtla lk ga LEAK_A lab 0.42 0.42 0.5 c c
-tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5 c c
-tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5 c c
-for {set k 3} {$k >= 0} {incr k -1} {
-    set t sp_t[expr {14 - $k}]
-    nmos c xsl$k 0.42 0.5 $t DECAY$k lk
-    nmos c xsk$k 0.42 0.5 $t sp_d${k}b VDD
+# CASCODES
+# each array's five side by side at the start of the second memory row, under the drain
+# switches and output cascodes, so its Y stays short
+proc cascodes {} {
+    set kw {0.42 0.84 1.69 3.56 7.37}
+    set kl {2.6 2 2 2 2}
+    dummy mb k_dl 7.37 2
+    foreach arr {a b c} {
+        for {set i 0} {$i < 5} {incr i} {
+            nmos mb x${arr}k$i [lindex $kw $i] [lindex $kl $i] y$arr vc$i ${arr}d$i
+        }
+    }
+    dummy mb k_dr 7.37 2
 }
-inv xila LEAK_A lab c c
-inv xilb LEAK_B lbb c c
-nor2 xnor2 LEAK_A LEAK_B lpk c c
-inv xilp lpk lpkb c c
-for {set k 0} {$k < 4} {incr k} { inv xsi$k DECAY$k sp_d${k}b c c }
 
 # MEMORY
 # each region in halves, common centroid A B C C B A between dummies; REG0 is at the kit's
 # least width and stays whole, A B C. Regions 4, 3 and 0 in one row, 2 and 1 in the next.
 set mw {0.42 0.84 1.69 3.56 7.37}
 set ml {10.4 8 8 8 8}
-cluster memory
 foreach i {4 3 0 2 1} row {ma ma ma mb mb} {
+    if {$i == 4} { cluster memory }
+    if {$i == 2} { cluster cascode; cascodes; cluster memory2 }
     set w [lindex $mw $i]; set l [lindex $ml $i]
     if {$i == 0} {
         set seq {a b c}; set wf $w
@@ -139,18 +156,10 @@ foreach i {4 3 0 2 1} row {ma ma ma mb mb} {
     dummy $row m${i}_dr $wf $l
 }
 
-# CASCODES
-# each array's five side by side, so its Y stays short; region gates run along the row
-set kw {0.42 0.84 1.69 3.56 7.37}
-set kl {2.6 2 2 2 2}
-cluster cascode
-dummy k k_dl 7.37 2
-foreach arr {a b c} {
-    for {set i 0} {$i < 5} {incr i} {
-        nmos k x${arr}k$i [lindex $kw $i] [lindex $kl $i] y$arr vc$i ${arr}d$i
-    }
-}
-dummy k k_dr 7.37 2
+# VB5 RESERVOIR
+# under the output cascodes that switch their gates on it
+cluster reservoir
+nmos hv xcv2 22.5 20 VSS vb5 VSS 4
 
 # REPLICATION
 # switches of each array, the IN park, ZERO, and the chain that orders s2 before s1
@@ -211,18 +220,20 @@ for {set i 0} {$i < 5} {incr i} {
 
 # BIAS REPLICAS AND RESERVOIRS
 cluster bias
-nmos k xbr 1.3 8 IBC IBC VSS
-nmos k xbm 0.65 8 pb IBC VSS
-nmos k xcr 0.64 2 vcas vcas dr
-nmos k xdr 0.42 14 dr vcas VSS
-nmos k xyr 0.42 17 yr vcas VSS
-nmos k xcv1 8 8 VSS vcas VSS
+nmos hv xbr 1.3 8 IBC IBC VSS
+nmos hv xbm 0.65 8 pb IBC VSS
+nmos hv xcr 0.64 2 vcas vcas dr
+nmos hv xdr 0.42 14 dr vcas VSS
+nmos hv xyr 0.42 17 yr vcas VSS
+nmos hv xcv1 8 8 VSS vcas VSS
 pmos p xp0 4 1 pb pb VDD
 pmos p xp2 4 1 vcas pb VDD
 
 # bottom to top
-set rows {ld c ma mb k hv sw p lg}
-set quiet {ga gb gc}
+set rows {ld lk c ma mb hv sw p lg}
+# Quiet nets are shielded by VSS: the storage gates, and the leak node with the bit switches'
+# arms, which join a storage gate when its leak starts and must pick up no edge on the way.
+set quiet {ga gb gc lk sp_t11 sp_t12 sp_t13 sp_t14}
 
 # ---------------------------------------------------------------- GENERATED GEOMETRY
 # rectangles of the given layers in a saved cell, joined where they touch: {x1 y1 x2 y2} each
@@ -275,8 +286,9 @@ proc paintbox {layer x1 y1 x2 y2} {
 }
 
 # Terminals of a placed device, each {side x y net layer}: side top climbs to the row's upper
-# channel, side bottom to its lower one. The metal1 joining the fingers' gate contacts is
-# painted once the row has its height.
+# channel, side bottom to its lower one. A MIM plate is reached from both channels, so the
+# plate itself joins a storage gate's wiring below and above the capacitor row. The metal1
+# joining the fingers' gate contacts is painted once the row has its height.
 proc terminals {name def tx ty} {
     global devs joins
     set type [dict get $devs $name type]
@@ -290,6 +302,7 @@ proc terminals {name def tx ty} {
         lassign $nets top bottom
         foreach g [lrange $plates 0 1] net [list $top $bottom] {
             lappend out [list top [expr {[cx $g] + $tx}] [expr {[lindex $g 3] + $ty}] $net metal4]
+            lappend out [list bottom [expr {[cx $g] + $tx}] [expr {[lindex $g 1] + $ty}] $net metal4]
         }
         return $out
     }
@@ -388,10 +401,15 @@ foreach cl $clusters {
             set x $x0
             lappend started $row
         } else {
-            set gap [expr {[kind $name] eq [dict get $lastkind $row] ? $devgap : $mixgap}]
+            set k1 [kind $name]
+            set k2 [dict get $lastkind $row]
+            set gap [expr {$k1 eq $k2 ? $devgap : ("hv" in [list $k1 $k2] ? $hvgap : $mixgap)}]
             set x [expr {[dict get $xend $row] + $gap}]
         }
         set y0 [expr {[lsearch $rows $row] * [u 1000]}]
+        if {[dict exists $above $name]} {
+            set x [expr {max($x, [lindex [dict get $devs [dict get $above $name] bb] 0])}]
+        }
         lassign [place $name $x $y0] bb terms
         lset bb 1 [expr {[lindex $bb 1] - $y0}]
         lset bb 3 [expr {[lindex $bb 3] - $y0}]
@@ -406,8 +424,8 @@ foreach cl $clusters {
 # ---------------------------------------------------------------- CHANNELS
 # Below each row runs a channel of metal3 tracks for its gate and bulk nets, above it one
 # for its source, drain and plate nets. Tracks are packed left edge first, so a net's track
-# is only as long as its terminals (and its strap) need. A storage gate's track runs between
-# two VSS tracks at the bottom of every channel it is in.
+# is only as long as its terminals (and its strap) need. A quiet net's track runs between two
+# VSS tracks at the bottom of every channel it is in.
 set index 0
 foreach row $rows {
     dict set chindex $row.bottom $index
@@ -435,7 +453,7 @@ set xright [tcl::mathfunc::max {*}$xall]
 
 # ---------------------------------------------------------------- STRAPS
 # A net in more than one channel gets a metal4 strap near its terminals. The supplies run on
-# two straps left of the rows. A storage gate's strap runs between two VSS straps.
+# two straps left of the rows. A quiet net's strap runs between two VSS straps.
 set m4 {}
 proc m4free {x1 x2 i1 i2} {
     foreach o $::m4 {
@@ -452,37 +470,49 @@ foreach name [dict get $order c] {
     lappend m4 [list $a $c [dict get $chindex c.row] [dict get $chindex c.row]]
     foreach t [dict get $devs $name terms] {
         set x [lindex $t 1]
-        lappend m4 [list [expr {$x - 40}] [expr {$x + 40}] [dict get $chindex c.row] [dict get $chindex c.top]]
+        lappend m4 [list [expr {$x - 40}] [expr {$x + 40}] [dict get $chindex c.bottom] [dict get $chindex c.top]]
     }
 }
 
+# A net with a MIM plate is split at the capacitor row, and each part gets its own strap.
+set crow [dict get $chindex c.row]
 set strapped {}
 dict for {net chs} $netch {
     set chs [lsort -unique $chs]
     dict set netch $net $chs
     if {$net in {VSS VDD}} {
-        dict set strapx $net [expr {$net eq "VSS" ? $xvss : $xvdd}]
+        foreach ch $chs { dict set chstrap $ch.$net [list [expr {$net eq "VSS" ? $xvss : $xvdd}] $net] }
         continue
     }
-    if {[llength $chs] < 2} continue
-    set is [lmap ch $chs { dict get $chindex $ch }]
-    set i1 [tcl::mathfunc::min {*}$is]
-    set i2 [tcl::mathfunc::max {*}$is]
-    set pts {}
-    foreach ch $chs { set pts [concat $pts [dict get $xs $ch.$net]] }
-    set pts [lsort -integer $pts]
-    set target [lindex $pts [expr {[llength $pts] / 2}]]
-    lappend strapped [list $net $i1 $i2 $target]
+    if {"c.bottom" in $chs && "c.top" in $chs} {
+        set parts [list [lmap ch $chs { expr {[dict get $chindex $ch] < $crow ? $ch : [continue]} }] \
+                        [lmap ch $chs { expr {[dict get $chindex $ch] > $crow ? $ch : [continue]} }]]
+    } else {
+        set parts [list $chs]
+    }
+    set n 0
+    foreach part $parts {
+        incr n
+        if {[llength $part] < 2} continue
+        set is [lmap ch $part { dict get $chindex $ch }]
+        set pts {}
+        foreach ch $part { set pts [concat $pts [dict get $xs $ch.$net]] }
+        set pts [lsort -integer $pts]
+        lappend strapped [list $net:$n [tcl::mathfunc::min {*}$is] [tcl::mathfunc::max {*}$is] \
+                               [lindex $pts [expr {[llength $pts] / 2}]] $part]
+    }
 }
-# storage gates first, then the longest straps
+# quiet nets first, then the longest straps
+proc isquiet {key} { expr {[lsearch $::quiet [lindex [split $key :] 0]] >= 0} }
 set strapped [lsort -command {apply {{p q} {
-    set qp [expr {[lsearch $::quiet [lindex $p 0]] >= 0}]
-    set qq [expr {[lsearch $::quiet [lindex $q 0]] >= 0}]
+    set qp [isquiet [lindex $p 0]]
+    set qq [isquiet [lindex $q 0]]
     if {$qp != $qq} { return [expr {$qq - $qp}] }
     expr {([lindex $q 2] - [lindex $q 1]) - ([lindex $p 2] - [lindex $p 1])}}}} $strapped]
 foreach s $strapped {
-    lassign $s net i1 i2 target
-    set half [expr {[lsearch $quiet $net] >= 0 ? $strapp + 40 : 40}]
+    lassign $s key i1 i2 target part
+    set net [lindex [split $key :] 0]
+    set half [expr {[isquiet $key] ? $strapp + 40 : 40}]
     set found 0
     for {set k 0} {$k < 20000} {incr k} {
         set x [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 20}]
@@ -491,13 +521,13 @@ foreach s $strapped {
     }
     if {!$found} { error "no column for the strap of $net" }
     lappend m4 [list [expr {$x - $half}] [expr {$x + $half}] $i1 $i2]
-    dict set strapx $net $x
+    foreach ch $part { dict set chstrap $ch.$net [list $x $key] }
 }
 
 # ---------------------------------------------------------------- TRACKS
 proc span {ch net} {
     set pts [dict get $::xs $ch.$net]
-    if {[dict exists $::strapx $net]} { lappend pts [dict get $::strapx $net] }
+    if {[dict exists $::chstrap $ch.$net]} { lappend pts [lindex [dict get $::chstrap $ch.$net] 0] }
     set pts [lsort -integer $pts]
     # at least 0.8 um long: metal3's least area
     return [list [lindex $pts 0] [expr {max([lindex $pts end], [lindex $pts 0] + 80)}]]
@@ -512,14 +542,16 @@ foreach row $rows {
             if {[lsearch $chs $ch] < 0} continue
             if {[lsearch $quiet $net] >= 0} { lappend gates $net } else { lappend others $net }
         }
-        # storage gates and their shields
+        # quiet nets and their shields
         set tracks {}
         set k 0
         if {[llength $gates]} {
             set xr 0
             foreach g $gates {
                 set xr [expr {max($xr, [lindex [span $ch $g] 1])}]
-                if {[dict exists $strapx $g]} { set xr [expr {max($xr, [dict get $strapx $g] + $strapp)}] }
+                if {[dict exists $chstrap $ch.$g]} {
+                    set xr [expr {max($xr, [lindex [dict get $chstrap $ch.$g] 0] + $strapp)}]
+                }
             }
             lappend tracks [list VSS $xvss $xr $k shield]
             foreach g $gates {
@@ -625,7 +657,11 @@ foreach name [dict keys $devs] {
         lassign $t side x y net layer
         set ty [dict get $tracky $row.$side.$net]
         if {$layer eq "metal4"} {
-            paintbox metal4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+            if {$side eq "top"} {
+                paintbox metal4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+            } else {
+                paintbox metal4 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$y + 40}]
+            }
             paintbox via3 [expr {$x - 32}] [expr {$ty - 32}] [expr {$x + 32}] [expr {$ty + 32}]
             continue
         }
@@ -650,27 +686,29 @@ proc strap {x ys} {
 
 # the tracks, and each strap with a via on every track of its net
 set straps {}
+set shields {}
 dict for {ch tracks} $chtracks {
     foreach t $tracks {
         lassign $t net a b k
         set ty [expr {[dict get $chy $ch] + $trackp / 2 + $k * $trackp}]
         paintbox metal3 [expr {$a - 40}] [expr {$ty - $trackw / 2}] [expr {$b + 40}] [expr {$ty + $trackw / 2}]
-        if {[dict exists $strapx $net]} { dict lappend straps $net $ty }
-        # a storage gate's shield straps land on the VSS tracks beside its own
-        if {[lsearch $quiet $net] >= 0 && [dict exists $strapx $net]} {
-            set x [dict get $strapx $net]
+        if {[llength $t] > 4} { dict lappend straps VSS $xvss $ty; continue }
+        if {![dict exists $chstrap $ch.$net]} continue
+        lassign [dict get $chstrap $ch.$net] x key
+        dict lappend straps $key $x $ty
+        # a quiet net's shield straps land on the VSS tracks beside its own
+        if {[lsearch $quiet $net] >= 0} {
             foreach dx [list -$strapp $strapp] {
-                dict lappend shields $net.$dx [expr {$ty - $trackp}] [expr {$ty + $trackp}]
+                dict lappend shields $key/$dx [expr {$x + $dx}] [expr {$ty - $trackp}] [expr {$x + $dx}] [expr {$ty + $trackp}]
             }
         }
     }
 }
-dict for {net ys} $straps {
-    if {[llength $ys] > 1 || $net in {VSS VDD}} { strap [dict get $strapx $net] $ys }
-}
-dict for {key ys} $shields {
-    lassign [split $key .] net dx
-    strap [expr {[dict get $strapx $net] + $dx}] $ys
+foreach part [list $straps $shields] {
+    dict for {key xys} $part {
+        set ys [lmap {x y} $xys { set y }]
+        if {[llength $ys] > 1 || $key in {VSS VDD}} { strap [lindex $xys 0] $ys }
+    }
 }
 
 # ---------------------------------------------------------------- PORTS
