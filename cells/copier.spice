@@ -156,10 +156,14 @@ XTLP lk IBC lpk lpkb VDD VSS copier_tg wn=0.42 wp=0.42 l=0.5 $ park the leak on 
 * memory: W/L from the region's geometric-mean current (square law, then fitted at tt with
 * copier_unit): Vov 0.37 V at the mean, 0.30..0.46 V at the ends
 XM0 d0 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ REG0, 0.31..0.63 uA: W/L 0.040
-XM1 d1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ REG1, 0.94..1.56 uA: W/L 0.105
-XM2 d2 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.69 l=8 ad=0.4901 as=0.4901 pd=3.96 ps=3.96 $ REG2, 1.88..3.75 uA: W/L 0.21
-XM3 d3 G VSS VSS sky130_fd_pr__nfet_01v8 w=3.56 l=8 ad=1.0324 as=1.0324 pd=7.7 ps=7.7 $ REG3, 4.06..8.75 uA: W/L 0.45
-XM4 d4 G VSS VSS sky130_fd_pr__nfet_01v8 w=7.37 l=8 ad=2.1373 as=2.1373 pd=15.32 ps=15.32 $ REG4, 9.06..19.7 uA: W/L 0.92, 59 um2 for matching
+XM1A d1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ REG1, 0.94..1.56 uA: W/L 0.105 in two halves, drawn apart (common centroid)
+XM1B d1 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM2A d2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.845 l=8 ad=0.24505 as=0.24505 pd=2.27 ps=2.27 $ REG2, 1.88..3.75 uA: W/L 0.21 in two halves
+XM2B d2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.845 l=8 ad=0.24505 as=0.24505 pd=2.27 ps=2.27
+XM3A d3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.78 l=8 ad=0.5162 as=0.5162 pd=4.14 ps=4.14 $ REG3, 4.06..8.75 uA: W/L 0.45 in two halves
+XM3B d3 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.78 l=8 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
+XM4A d4 G VSS VSS sky130_fd_pr__nfet_01v8 w=3.685 l=8 ad=1.06865 as=1.06865 pd=7.95 ps=7.95 $ REG4, 9.06..19.7 uA: W/L 0.92 in two halves, 59 um2 for matching
+XM4B d4 G VSS VSS sky130_fd_pr__nfet_01v8 w=3.685 l=8 ad=1.06865 as=1.06865 pd=7.95 ps=7.95
 * cascodes: 4x the memory W/L, so Vov ~half and D the same in every region
 XK0 Y VC0 d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.16
 XK1 Y VC1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W/L 0.42
