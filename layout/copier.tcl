@@ -26,11 +26,11 @@ set xvss [u -1.0]              ;# supply straps left of the rows
 set xvdd [u -2.0]
 
 # ---------------------------------------------------------------- DEVICE TABLE
-set above {}                   ;# a device placed no further left than another one
 # Devices are placed cluster by cluster; a cluster starts in every row it uses at the same x,
 # so a block's switches, logic and devices line up across the rows.
 set rows {}
 set clusters {}
+set above {}                   ;# a device placed no further left than another one
 proc cluster {name} {
     global clusters current
     lappend clusters $name
@@ -98,51 +98,36 @@ foreach line [lreverse $ladder] { eval $line }
 # The leak switches sit between the splitter and the storage capacitors: each bit switch over
 # its ladder arm, the leak and park switches under the capacitors, their inverters beside them.
 cluster leak
-inv xila LEAK_A lab lk lk
-inv xilb LEAK_B lbb lk lk
-nor2 xnor2 LEAK_A LEAK_B lpk lk lk
-inv xilp lpk lpkb lk lk
-tg xtla lk ga LEAK_A lab 0.42 0.42 0.5 lk lk
-tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5 lk lk
-tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5 lk lk
+inv xila LEAK_A lab leak leak
+inv xilb LEAK_B lbb leak leak
+nor2 xnor2 LEAK_A LEAK_B lpk leak leak
+inv xilp lpk lpkb leak leak
+tg xtla lk ga LEAK_A lab 0.42 0.42 0.5 leak leak
+tg xtlb lk gb LEAK_B lbb 0.42 0.42 0.5 leak leak
+tg xtlp lk IBC lpk lpkb 0.42 0.42 0.5 leak leak
 for {set k 0} {$k < 4} {incr k} {
     set t sp_t[expr {14 - $k}]
-    nmos lk xsl$k 0.42 0.5 $t DECAY$k lk
-    nmos lk xsk$k 0.42 0.5 $t sp_d${k}b VDD
+    nmos leak xsl$k 0.42 0.5 $t DECAY$k lk
+    nmos leak xsk$k 0.42 0.5 $t sp_d${k}b VDD
     dict set above xsl$k xss[expr {14 - $k}]a
 }
-for {set k 0} {$k < 4} {incr k} { inv xsi$k DECAY$k sp_d${k}b lk lk }
+for {set k 0} {$k < 4} {incr k} { inv xsi$k DECAY$k sp_d${k}b leak leak }
 
-# storage capacitors, alike and between dummies of the same plate
+# STORAGE CAPACITORS
+# alike, and between dummies of the same plate
 cluster storage
 mim c cdl 26.5 26.5 VSS VSS
 foreach arr {a b c} n {1 2 3} { mim c xc$n 26.5 26.5 g$arr VSS }
 mim c cdr 26.5 26.5 VSS VSS
 
-# CASCODES
-# each array's five side by side at the start of the second memory row, under the drain
-# switches and output cascodes, so its Y stays short
-proc cascodes {} {
-    set kw {0.42 0.84 1.69 3.56 7.37}
-    set kl {2.6 2 2 2 2}
-    dummy mb k_dl 7.37 2
-    foreach arr {a b c} {
-        for {set i 0} {$i < 5} {incr i} {
-            nmos mb x${arr}k$i [lindex $kw $i] [lindex $kl $i] y$arr vc$i ${arr}d$i
-        }
-    }
-    dummy mb k_dr 7.37 2
-}
-
-# MEMORY
-# each region in halves, common centroid A B C C B A between dummies; REG0 is at the kit's
-# least width and stays whole, A B C. Regions 4, 3 and 0 in one row, 2 and 1 in the next.
-set mw {0.42 0.84 1.69 3.56 7.37}
-set ml {10.4 8 8 8 8}
-foreach i {4 3 0 2 1} row {ma ma ma mb mb} {
-    if {$i == 4} { cluster memory }
-    if {$i == 2} { cluster cascode; cascodes; cluster memory2 }
-    set w [lindex $mw $i]; set l [lindex $ml $i]
+# MEMORY AND CASCODES
+# Each region in halves, common centroid A B C C B A between dummies; REG0 is at the kit's
+# least width and stays whole, A B C. Regions 4, 3 and 0 in one row, 2 and 1 in the next,
+# which starts with the cascodes: each array's five side by side, under the drain switches
+# and output cascodes, so its Y stays short.
+proc region {row i} {
+    set w [lindex {0.42 0.84 1.69 3.56 7.37} $i]
+    set l [lindex {10.4 8 8 8 8} $i]
     if {$i == 0} {
         set seq {a b c}; set wf $w
     } else {
@@ -155,9 +140,23 @@ foreach i {4 3 0 2 1} row {ma ma ma mb mb} {
     }
     dummy $row m${i}_dr $wf $l
 }
+cluster memory
+foreach i {4 3 0} { region ma $i }
+
+cluster cascode
+dummy mb k_dl 7.37 2
+foreach arr {a b c} {
+    for {set i 0} {$i < 5} {incr i} {
+        nmos mb x${arr}k$i [lindex {0.42 0.84 1.69 3.56 7.37} $i] [lindex {2.6 2 2 2 2} $i] y$arr vc$i ${arr}d$i
+    }
+}
+dummy mb k_dr 7.37 2
+
+cluster memory2
+foreach i {2 1} { region mb $i }
 
 # VB5 RESERVOIR
-# under the output cascodes that switch their gates on it
+# beside the output cascodes that switch their gates on it
 cluster reservoir
 nmos hv xcv2 22.5 20 VSS vb5 VSS 4
 
@@ -229,8 +228,8 @@ nmos hv xcv1 8 8 VSS vcas VSS
 pmos p xp0 4 1 pb pb VDD
 pmos p xp2 4 1 vcas pb VDD
 
-# bottom to top
-set rows {ld lk c ma mb hv sw p lg}
+# rows, bottom to top
+set rows {ld leak c ma mb hv sw p lg}
 # Quiet nets are shielded by VSS: the storage gates, and the leak node with the bit switches'
 # arms, which join a storage gate when its leak starts and must pick up no edge on the way.
 set quiet {ga gb gc lk sp_t11 sp_t12 sp_t13 sp_t14}
