@@ -181,7 +181,7 @@ corner given.
    a 150 us cut of the channel bench), gates within 1.7 mV of their replicated value.
 
 ## copier layout, second floorplan
-28. **The extracted channel started its cathodic phase 3.0% low at tt (schematic -0.9%).**
+30. **The extracted channel started its cathodic phase 3.0% low at tt (schematic -0.9%).**
    Cause: the first layout gave every net a metal3 track across the whole cell (478 x 326
    um) and a metal4 strap in a spine at its right edge, so most nets carried 300 to 530 fF
    (16.6 pF in all). The copier's switch controls, driven by minimum inverters, took about
@@ -194,14 +194,14 @@ corner given.
    less than 90 fF (3.2 pF in all, 287 x 235 um). The result is -1.11% against -0.90% on the
    schematic, with a residual of -1.0 mV (extracted, tt, `signoff sim signoff/kulora.toml
    channel --corner tt`). At ss_cold the figures are -1.83% and -0.78 mV.
-29. **GA stepped down by 1.7 mV when LEAK_A closed (first redraw, extracted, tt).** Cause:
+31. **GA stepped down by 1.7 mV when LEAK_A closed (first redraw, extracted, tt).** Cause:
    the leak node and the splitter arms that DECAY switches onto it carried about 100 fF
    between them, parked 36 mV below GA on IBC. The arm of bit 3 also ran beside LAB for
    0.8 fF, which pulled the node down as the leak switch closed. Fix: the bit switches sit
    in a row of their own, each over its ladder arm, and the leak and park switches sit under
    the storage capacitors. The leak node and the arms run between VSS tracks like the
    storage gates. The step is now 0.76 mV (the channel bench with GA saved, extracted, tt).
-30. **GA sat 11 mV higher in the extracted copier than in the schematic at tt.** Cause: the
+32. **GA sat 11 mV higher in the extracted copier than in the schematic at tt.** Cause: the
    layout draws each memory transistor of regions 1 to 4 as two halves for the common
    centroid, while the schematic had one transistor of twice the width, which the kit's
    model bins place at another threshold voltage. Fix: the schematic splits those
