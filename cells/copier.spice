@@ -168,8 +168,8 @@ XK3 Y VC3 d3 VSS sky130_fd_pr__nfet_01v8 w=3.56 l=2 ad=1.0324 as=1.0324 pd=7.7 p
 XK4 Y VC4 d4 VSS sky130_fd_pr__nfet_01v8 w=7.37 l=2 ad=2.1373 as=2.1373 pd=15.32 ps=15.32 $ W/L 3.7
 * replication switches (R1: transmission gates)
 XT1 IN Y S1 S1B VDD VSS copier_tg wn=2 wp=4 l=0.15 $ drain switch: <= 20 uA at a few 10 mV drop
-XT2 INS G S2 S2B VDD VSS copier_tg wn=0.84 wp=0.84 l=0.3 $ diode switch: no DC current; l=0.3 for low off-current
-XT2D G G S2B S2 VDD VSS copier_tg wn=0.42 wp=0.42 l=0.3 $ half-size dummy, opposite phase: cancels the switch's channel charge
+XT2 INS G S2 S2B VDD VSS copier_tgl wn=0.84 wp=0.84 l=0.35 $ diode switch, low Vt: a standard gate is near 1 MOhm at 0.9..1.0 V on a 1.62 V rail, ss_cold
+XT2D G G S2B S2 VDD VSS copier_tgl wn=0.42 wp=0.42 l=0.35 $ half-size dummy, opposite phase: cancels the switch's channel charge
 .ends copier_array
 
 * transmission gate between X and Y, closed when EN is high
@@ -177,6 +177,12 @@ XT2D G G S2B S2 VDD VSS copier_tg wn=0.42 wp=0.42 l=0.3 $ half-size dummy, oppos
 XN X EN Y VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP X ENB Y VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends copier_tg
+
+* low-Vt transmission gate
+.subckt copier_tgl X Y EN ENB VDD VSS wn=0.42 wp=0.42 l=0.35
+XN X EN Y VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP X ENB Y VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends copier_tgl
 
 * 1.8 V inverter, minimum size
 .subckt copier_inv A Y VDD VSS

@@ -66,7 +66,7 @@ XP1 m A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XN1 m A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first stage: small, balanced
 XP2 Y m VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise: switch off within ns
 XN2 Y m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: slow fall (~10 ns) outlasts the shifter's own skew
-XC Y VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MOS capacitor, ~25 fF: sets the slow fall
+XC VSS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MOS capacitor, gate on Y: inverted over the whole fall, ~90 fF sets the slow fall
 .ends hb_bufsf
 
 * Line switch: A high -> LINE at SRCV (VC, or the mirror gate IN); A low -> LINE at VDDH.
@@ -138,13 +138,18 @@ Cw_ga GA VDDH 5f $ estimated wire load
 * of the Miller current into the electrode at each steering edge (R4 at code 1).
 XSE1 SRC_E1 CE1A IBH VDD VDDH VSS hb_sw
 XSE2 SRC_E2 CE2A IBH VDD VDDH VSS hb_sw
-XSD SRC_DUMP CDA IBH VDD VDDH VSS hb_sw
+XSD DMP CDA IBH VDD VDDH VSS hb_sw
 XIE1 SRC_E1 SE1B VDD VSS hb_inv18
 XIE2 SRC_E2 SE2B VDD VSS hb_inv18
-XIDP SRC_DUMP SDB VDD VSS hb_inv18
 XNE1 SE1B RANGEB SE1R VDD VSS hb_nor2
 XNE2 SE2B RANGEB SE2R VDD VSS hb_nor2
-XNDP SDB RANGEB SDR VDD VSS hb_nor2
+* The dump line is on whenever no electrode line is, and segments 1..9 dump on the 100 uA
+* range, so that every segment's node A sits below VDDH in every state.
+XNEL SRC_E1 SRC_E2 NOEL VDD VSS hb_nor2
+XNDM SRC_DUMP NOEL DMPB VDD VSS hb_nor2
+XIDM DMPB DMP VDD VSS hb_inv18
+XNDR DMP RANGEB SDRB VDD VSS hb_nor2
+XIDR SDRB SDR VDD VSS hb_inv18
 XSE1R SE1R CE1R IBH VDD VDDH VSS hb_sw
 XSE2R SE2R CE2R IBH VDD VDDH VSS hb_sw
 XSDR SDR CDR IBH VDD VDDH VSS hb_sw
