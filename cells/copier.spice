@@ -4,9 +4,11 @@
 * Three equal switched arrays MA, MB, MC of standard-Vt 1.8 V NMOS memory transistors (thesis
 * "Design of integrated neural/muscular stimulators", section 3.2.2). In replication (REP) each
 * array is diode-connected at IN through transmission gates and takes I_DAC/3; its gate voltage
-* stays on a storage gate: GA on MIM C1, GB on MIM C2, GC on a MOS capacitor. In hold, A_ON/B_ON/
-* C_ON turn on each array's 5 V output cascode, so OUT sinks 2/3 I_DAC (cathodic A+C, anodic B+C)
-* or 1/3 (balance, C alone). LEAK_A (LEAK_B) lets the splitter drain GA (GB) linearly, so that
+* stays on a storage gate, each on its own MIM (C1, C2, C3). In hold, A_ON/B_ON/C_ON turn on each
+* array's 5 V output cascode, so OUT sinks 2/3 I_DAC (cathodic A+C, anodic B+C) or 1/3 (balance,
+* C alone); an array that is off while another drives sinks its current from VDD through its dump
+* cascode, so its drain stays at the hold voltage. LEAK_A (LEAK_B) lets the splitter drain GA
+* (GB) linearly, so that
 *     I(t) = I0/2 (1 + (1 - t/tau')^2),   tau' = C Vov / I_leak.
 * Each array has five memory transistors, one per region (REG0..REG4 one-hot), sized in ratio to
 * the region's mean current so that Vov stays in 0.30..0.46 V. Each memory transistor has its own
@@ -92,7 +94,8 @@ XHR vb5 vb5 yr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XYR yr vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode: ~0.6 V at 1 uA, tracks D
 * reservoirs: the region and hold switches draw their gate charge from these nodes
 XCV1 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MOS cap ~0.5 pF, gate on VCAS
-XCV2 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ MOS cap ~15 pF, gate on VB5: two output cascode gates switched on together take ~0.25 pC
+XCV2 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, gate on VB5: with XCV3 ~20 pF, so the ~0.3 pC of two output cascode gates switched on together dips VB5 < 20 mV
+XCV3 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCV2
 
 *---------------------------------------------------------------- IN park and ZERO
 XPD pk pk VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ park diode, W/L 3: takes a settling DAC (<= 59 uA) below 1.0 V; ~0.5 V at 0.5 uA

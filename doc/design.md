@@ -59,6 +59,39 @@ into the closed sink (the same in both phases).
    devices.
 7. **Code 0 takes region 0**, and its storage gates sit at VSS (ZERO), as the plan says.
 
+## Replication loop
+In replication each array is a diode through its two switches. The DAC's current charges
+IN, the memory's drain current returns to IN through its cascode and the drain switch, and
+the diode switch (INS to G) carries no DC current. IN is an integrating node, and each
+storage gate (about 2.25 pF) sits behind its diode switch's resistance, which gives the
+loop its second pole.
+
+benches/loop.sp opens the loop at the copier's INS port, which the top cell ties to IN,
+with Tian's loop-gain probe in an AC run. The bias, DAC, H-bridge and comparator around the
+copier are the real cells, with the controls of REPLICATE. The bench runs the lowest and
+highest code of each region and prints the least phase margin (pm_deg), the least gain
+margin and the highest unity-gain frequency, with each code's figures beside them.
+
+The first run gave 74 deg at tt and 40 deg at ss_cold, both at code 63 (doc/failures.md,
+24). At the top of each region the storage gate sits at 0.9 to 1.0 V, where a standard-Vt
+transmission gate on a 1.62 V rail is near 1 MOhm. The diode switches and their dummies
+are now low-Vt transmission gates of the same size. We kept the size, because a wider
+switch would inject more charge and the loop no longer needs it.
+
+| Corner | Least phase margin | Least gain margin | Unity gain, code 63 |
+|---|---|---|---|
+| tt | 83.1 deg (code 63) | 20.9 dB | 4.4 MHz |
+| ss_cold | 81.6 deg (code 63) | 20.8 dB | 4.7 MHz |
+| ff_hot | 84.0 deg (code 63) | 21.3 dB | 3.9 MHz |
+
+These are schematic figures from `signoff sim signoff/kulora.toml loop --corner CORNER`.
+Replication still settles within the sequencer's 16 us and the switch's charge stays
+small. In copier_unit (codes 1, 12, 13, 48 and 63, replicated from storage gates at VSS)
+the held current 10 us into the phase is within 0.13 LSB of two thirds of the current
+measured in replication at tt, ss_cold and ff_hot, as it was with the standard-Vt switches
+(0.126 LSB at code 48, tt). Over 250 us of hold MC drifts by -0.002 % (tt), -0.035 %
+(ss_cold) and +0.016 % (ff_hot), against a 0.1 % budget.
+
 ## What is not built yet
 See signoff/pending: the replication-loop bench, the Verilog-A model, the logic bench, the
 reset test, the flow, the copier's layout and its analog configuration, the planted faults,

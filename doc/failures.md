@@ -94,3 +94,42 @@ corner given.
    after 8 us. The same slow start would cost a code-1 phase on the 1 mA range its first
    microseconds after a code-0 pulse or a long idle. Open (signoff/pending): a precharge of
    the mirror's gate to its replica's voltage in PREPARE is the next step.
+21. **The array that does not drive lost 21 mV of its storage gate when replication ended
+   (tt, code 48, DECAY 11, whole channel: GB 0.901 to 0.880 V, about 11% of its current;
+   GA the same after the interphase replication).** Cause: with its output cascode off,
+   the array's drain Y fell to VSS, the memory went into deep triode, and its channel
+   charge pulled the floating gate. Fix: each array has a dump cascode of the output
+   cascode's size, its gate static on VB5 and a PMOS switch in its drain to VDD, closed
+   while another array drives. In the same run the step is now +0.07 mV (GB, first
+   replication) and +0.10 mV (GA, interphase replication), and the idle array's Y stays
+   at 0.72 V. These figures come from a copy of the channel bench that saves the copier's
+   nodes (schematic, tt).
+   Arrays that float with no array driving (INTERPHASE, IDLE) still lose about 20 mV, and
+   every such value is replicated again before it is used. The overhead power row went
+   from 0.238 to 0.265 mW (tt).
+22. **MOS reservoirs wired drain to node (copier XCV1 and XCV2, hb_bufsf XC).** VB5 fell by
+   1.47 V (tt, code 48) and 1.65 V (ff_hot, code 63) when A_ON and C_ON rose, so array A's
+   Y fell to a few millivolts; the H-bridge's slow fall was 1.2 ns and a line's pass and
+   pull-up devices conducted together at each steering edge (0.6 to 3.2 ns summed over a
+   pulse and line, ss_cold and ff_hot, code 63). Cause: each capacitor's node was on the
+   drain of an off transistor, so only a junction held it. Fix: gates on the nodes. VB5
+   needed about 20 pF for the 0.3 pC of two output cascode gates (two 60/20 um devices);
+   hb_bufsf's capacitor is an NMOS of 6/5 um with its gate on Y, inverted over the whole
+   fall from VDDH (11 ns fall, 1.8 to 3.1 ns between one device turning off and the other
+   turning on, no overlap at any corner).
+23. **The H-bridge's segment node A floated in IDLE, PREPARE, REPLICATE and INTERPHASE
+   (5.71 V at ff_hot after power-up, the mirror's drain junction forward by 0.21 V).**
+   Cause: all three steering cascodes were off in those states. Fix: the dump line is on
+   whenever neither electrode line is, and segments 1..9 dump while the 100 uA range is
+   selected. Node A now sits at 4.92 V (segment 0) and 4.68 V (segments 1..9) in IDLE at
+   ff_hot, and never rises above VDDH over a pulse.
+24. **The replication loop had 40 deg of phase margin at ss_cold (code 63; 54 deg at code
+   28; loop bench, 60 deg required).** Cause: the diode switch, a standard-Vt transmission
+   gate of 0.84/0.3 um, has a dead band on a 1.62 V rail at 0 C: with the storage gate at
+   0.9 to 1.0 V (the top of each region) the NMOS is below threshold and the PMOS, its body
+   at VDD, barely above it, about 1.1 MOhm. The gate's pole (2.25 pF) then fell near
+   70 kHz, inside the loop's unity gain of about 3 MHz. Fix: the diode switch and its
+   dummy are low-Vt devices of the same size at L = 0.35 um, at most 20 kOhm over 0.3 to
+   1.3 V at ss_cold: 81.6 deg (ss_cold), 83.1 deg (tt), 84.0 deg (ff_hot). In hold both of
+   the switch's gates are at least 0.45 V beyond its terminals, so the low threshold adds
+   no leakage that the hold budget sees.
