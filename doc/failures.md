@@ -207,6 +207,7 @@ corner given.
    model bins place at another threshold voltage. Fix: the schematic splits those
    transistors into the same halves.
 
+## copier repairs, node A and the replication loop
 33. **The array that does not drive lost 21 mV of its storage gate when replication ended
    (tt, code 48, DECAY 11, whole channel: GB 0.901 to 0.880 V, about 11% of its current;
    GA the same after the interphase replication).** Cause: with its output cascode off,
