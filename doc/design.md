@@ -21,16 +21,16 @@ beside the devices.
 | State | Cycles | What happens |
 |---|---|---|
 | IDLE | - | E1, E2 to VSS, source off, DAC off, copier holds; ZERO high while the registered code is 0 |
-| PREPARE | 4 | DAC on, every unit into its dump (D = 0) |
+| PREPARE | 4 | DAC on, every unit into its dump (D = 0); ZERO and the region follow the captured code one cycle after capture; a captured PW of 0 returns to IDLE |
 | REPLICATE | 16 | D = CODE, all three arrays replicate |
-| WARM_C | 1 | MA + MC hold and drive; the source flows into the dump (the mirror is warm) |
+| WARM_C | 1 | MA + MC hold and drive; the source flows into the dump (the mirror is warm); the DAC stays on into the IN park while the storage gates are released |
 | MBB_C | 1 | source steered to E2 while E2's sink is still closed |
 | CATHODIC | PW | E2's sink opens: current into E2; MA's gate leaks |
 | INTER | 18 | source to the dump, E1 to VSS, E2 floats; DAC on with D = 0 for 2, then D = CODE and replication for 16 |
-| WARM_A | 1 | MB + MC into the dump |
+| WARM_A | 1 | MB + MC into the dump; the DAC stays on into the IN park |
 | MBB_A | 1 | source steered to E1 while E1's sink is still closed |
 | ANODIC | PW | the sinks swap: current into E1; MB's gate leaks |
-| BALANCE | <= 16 pulses | MC alone; E2 to VSS, E1 floats; comparator on throughout; after 4 us of settling, two agreeing reads a cycle apart choose a 1 us pulse toward zero (five steps, make before break); stops when the agreed sign flips, after 16 pulses, or when no two reads agree within 8 us |
+| BALANCE | <= 16 pulses | MC alone; E2 to VSS, E1 floats; comparator on throughout; the first sample read is taken 4 us after the comparator is enabled (the synchroniser's two cycles counted), and two agreeing reads a cycle apart choose a 1 us pulse toward zero (five steps, make before break); stops when the agreed sign flips, after 16 pulses, or when no two reads agree within 9 reads |
 
 The electrical interphase (from the cathodic current's end to the anodic current's start) is
 INTER + WARM_A + MBB_A = 20 us. Each phase delivers current for PW us, after one microsecond
@@ -58,6 +58,24 @@ into the closed sink (the same in both phases).
    one three-finger instance: the same area (the same mismatch spread) in fewer simulated
    devices.
 7. **Code 0 takes region 0**, and its storage gates sit at VSS (ZERO), as the plan says.
+8. **The DAC stays on through WARM_C and WARM_A**, the first cycle of hold. With the drawn
+   copier's wiring its switch controls take up to a few nanoseconds, and a DAC turned off at
+   the edge that ends replication pulled IN, and the storage gates behind the still-closing
+   diode switches, down by 21 mV (doc/failures.md, 29). The DAC's current goes to the IN
+   park for that cycle.
+9. **The copier has a port INS** for the diode switches' side of IN, tied to IN in the top
+   cell, so the loop bench can open the replication loop at one point. Each array also has
+   a dump cascode to VDD that carries its current while another array drives, so its drain
+   stays at the hold voltage (doc/failures.md, 33). The diode switches are low-Vt
+   transmission gates for the loop's phase margin at ss_cold (doc/failures.md, 36).
+10. **The H-bridge precharges its output mirror's gate while the source is off** to where the
+   input diode carries about 0.4 uA, just under code 1's current, so code 1 after code 0 or
+   a long idle starts at once (doc/failures.md, 21). Its dump line is on whenever neither
+   electrode line is, so the segments' drain node never floats (doc/failures.md, 35).
+11. **The sequencer counts a TRIG edge only after TRIG was seen low after reset**, and it
+   registers ZERO and the region from the captured code. The inputs CODE, RANGE, DECAY and
+   PW must be stable from the rising edge of TRIG until three clock cycles (3 us) after it,
+   when they are captured.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges
@@ -73,7 +91,7 @@ highest code of each region and prints the least phase margin (pm_deg), the leas
 margin and the highest unity-gain frequency, with each code's figures beside them.
 
 The first run gave 74 deg at tt and 40 deg at ss_cold, both at code 63 (doc/failures.md,
-24). At the top of each region the storage gate sits at 0.9 to 1.0 V, where a standard-Vt
+36). At the top of each region the storage gate sits at 0.9 to 1.0 V, where a standard-Vt
 transmission gate on a 1.62 V rail is near 1 MOhm. The diode switches and their dummies
 are now low-Vt transmission gates of the same size. We kept the size, because a wider
 switch would inject more charge and the loop no longer needs it.
@@ -93,6 +111,6 @@ measured in replication at tt, ss_cold and ff_hot, as it was with the standard-V
 (ss_cold) and +0.016 % (ff_hot), against a 0.1 % budget.
 
 ## What is not built yet
-See signoff/pending: the replication-loop bench, the Verilog-A model, the logic bench, the
-reset test, the flow, the copier's layout and its analog configuration, the planted faults,
-the datasheet and the crossing runs.
+See signoff/pending: the Verilog-A model and its bench, the logic bench, the reset test, the
+flow, the planted circuit fault that moves a figure of the model, the planted logic fault and
+the datasheet.
