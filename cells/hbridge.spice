@@ -15,7 +15,8 @@
 *   IBH      in   5 V    cascode bias: the bias block sinks 15 uA; V(IBH) = VC, about VDDH - 1.65 V
 *   SRC_E1   in   1.8 V  high: source current steered to E1 (anodic)
 *   SRC_E2   in   1.8 V  high: source current steered to E2 (cathodic)
-*   SRC_DUMP in   1.8 V  high: source current steered to the dump at VSS; all SRC low = source off
+*   SRC_DUMP in   1.8 V  high: source current steered to the dump at VSS; the dump also takes it
+*                        whenever SRC_E1 and SRC_E2 are both low
 *   SNK_E1   in   1.8 V  high: E1 tied to VSS (5 V NMOS switch, gate at VDDH)
 *   SNK_E2   in   1.8 V  high: E2 tied to VSS
 *   RANGE    in   1.8 V  0: one segment (1:2.5, 100 uA range); 1: ten segments (1:25, 1 mA range)
