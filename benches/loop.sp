@@ -71,7 +71,7 @@ Ccmp cmp 0 10f
 RLOAD e2 nl 3.7k
 CLOAD nl e1 240n
 
-* ---- PROBE: IN drives INS, as the diode switches see it
+* ---- PROBE: the voltage injection in series from IN to INS, the current injection into IN
 VPRB idac ins dc 0 ac 1
 IPRB 0 idac dc 0 ac 0
 
