@@ -72,3 +72,68 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - medium
      - each code reads into a bench source at VDDH - 2 V; each bench has a CPU budget
      - headroom row; the wall and CPU time that .ci/run prints
+   * - F1
+     - code 1 after code 0 on the 1 mA range starts slow: the 7 pF mirror gate, held at VDDH by ZERO, slews on 0.625 uA for over 10 us (inl_1m 0.88, dnl_1m 0.92, code1_from_zero -0.88 LSB at ss_cold)
+     - high
+     - the H-bridge precharges the mirror's gate, whenever the source is off, to where its input diode carries about 0.4 uA (doc/failures.md, 21)
+     - code1_from_zero, inl_1m, dnl_1m; the project row code1_start (benches/channel_code1.sp: a code-1 pulse right after a code-0 pulse, first 5 us within 10 %)
+   * - F2
+     - CI cost 257 CPU-minutes, 232 of them 60 linearity runs of 3.9 minutes
+     - high
+     - xtrtol=7 and gear in the linearity bench, shorter reads of codes 0 to 2, shorter idle bench (doc/failures.md, 22)
+     - the wall and CPU time that .ci/run prints
+   * - F3
+     - the array that does not drive loses 21 mV at replication end (11 % of its current)
+     - medium
+     - a dump cascode per array carries its current to VDD while another array drives (doc/failures.md, 33)
+     - a channel run with the copier's nodes saved (schematic, tt): +0.07 mV and +0.10 mV
+   * - F4
+     - MOS reservoirs wired drain to node: VB5 dips 1.65 V at ff_hot, the H-bridge's slow fall is 1.2 ns and its line switches overlap
+     - high
+     - gates on the nodes; VB5 on two 60/20 um MOS capacitors; hb_bufsf on a 6/5 um NMOS (doc/failures.md, 34)
+     - channel runs at code 63 (schematic): VB5 dip 11 to 19 mV, no overlap at any corner
+   * - F5
+     - the H-bridge's segment node floats at 5.71 V at ff_hot after power-up
+     - medium
+     - the dump line is on whenever neither electrode line is (doc/failures.md, 35)
+     - a channel run at ff_hot (schematic): node A at 4.92 V in IDLE, never above VDDH
+   * - F6
+     - balance reads samples taken 2 and 3 us after enable; a comparator valid at 3 us gives a pulse the wrong way
+     - medium
+     - the first read waits for the synchroniser, a sample taken 4 us after enable (doc/failures.md, 23)
+     - a self-checking Icarus run of rtl/sequencer.sv (fails before, passes after); the logic bench is pending
+   * - F7
+     - TRIG held high through reset fires a pulse 2.5 us after RST_N rises
+     - medium
+     - the TRIG synchroniser resets high, so TRIG must be seen low first (doc/failures.md, 24)
+     - the same Icarus run; the reset test is pending
+   * - F8
+     - a pin moving at the capture edge gives registers that disagree, or PW 0 captured (a 256 us phase)
+     - medium
+     - ZERO and the region are registered from the captured code; a captured PW of 0 returns to IDLE; inputs hold 3 us after TRIG (doc/failures.md, 25)
+     - the same Icarus run (pw_r forced to 0 after capture)
+   * - F9
+     - replication loop margin estimated at 45 deg (tt) and 20 deg (ss_cold)
+     - high
+     - measured 40 deg at ss_cold with standard-Vt diode switches near 1 MOhm; now low-Vt transmission gates (doc/failures.md, 36)
+     - replication_pm (benches/loop.sp, Tian's probe between IN and INS) at every corner
+   * - F10
+     - balance barely exercised: 0.6 mV before balance and one 1.56 mV pulse
+     - low
+     - the channel bench prints the residual before balance; `make balance` records both over 10 mismatch samples at tt
+     - doc/balance.md
+   * - P1
+     - code 1 cannot charge the storage gates from VSS in a 4 us replication
+     - high
+     - REPLICATE lasts 16 us and the interphase replicates for its last 16 us
+     - code1_from_zero (linearity bench, code 1 right after code 0)
+   * - P2
+     - code 0 soon after a large pulse leaks through the output mirror's charged gate, which the 1:25 mirror multiplies
+     - high
+     - ZERO (the H-bridge's MOFF pin) parks every segment's gate at VDDH while the registered code is 0
+     - leakage (benches/idle.sp: code 0 right after code 63 at 70 C)
+   * - P3
+     - the drawn copier's wiring slows its switch controls to about 10 ns, and a DAC turned off at the edge that ends replication pulls the storage gates down 21 mV (-11.5 % at the phase start)
+     - high
+     - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
+     - function_tt and function on the extracted copier
