@@ -5,14 +5,20 @@ Row: flatness (flatness.dev_pct) and its stretch row.
 For one corner and sample, signoff runs this from the project's root with SIGNOFF_DIR,
 SIGNOFF_HEADER (models, temperature, supplies) and SIGNOFF_NETLIST (the cells) set.
 Each run is the whole top cell with its sequencer: one 200 us cathodic phase at CODE 48
-on the 1 mA range into the bench load (3.7 kOhm + 240 nF), TRIG at 5 us, DECAY = d.
+on the 1 mA range into the bench load (3.7 kOhm + 240 nF), TRIG at 3 us, DECAY = d.
+The run ends 1.5 us after the reading at 200 us, and runs with bypass off (see the
+simulator accuracy in doc/design.md).
     Ve(t) = V(E2) - V(E1), the phase starting when E2's sink opens;
     dev(d) = the largest (Ve(t) - Ve(10 us)) / Ve(10 us) over 10..200 us, with its sign.
-The search bisects DECAY on the sign of Ve(200 us) - Ve(10 us) (rising: too little leak),
-then keeps the better of the two codes around the sign change: at most 6 runs.
+The search brackets the sign change of Ve(200 us) - Ve(10 us) (rising: too little leak)
+from DECAY 10, probing where the known slopes extrapolate to zero (bisection when that
+could overrun the budget), then keeps the better of the two codes around the sign
+change: at most 6 runs, and 2 when the sign change lies next to DECAY 10 and the slope
+is near linear in DECAY.
 Prints dev_pct (the chosen code's |dev|), decay_code and runs. Exits non-zero when a
 simulation fails or gives no record.
 """
+import math
 import os
 import subprocess
 import sys
@@ -35,7 +41,7 @@ DECK = """kulora flatness run, DECAY = {d}
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="{root}/build/rtl/kulora_seq.so")
 .option {options}
-VTRG trg_s 0 pwl(0 0 5u 0 5.005u {{vdd}} 8u {{vdd}} 8.005u 0)
+VTRG trg_s 0 pwl(0 0 3u 0 3.005u {{vdd}} 6u {{vdd}} 6.005u 0)
 RTRG trg_s trig 1k
 * CODE 48 = 110000, RANGE 1, PW 200 = 11001000
 RC5 hi_s c5 1k
@@ -61,11 +67,17 @@ CLOAD nc e1 240n
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 236u 0 0.1u
+tran 50n 229u 0 0.1u
 wrdata {table} v(e1) v(e2) v(xdut.snk_e2)
 .endc
 .end
 """
+
+
+# Bypass off: with bypass on, ngspice skips re-evaluating devices whose terminals barely
+# moved, and the slow leak ramp on the storage gate was lost (DECAY 11 read +60 mV at tt,
+# extracted, against -34 mV with bypass off at any reltol down to 1e-5).
+OPTIONS = "klu bypass=0"
 
 
 def decay_pins(d):
@@ -97,9 +109,30 @@ def evaluate(table):
     return dev, slope
 
 
-def search(run, lo=0, hi=15, budget=6):
-    """Bisection over DECAY codes lo..hi. run(d) returns (dev, slope). Returns
-    (best code, its dev, runs made). Codes below lo count as rising, above hi as falling."""
+def bisections(width):
+    """Probes that bisection needs to shrink a bracket of this width to one code."""
+    return max(0, math.ceil(math.log2(width))) if width > 1 else 0
+
+
+def guess(a, b, seen):
+    """Where a straight line through the nearest known slopes crosses zero, or one code past
+    a lone known point toward the sign change. None when the slopes give no crossing."""
+    known = sorted(seen, key=lambda d: min(abs(d - a), abs(d - b)))
+    if len(known) == 1:
+        d = known[0]
+        return d + 1 if seen[d][1] > 0 else d - 1
+    d1, d2 = known[0], known[1]
+    s1, s2 = seen[d1][1], seen[d2][1]
+    if s1 == s2:
+        return None
+    return d1 - s1 * (d2 - d1) / (s2 - s1)
+
+
+def search(run, lo=0, hi=15, start=10, budget=6):
+    """The DECAY trim over codes lo..hi, from the code `start`. run(d) returns (dev, slope).
+    Each probe is where the known slopes extrapolate to zero, or the middle of the bracket
+    when that guess could not close the bracket by bisection within the budget. Codes below
+    lo count as rising, above hi as falling. Returns (best code, its dev, runs made)."""
     seen = {}
 
     def get(d):
@@ -110,13 +143,21 @@ def search(run, lo=0, hi=15, budget=6):
         return seen[d]
 
     a, b = lo - 1, hi + 1          # a: last known rising, b: first known falling
-    while b - a > 1:
-        mid = (a + b) // 2
-        _, slope = get(mid)
-        if slope > 0:
-            a = mid
+    probe = min(max(start, lo), hi)
+    while True:
+        if get(probe)[1] > 0:
+            a = probe
         else:
-            b = mid
+            b = probe
+        if b - a <= 1:
+            break
+        left = budget - len(seen) - 1
+        x = guess(a, b, seen)
+        probe = (a + b) // 2
+        if x is not None:
+            g = min(max(round(x), a + 1), b - 1)
+            if bisections(max(g - a, b - g)) <= left:
+                probe = g
     cands = [d for d in (a, b) if lo <= d <= hi]
     best = min(cands, key=lambda d: abs(get(d)[0]))
     return best, get(best)[0], len(seen)
@@ -139,7 +180,7 @@ def main():
         deck = os.path.join(run_dir, f"flat_{d}.sp")
         with open(deck, "w") as f:
             f.write(DECK.format(d=d, header=header, netlist=netlist, root=root,
-                                options="klu bypass=1", decay_pins=decay_pins(d), table=table))
+                                options=OPTIONS, decay_pins=decay_pins(d), table=table))
         with open(os.path.join(run_dir, f"flat_{d}.log"), "w") as log:
             rc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT).returncode

@@ -217,6 +217,36 @@ def test_trim_search_finds_sign_change(best):
     assert d == best and runs <= 6 and len(set(calls)) == len(calls)
 
 
+@pytest.mark.parametrize("best", range(16))
+@pytest.mark.parametrize("shape", ["linear", "sign", "cubic", "steep"])
+def test_trim_search_budget_for_any_slope(best, shape):
+    z = best + 0.3
+
+    def run(d):
+        x = z - d
+        slope = {"linear": x, "sign": 1.0 if x > 0 else -1.0, "cubic": x ** 3,
+                 "steep": x * (1 + 5 * abs(x))}[shape]
+        return abs(x), slope
+    d, dev, runs = flatness.search(run)
+    assert d == best and runs <= 6
+
+
+def test_trim_search_near_start_is_short():
+    def line(z):
+        return lambda d: (abs(z - d), z - d)
+    assert flatness.search(line(10.3))[2] == 2
+    assert flatness.search(line(9.6))[2] == 2
+    assert flatness.search(line(12.3))[2] <= 4
+
+
+def test_trim_guess_crosses_zero_between_slopes():
+    seen = {9: (0.0, 1.0), 11: (0.0, -3.0)}
+    assert flatness.guess(9, 11, seen) == pytest.approx(9.5)
+    assert flatness.guess(9, 16, {9: (0.0, 2.0)}) == 10
+    assert flatness.guess(-1, 9, {9: (0.0, -2.0)}) == 8
+    assert flatness.guess(9, 11, {9: (0.0, 1.0), 11: (0.0, 1.0)}) is None
+
+
 def test_trim_search_prefers_smaller_deviation():
     # sign change between 5 and 6; 6 is the flatter one
     def run(d):

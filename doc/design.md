@@ -110,6 +110,67 @@ measured in replication at tt, ss_cold and ff_hot, as it was with the standard-V
 (0.126 LSB at code 48, tt). Over 250 us of hold MC drifts by -0.002 % (tt), -0.035 %
 (ss_cold) and +0.016 % (ff_hot), against a 0.1 % budget.
 
+## Flatness trim and simulator accuracy
+benches/flatness.py trims DECAY at each corner. Each run is the top cell with its sequencer,
+one 200 us cathodic phase at code 48 on the 1 mA range into 3.7 kOhm + 240 nF, read from
+10 to 200 us into the phase. The search starts at DECAY 10 and brackets the sign change of
+Ve(200 us) - Ve(10 us). Each probe is where a straight line through the known slopes
+crosses zero, or the middle of the bracket where that guess could overrun the budget of
+six runs. The flatter of the two codes around the sign change is kept. The slope is close
+to linear in DECAY, and two runs were enough at tt, ss_cold and ff_hot.
+
+The trim reads a small difference. At the right code the electrode voltage (about 2.75 V)
+moves by a few tens of millivolts over 190 us, while the storage gate GA falls by about
+95 mV at 0.5 mV/us, roughly 10 uV a time step. We ran DECAY 11 on the extracted copier at
+tt (TRIG at 5 us, run to 236 us) at each setting below.
+
+| reltol | bypass | Largest step | Ve(200 us) - Ve(10 us) | GA over the reading | CPU |
+|---|---|---|---|---|---|
+| 1e-3 | on | 0.1 us | +60.19 mV (+2.180 %) | -78.41 mV | 52 s |
+| 1e-4 | on | 0.1 us | -7.36 mV (-0.267 %) | -89.11 mV | 59 s |
+| 1e-5 | on | 0.1 us | -26.81 mV (-0.973 %) | -92.37 mV | 80 s |
+| 1e-3 | off | 0.1 us | -33.80 mV (-1.227 %) | -93.53 mV | 56 s |
+| 1e-3 | off | 0.5 us | -33.80 mV (-1.227 %) | -93.53 mV | 57 s |
+| 1e-4 | off | 0.1 us | -33.80 mV (-1.227 %) | -93.54 mV | 74 s |
+| 1e-5 | off | 0.1 us | -33.80 mV (-1.227 %) | -93.54 mV | 73 s |
+| 1e-5 | off | 0.05 us | -33.80 mV (-1.227 %) | -93.54 mV | 94 s |
+
+The row at reltol 1e-5 with bypass on was run in the trim's shorter run (below), in which
+the same code reads -33.80 mV with bypass off.
+
+Bypass is what matters. With it on, ngspice reuses a device's last evaluation while its
+terminal voltages move by less than the tolerance, and the leak's slow ramp on GA comes out
+short, so the electrode voltage rose where it really falls. With bypass off, every reltol
+from 1e-3 to 1e-5 and every largest step from 0.05 to 0.5 us give the same Ve to within
+0.01 mV. The trim runs therefore keep the default reltol and set bypass off, the cheapest
+converged setting (about 10 % more CPU than with bypass on). The schematic copier behaves
+the same way: its DECAY 10 run reads +35.68 mV with bypass on and -54.83 mV with bypass off
+at reltol 1e-3 and at 1e-5.
+
+Each run also starts its pulse 2 us earlier (TRIG at 3 us, with reset released at 2 us)
+and ends 1.5 us after the reading at 200 us, at 229 us instead of 236 us. The DECAY 11 run
+gives the same -33.80 mV in the shorter run.
+
+| Corner | Copier | DECAY | dev_pct | Runs | CPU of the search |
+|---|---|---|---|---|---|
+| tt | extracted | 10 | 0.650 % | 2 | 117 s |
+| ss_cold | extracted | 11 | 0.916 % | 2 | 108 s |
+| ff_hot | extracted | 10 | 0.645 % | 2 | 97 s |
+| tt | schematic | 9 | 0.253 % | 2 | 88 s |
+
+These come from `signoff sim signoff/kulora.toml flatness --corner CORNER` (with
+`--schematic` for the last row). Before the change the tt search (extracted) took four runs
+and 177 s (44 s a run) and picked DECAY 12 at 0.559 %. A run now takes about 50 to 58 s.
+CPU times are those of the whole command, taken on the shared machine while other
+simulations ran.
+
+The channel bench was run at tt in three settings. The residual after balance reads 1.351 mV with it, 1.412 mV with bypass off and 1.410 mV at
+reltol 1e-4 with bypass off, and the residual before balance -0.248, -0.172 and -0.174 mV.
+The start of the cathodic phase (amp_err_pct) moves from -0.954 % to -1.080 %. The
+residual moves by 0.06 mV, so the channel benches were left as they were. A channel run
+took 115 s of CPU at tt with bypass on, 109 s with it off and 130 s at reltol 1e-4 with it
+off (`signoff sim signoff/kulora.toml channel --corner tt`, extracted copier).
+
 ## What is not built yet
 See signoff/pending: the Verilog-A model and its bench, the logic bench, the reset test, the
 flow, the planted circuit fault that moves a figure of the model, the planted logic fault and

@@ -247,3 +247,19 @@ corner given.
    1.3 V at ss_cold: 81.6 deg (ss_cold), 83.1 deg (tt), 84.0 deg (ff_hot). In hold both of
    the switch's gates are at least 0.45 V beyond its terminals, so the low threshold adds
    no leakage that the hold budget sees.
+
+## flatness trim
+37. **The flatness trim read the simulator's error, not the circuit (tt: DECAY 11 on the
+   schematic copier at 0.36 %, DECAY 12 on the extracted copier at 0.56 %).** Cause: the
+   trim runs kept the project's bypass on. ngspice then reuses a device's last evaluation
+   while its terminals move by less than the tolerance, and the storage gate falls by only
+   about 10 uV a time step, so the leak's ramp came out short. On the extracted copier at
+   tt with DECAY 11, GA fell by 78.4 mV instead of 93.5 mV over the reading, and
+   Ve(200 us) - Ve(10 us) read +60.2 mV instead of -33.8 mV. Raising reltol to 1e-4 with
+   bypass on still left 26 mV of the error. Fix: the trim runs set bypass off at the
+   default reltol, which agrees with reltol 1e-5 and a 0.05 us largest step to 0.01 mV.
+   The trim now picks DECAY 10 at tt on the extracted copier (0.650 %) and DECAY 9 on the
+   schematic (0.253 %), two runs each. The channel bench's residual moves by only 0.06 mV
+   with bypass off, so the channel benches keep bypass on. The drift of 13 may have had
+   the same cause (with bypass off, a largest step of 0.5 us gives the same flatness run
+   as 0.1 us), but the copier's bench was not rerun.
