@@ -164,8 +164,10 @@ and 177 s (44 s a run) and picked DECAY 12 at 0.559 %. A run now takes about 50 
 CPU times are those of the whole command, taken on the shared machine while other
 simulations ran.
 
-The channel bench was run at tt in three settings. The residual after balance reads 1.351 mV with it, 1.412 mV with bypass off and 1.410 mV at
-reltol 1e-4 with bypass off, and the residual before balance -0.248, -0.172 and -0.174 mV.
+The channel bench was run at tt in three settings. The residual after balance reads
+1.351 mV at the project's setting (bypass on, default reltol), 1.412 mV with bypass off and
+1.410 mV at reltol 1e-4 with bypass off, and the residual before balance -0.248, -0.172
+and -0.174 mV.
 The start of the cathodic phase (amp_err_pct) moves from -0.954 % to -1.080 %. The
 residual moves by 0.06 mV, so the channel benches were left as they were. A channel run
 took 115 s of CPU at tt with bypass on, 109 s with it off and 130 s at reltol 1e-4 with it
