@@ -50,6 +50,12 @@ proc nmos {row name w l d g s {nf 1}} {
 proc pmos {row name w l d g s {nf 1}} {
     dev $row $name sky130_fd_pr__pfet_01v8 [list w $w l $l nf $nf] [list $d $g $s VDD]
 }
+proc lvnmos {row name w l d g s {nf 1}} {
+    dev $row $name sky130_fd_pr__nfet_01v8_lvt [list w $w l $l nf $nf] [list $d $g $s VSS]
+}
+proc lvpmos {row name w l d g s {nf 1}} {
+    dev $row $name sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf $nf] [list $d $g $s VDD]
+}
 proc hvnmos {row name w l d g s {nf 1}} {
     dev $row $name sky130_fd_pr__nfet_g5v0d10v5 [list w $w l $l nf $nf] [list $d $g $s VSS]
 }
@@ -62,6 +68,10 @@ proc dummy {row name w l} { nmos $row $name $w $l VSS VSS VSS }
 proc tg {name x y en enb wn wp l nrow prow} {
     nmos $nrow ${name}_n $wn $l $x $en $y
     pmos $prow ${name}_p $wp $l $x $enb $y
+}
+proc tgl {name x y en enb wn wp l nrow prow} {
+    lvnmos $nrow ${name}_n $wn $l $x $en $y
+    lvpmos $prow ${name}_p $wp $l $x $enb $y
 }
 proc inv {name a y nrow prow {l 0.15}} {
     nmos $nrow ${name}_n 0.42 $l $y $a VSS
@@ -158,15 +168,16 @@ foreach i {2 1} { region mb $i }
 # VB5 RESERVOIR
 # beside the output cascodes that switch their gates on it
 cluster reservoir
-nmos hv xcv2 22.5 20 VSS vb5 VSS 4
+nmos hv xcv2 20 20 VSS vb5 VSS 3
+nmos hv xcv3 20 20 VSS vb5 VSS 3
 
 # REPLICATION
 # switches of each array, the IN park, ZERO, and the chain that orders s2 before s1
 cluster replication
 foreach arr {a b c} {
     tg xt1$arr IN y$arr s1 s1b 2 4 0.15 sw p
-    tg xt2$arr INS g$arr s2 s2b 0.84 0.84 0.3 sw p
-    tg xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.3 sw p
+    tgl xt2$arr INS g$arr s2 s2b 0.84 0.84 0.35 sw p
+    tgl xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.35 sw p
 }
 nmos sw xpd 6 2 pk pk VSS
 tg xtpk IN pk s1b s1 2 4 0.15 sw p
@@ -374,7 +385,7 @@ proc place {name x y} {
 
 proc kind {name} {
     switch -- [dict get $::devs $name type] {
-        sky130_fd_pr__pfet_01v8 { return p }
+        sky130_fd_pr__pfet_01v8 - sky130_fd_pr__pfet_01v8_lvt { return p }
         sky130_fd_pr__nfet_g5v0d10v5 { return hv }
         sky130_fd_pr__cap_mim_m3_1 { return mim }
         default { return n }
