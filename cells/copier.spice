@@ -47,7 +47,7 @@
 * s2: diode switches (IN-G) closed in REP or ZERO; s1: drain switches (IN-Y) and park, delayed
 * by four slow inverters so that the storage gates are released before the drains move.
 XNOR1 REP ZERO s2b VDD VSS copier_nor2
-XIS2 s2b s2 VDD VSS copier_inv
+XIS2 s2b s2 VDD VSS copier_inv wn=1.68 wp=3.36 $ 4x: s2 carries ~60 fF of wiring, and the diode switches must open before s2b's edge kicks IN
 XID1 REP r1 VDD VSS copier_invd
 XID2 r1 r2 VDD VSS copier_invd
 XID3 r2 r3 VDD VSS copier_invd
@@ -98,7 +98,7 @@ XCV2 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58
 XCV3 VSS vb5 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XCV2
 
 *---------------------------------------------------------------- IN park and ZERO
-XPD pk pk VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ park diode, W/L 3: takes a settling DAC (<= 59 uA) below 1.0 V; ~0.5 V at 0.5 uA
+XPD pk pk VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ park diode, W/L 3: takes a settling DAC (<= 59 uA) below 1.0 V; ~0.5 V at 0.5 uA. Three fingers keep the switch row low
 XTPK IN pk s1b s1 VDD VSS copier_tg wn=2 wp=4 l=0.15 $ park switch: closed outside replication
 XZ IN ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ code 0: pulls IN, and through the diode switches every G, to VSS
 
@@ -115,12 +115,21 @@ XGR3 vc3 reg3b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XGR4 vc4 reg4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *---------------------------------------------------------------- hold cascode gates
-XTHA vb5 vha A_ON aonb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15 $ charges a 5 V gate (~0.1 pF) in << 1 us
-XTHB vb5 vhb B_ON bonb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15
-XTHC vb5 vhc C_ON conb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15
-XGHA vha aonb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ array off: 5 V cascode gate to VSS
-XGHB vhb bonb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XGHC vhc conb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* A hold gate opens only once s2 is low. REP falls on the same clock edge as A_ON or B_ON rises,
+* and a cascode gate that moves while the diode switches still conduct kicks Y, IN and G. With
+* ZERO high (code 0) the hold gates stay off, which arrays with their gates at VSS do not notice.
+XNHA aonb s2 aen VDD VSS copier_nor2
+XNHB bonb s2 ben VDD VSS copier_nor2
+XNHC conb s2 cen VDD VSS copier_nor2
+XIHA aen aenb VDD VSS copier_inv
+XIHB ben benb VDD VSS copier_inv
+XIHC cen cenb VDD VSS copier_inv
+XTHA vb5 vha aen aenb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15 $ charges a 5 V gate (~0.1 pF) in << 1 us
+XTHB vb5 vhb ben benb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15
+XTHC vb5 vhc cen cenb VDD VSS copier_tg wn=0.84 wp=0.84 l=0.15
+XGHA vha aenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ array off: 5 V cascode gate to VSS
+XGHB vhb benb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGHC vhc cenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *---------------------------------------------------------------- the three arrays
 XAA IN INS ga ya vc0 vc1 vc2 vc3 vc4 s1 s1b s2 s2b VDD VSS copier_array
@@ -133,16 +142,16 @@ XC1 ga VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pF; with ~0.85 pF of m
 XC2 gb VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ as C1
 XC3 gc VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ as C1: the three arrays see equal storage and equal injection
 * 5 V output cascodes, one per array; gate switched between VB5 and VSS
-XHA OUT vha ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide: Vgs <= 0.9 V at 20 uA, ss_cold, so VB5 fits under 1.62 V
-XHB OUT vhb yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
-XHC OUT vhc yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
+XHA OUT vha ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide: Vgs <= 0.9 V at 20 uA, ss_cold, so VB5 fits under 1.62 V; drawn as four fingers, like XHR
+XHB OUT vhb yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
+XHC OUT vhc yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
 
 * dump cascodes, gate static on VB5 and the same size as the output cascodes: an array that does
 * not drive keeps Y, and so its memory drain, at the hold voltage. The switch sits in the drain so
 * that no gate charge is drawn from VB5 at a handover.
-XDA nda vb5 ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
-XDB ndb vb5 yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
-XDC ndc vb5 yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XHA
+XDA nda vb5 ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
+XDB ndb vb5 yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
+XDC ndc vb5 yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
 XSA nda dmab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~60 mV at 20 uA, ss_cold; l=0.35: its ff_hot off-current stays out of Icp
 XSB ndb dmbb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSA
 XSC ndc dmcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSA
@@ -191,10 +200,10 @@ XN X EN Y VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l={l} ad={0.29*wn} as={0.29*wn}
 XP X ENB Y VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends copier_tgl
 
-* 1.8 V inverter, minimum size
-.subckt copier_inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N for mobility
+* 1.8 V inverter, minimum size unless given
+.subckt copier_inv A Y VDD VSS wn=0.42 wp=0.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 2x N for mobility
 .ends copier_inv
 
 * slow 1.8 V inverter for the switch-order delay (~0.3 ns a stage)

@@ -73,9 +73,9 @@ proc tgl {name x y en enb wn wp l nrow prow} {
     lvnmos $nrow ${name}_n $wn $l $x $en $y
     lvpmos $prow ${name}_p $wp $l $x $enb $y
 }
-proc inv {name a y nrow prow {l 0.15}} {
-    nmos $nrow ${name}_n 0.42 $l $y $a VSS
-    pmos $prow ${name}_p 0.84 $l $y $a VDD
+proc inv {name a y nrow prow {l 0.15} {wn 0.42} {wp 0.84}} {
+    nmos $nrow ${name}_n $wn $l $y $a VSS
+    pmos $prow ${name}_p $wp $l $y $a VDD
 }
 proc nor2 {name a b y nrow prow} {
     nmos $nrow ${name}_na 0.42 0.15 $y $a VSS
@@ -176,20 +176,26 @@ nmos hv xcv3 20 20 VSS vb5 VSS 3
 cluster replication
 foreach arr {a b c} {
     tg xt1$arr IN y$arr s1 s1b 2 4 0.15 sw p
-    tgl xt2$arr INS g$arr s2 s2b 0.84 0.84 0.35 sw p
+    # the storage gate on the side towards its dummy, so its track passes no INS riser
+    tgl xt2$arr g$arr INS s2 s2b 0.84 0.84 0.35 sw p
     tgl xt2d$arr g$arr g$arr s2b s2 0.42 0.42 0.35 sw p
 }
-nmos sw xpd 6 2 pk pk VSS
+nmos sw xpd 2 2 pk pk VSS 3
 tg xtpk IN pk s1b s1 2 4 0.15 sw p
 nmos sw xz 1 0.15 IN ZERO VSS
 pmos p xp3 2 1 pk pb VDD
 nor2 xnor1 REP ZERO s2b lg p
-inv xis2 s2b s2 lg p
+inv xis2 s2b s2 lg p 0.15 1.68 3.36
 inv xid1 REP r1 lg p 0.6
 inv xid2 r1 r2 lg p 0.6
 inv xid3 r2 r3 lg p 0.6
 inv xid4 r3 s1 lg p 0.6
 inv xis1 s1 s1b lg p
+# hold enables, each A_ON, B_ON or C_ON once s2 is low
+foreach arr {a b c} {
+    nor2 xnh$arr ${arr}onb s2 ${arr}en lg p
+    inv xih$arr ${arr}en ${arr}enb lg p
+}
 
 # OUTPUT AND HOLD
 # 5 V output cascodes and their replica, hold gates and dump enables
@@ -199,12 +205,12 @@ foreach arr {a b c} {
     hvnmos hv xh$arr 10 0.5 OUT vh$arr y$arr 4
     hvnmos hv xd$arr 10 0.5 nd$arr vb5 y$arr 4
 }
-tg xtha vb5 vha A_ON aonb 0.84 0.84 0.15 sw p
-tg xthb vb5 vhb B_ON bonb 0.84 0.84 0.15 sw p
-tg xthc vb5 vhc C_ON conb 0.84 0.84 0.15 sw p
-nmos sw xgha 0.84 0.15 vha aonb VSS
-nmos sw xghb 0.84 0.15 vhb bonb VSS
-nmos sw xghc 0.84 0.15 vhc conb VSS
+tg xtha vb5 vha aen aenb 0.84 0.84 0.15 sw p
+tg xthb vb5 vhb ben benb 0.84 0.84 0.15 sw p
+tg xthc vb5 vhc cen cenb 0.84 0.84 0.15 sw p
+nmos sw xgha 0.84 0.15 vha aenb VSS
+nmos sw xghb 0.84 0.15 vhb benb VSS
+nmos sw xghc 0.84 0.15 vhc cenb VSS
 inv xia A_ON aonb lg p
 inv xib B_ON bonb lg p
 inv xic C_ON conb lg p
@@ -243,7 +249,9 @@ pmos p xp2 4 1 vcas pb VDD
 set rows {ld leak c ma mb hv sw p lg}
 # Quiet nets are shielded by VSS: the storage gates, and the leak node with the bit switches'
 # arms, which join a storage gate when its leak starts and must pick up no edge on the way.
-set quiet {ga gb gc lk sp_t11 sp_t12 sp_t13 sp_t14}
+# s2b is shielded too, because its rising edge reaches IN and INS before the diode switches'
+# NMOS halves are off.
+set quiet {ga gb gc lk sp_t11 sp_t12 sp_t13 sp_t14 s2b}
 
 # ---------------------------------------------------------------- GENERATED GEOMETRY
 # rectangles of the given layers in a saved cell, joined where they touch: {x1 y1 x2 y2} each
@@ -449,11 +457,19 @@ foreach row $rows {
     dict set rowh $row $h
 }
 
+# A diode switch's storage-gate terminal joins its dummy on metal2 just above the devices. A
+# riser of its own would run beside the switch's INS riser up to the channel, and INS moves by
+# up to 0.3 V once the switch is open.
+proc jog {name net side} {
+    expr {[regexp {^xt2([abc])_[np]$} $name -> arr] && $net eq "g$arr" && $side eq "top"}
+}
+
 set xs {}
 foreach name [dict keys $devs] {
     set row [dict get $devs $name row]
     foreach t [dict get $devs $name terms] {
         lassign $t side x y net layer
+        if {[jog $name $net $side]} continue
         dict lappend xs $row.$side.$net $x
         dict lappend netch $net $row.$side
         lappend xall $x
@@ -508,8 +524,13 @@ dict for {net chs} $netch {
         set pts {}
         foreach ch $part { set pts [concat $pts [dict get $xs $ch.$net]] }
         set pts [lsort -integer $pts]
-        lappend strapped [list $net:$n [tcl::mathfunc::min {*}$is] [tcl::mathfunc::max {*}$is] \
-                               [lindex $pts [expr {[llength $pts] / 2}]] $part]
+        set target [lindex $pts [expr {[llength $pts] / 2}]]
+        # A storage gate's strap stands at its diode switch. Its tracks in the switch rows then
+        # stay short, and no riser of a net that moves at the end of replication crosses them.
+        if {$net in {ga gb gc} && "sw.top" in $part} {
+            set target [lindex [lsort -integer [dict get $xs sw.top.$net]] 0]
+        }
+        lappend strapped [list $net:$n [tcl::mathfunc::min {*}$is] [tcl::mathfunc::max {*}$is] $target $part]
     }
 }
 # quiet nets first, then the longest straps
@@ -665,6 +686,16 @@ foreach name [dict keys $devs] {
     set row [dict get $devs $name row]
     foreach t [dict get $devs $name terms] {
         lassign $t side x y net layer
+        if {[jog $name $net $side]} {
+            regsub {^xt2} $name xt2d dummy
+            set xd [tcl::mathfunc::min {*}[lmap d [dict get $devs $dummy terms] {
+                expr {[lindex $d 3] eq $net && [lindex $d 0] eq "top" ? [lindex $d 1] : [continue]}
+            }]]
+            paintbox metal1 [expr {$x - 26}] [expr {$y - 64}] [expr {$x + 26}] $y
+            paintbox via1 [expr {$x - 26}] [expr {$y - 58}] [expr {$x + 26}] [expr {$y - 6}]
+            paintbox metal2 [expr {$x - 28}] [expr {$y - 64}] [expr {$xd + 28}] $y
+            continue
+        }
         set ty [dict get $tracky $row.$side.$net]
         if {$layer eq "metal4"} {
             if {$side eq "top"} {

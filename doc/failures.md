@@ -247,3 +247,36 @@ corner given.
    1.3 V at ss_cold: 81.6 deg (ss_cold), 83.1 deg (tt), 84.0 deg (ff_hot). In hold both of
    the switch's gates are at least 0.45 V beyond its terminals, so the low threshold adds
    no leakage that the hold budget sees.
+
+## copier layout brought to the low-Vt diode switches
+37. **The extracted copier's copy stepped up at each region boundary (linearity, 1 mA range:
+   DNL +0.17 LSB at code 29 and +0.06 at code 13 at tt, INL 0.21 LSB against 0.06 on the
+   schematic).** Cause: REP falls on the same clock edge as A_ON and C_ON rise. In the
+   layout s2, driven by a minimum inverter, carried about 31 fF of wiring and 7.9 fF to s2b,
+   so the diode switches' NMOS halves opened 0.5 to 1.4 ns after s2b rose. By then s2b's
+   edge (2.7 fF to INS) and the hold gates had already pushed IN up by as much as 27 mV, and
+   the storage gates followed it through the closed switches. After the switches opened, INS
+   (tied to IN) moved on to the park voltage, 0.08 to 0.3 V away, and coupled into each
+   storage gate through 2.7 to 2.9 fF of wiring. The hold enables, s1 and s1b also crossed
+   the gates' tracks. Each array ended its replication 0.7 to 0.8 mV high at the bottom of a
+   region (tt), where Vov is least, so code 29 read 0.55 % above the schematic and code 28
+   only 0.08 %. Fix: each hold gate opens only once s2 is low (a NOR of the array's enable
+   and s2), XIS2 is four times minimum size, and s2b runs between VSS tracks. The storage
+   gates' straps stand at their diode switches, so no moving net crosses their tracks. Each
+   diode switch's gate-side terminal joins its dummy on a short metal2 jog, so it has no
+   riser beside INS. The park diode is drawn in three fingers, which lowers the switch row.
+   INS now couples 0.55 fF into each storage gate (was 2.0 to 2.4 fF), and no other net that
+   moves at the end of replication couples more than 0.3 fF. Extracted, tt: INL 0.149 LSB,
+   DNL 0.059, steps +0.059 at code 29 and +0.016 at code 13. The schematic gives INL 0.058,
+   DNL 0.034, +0.034 and +0.013 (`signoff sim signoff/kulora.toml linearity --corner tt
+   --samples 0 --at range_ma=1`, with `--schematic` for the schematic).
+38. **At ss_cold the extracted copier still reads INL 0.41 LSB on the 1 mA range (schematic
+   0.13), with steps of +0.16 LSB at code 29 and +0.06 at code 13.** Probable cause: in the linearity
+   bench every read switches two output cascode gates onto VB5, and only the 1 uA of XP1
+   recharges it between reads. VB5 therefore sags (to about 1.47 V on the schematic and 1.41 V
+   extracted, ss_cold, code 29), and so does each array's drain Y (0.54 V and 0.50 V). The
+   region cascodes then leave saturation towards the top of each region. VHA's wiring adds
+   about 26 fF and couples to CENB and CONB, so at tt the layout draws about twice the
+   schematic's charge from VB5 at each read (a 14 mV dip against 8 mV). Not fixed yet:
+   shorter VHA, VHB and VHC wiring, or a stiffer VB5 (more reservoir, or more than 1 uA to
+   recharge it), is the next step.
