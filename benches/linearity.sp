@@ -6,9 +6,10 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
 
 * OPTIONS
-* The held storage gates carry the copy: the default reltol (1e-3) lets the solution move
-* them by about 1 mV, 0.2 LSB of scatter from code to code (doc/failures.md, 18).
-.option reltol=1e-4 method=gear
+* Device bypass stays off (signoff/kulora.toml): with it the held storage gates moved by
+* about 1 mV, 0.2 LSB of scatter from code to code, at the default reltol (doc/failures.md,
+* 18 and 40). Without it the default reltol reads within 0.01 LSB of reltol 1e-5.
+.option method=gear
 
 * SOURCES
 VRG rg_s 0 {(range_ma > 0.5) ? vdd : 0}

@@ -296,3 +296,13 @@ corner given.
    schematic's charge from VB5 at each read (a 14 mV dip against 8 mV). Not fixed yet:
    shorter VHA, VHB and VHC wiring, or a stiffer VB5 (more reservoir, or more than 1 uA to
    recharge it), is the next step.
+
+## simulator options
+40. **Device bypass moved the held storage gates in every bench that reads them.** The
+   flatness trim showed it first (doc/failures.md, 37). In the linearity bench (extracted
+   copier, tt, 1 mA range, nominal) reltol 1e-4 with bypass on read INL 0.225 LSB, the
+   default reltol with bypass off 0.199 LSB and reltol 1e-5 with bypass off 0.205 LSB, at
+   147 s, 99 s and 369 s of CPU. Cause: bypass keeps a device's last evaluation while its
+   terminals move less than the tolerances, and a storage gate that leaks or couples by
+   microvolts a step never trips them. Fix: both configurations run with bypass off, and the
+   linearity bench at the default reltol with gear.
