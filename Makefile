@@ -6,7 +6,7 @@
 #   make blocks   the blocks' development benches at typical
 #   make layout   the copier's layout, build/copier.gds
 #   make crossings  each block's bench at the crossings of the supply, temperature and
-#                 process ranges, figures in build/crossings/figures.md
+#                 process ranges, figures in doc/crossings_figures.md
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
 # Nothing built is committed: all of it lands in build/.
 
@@ -77,7 +77,7 @@ balance: rtl
 # ---- the blocks' benches at the crossings of the ranges (outside CI) ----
 crossings:
 	mkdir -p build/crossings
-	tclsh benches/blocks/crossings.tcl build/crossings/figures.md
+	tclsh benches/blocks/crossings.tcl doc/crossings_figures.md
 
 # ---- tests and sign-off ----
 test: test-measure signoff pending

@@ -25,8 +25,8 @@ RC2 lo_s c2 1k
 RC1 lo_s c1 1k
 RC0 lo_s c0 1k
 RRG hi_s rng 1k
-* DECAY from the parameter decay (default 11, near the trim at tt; `--at decay=0` runs the constant current)
-.param decay=11
+* DECAY from the parameter decay (default 10, the trim at tt; `--at decay=0` runs the constant current)
+.param decay=10
 VK3 k3_s 0 {vdd * (floor(decay / 8) - 2 * floor(decay / 16))}
 VK2 k2_s 0 {vdd * (floor(decay / 4) - 2 * floor(decay / 8))}
 VK1 k1_s 0 {vdd * (floor(decay / 2) - 2 * floor(decay / 4))}
