@@ -46,9 +46,9 @@ CLOAD nc e1 240n
 
 * CONTROL
 * The code-0 pulse's balance gives its 16 empty pulses, so the code-1 phase starts near
-* 242 us at every corner.
+* 278 us at every corner.
 .control
-tran 20n 256u 0 0.1u
+tran 20n 300u 0 0.1u
 meas tran tb1 when v(busy)=0.9 fall=1 td=1u
 meas tran t0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb1
 let t5 = t0 + 5u

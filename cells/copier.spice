@@ -90,7 +90,7 @@ XCR vcas vcas dr VSS sky130_fd_pr__nfet_01v8 w=0.64 l=2 ad=0.1856 as=0.1856 pd=1
 XDR dr vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long triode device: drops ~0.42 V at 1 uA
 * VB5: 5 V cascode replica XHR (same density as the output cascodes at ~4 uA per array) on a
 * triode device XYR that puts its source YR at ~0.62 V = D + cascode vdsat + margin
-XHR vb5 vb5 yr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/4 of an output cascode at 1 uA
+XHR vb5 vb5 yr VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA/um at 1 uA, four times an output cascode's density at code 63, so VB5 leaves every region cascode saturated in hold
 XYR yr vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode: ~0.6 V at 1 uA, tracks D
 * reservoirs: the region and hold switches draw their gate charge from these nodes
 XCV1 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MOS cap ~0.5 pF, gate on VCAS

@@ -200,7 +200,7 @@ foreach arr {a b c} {
 # OUTPUT AND HOLD
 # 5 V output cascodes and their replica, hold gates and dump enables
 cluster hold
-hvnmos hv xhr 10 0.5 vb5 vb5 yr
+hvnmos hv xhr 0.5 0.5 vb5 vb5 yr
 foreach arr {a b c} {
     hvnmos hv xh$arr 10 0.5 OUT vh$arr y$arr 4
     hvnmos hv xd$arr 10 0.5 nd$arr vb5 y$arr 4

@@ -306,3 +306,18 @@ corner given.
    terminals move less than the tolerances, and a storage gate that leaks or couples by
    microvolts a step never trips them. Fix: both configurations run with bypass off, and the
    linearity bench at the default reltol with gear.
+
+## linearity over mismatch
+41. **INL up to 1.2 LSB at tt and 1.8 LSB at ss_cold in 4 of 10 mismatch samples (both
+   ranges; CI run of the repaired copier), with the schematic copier as well as the
+   extracted one.** The error sat at the region boundaries (a DNL step of up to 0.87 LSB at
+   code 29) with a slope inside each region. Cause: VB5, the 5 V cascodes' gate, comes from
+   a 1 uA replica whose 5 V device (XHR, w=10) ran at a fifth of the output cascodes'
+   current density at code 63. Depending on the mismatch draw VB5 sat between 1.25 and 1.71 V
+   at tt; at 1.25 V the arrays' drains fell to 0.42 V in hold, the region cascodes left
+   saturation, and the memory drains moved by 40 mV between replication and hold. Runs that
+   put back one change at a time (reservoirs, dump cascodes, low-Vt switches, split memory
+   devices) each kept the miss, so no single repair of this round caused it. Fix: XHR at
+   w=0.5, four times the output cascodes' density at code 63, so VB5 leaves the region
+   cascodes saturated: INL 0.12 to 0.27 LSB at tt and 0.13 to 0.32 LSB at ss_cold over 4
+   samples (schematic, `signoff sim ... linearity --samples 4`).
