@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it (findings R1 to R11), and the first
 channel as built was read again in its netlists and in whole-channel runs (findings F1 to
-F10). P1 and P2 are cases found while building the first channel. Each row gives the failing
+F10). P1 to P4 are cases found while building the channel. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 Figures name their run: "signoff run" is `signoff run signoff/kulora.toml` on a clean clone,
 and "schematic" or "extracted" says which copier the channel benches simulated.
@@ -21,7 +21,7 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - ss_cold: an NMOS replication switch has about 0.6 V of Vgs against a 0.75 V threshold, about 1 MOhm, loop phase margin about 20 deg
      - high
      - transmission-gate replication and dummy switches (cells/copier.spice)
-     - replication_pm at every corner (benches/loop.sp); linearity rows at ss_cold
+     - replication_pm at every corner (benches/loop.sp, 81.0 deg at ss_cold); linearity rows at ss_cold
    * - R2
      - four regions span 31:1 against 63:1; code 63 needs 0.66 V of overdrive
      - high
@@ -76,12 +76,12 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - code 1 after code 0 on the 1 mA range starts slow: the 7 pF mirror gate, held at VDDH by ZERO, slews on 0.625 uA for over 10 us (inl_1m 0.88, dnl_1m 0.92, code1_from_zero -0.88 LSB at ss_cold)
      - high
      - the H-bridge precharges the mirror's gate, whenever the source is off, to where its input diode carries about 0.4 uA (doc/failures.md, 21)
-     - code1_from_zero, inl_1m, dnl_1m; the project row code1_start (benches/channel_code1.sp: a code-1 pulse right after a code-0 pulse, first 5 us within 10 %)
+     - code1_from_zero (-0.04 LSB at every corner), inl_1m and dnl_1m (0.45 and 0.21 LSB worst, ss_cold); the project row code1_start (benches/channel_code1.sp, a code-1 pulse right after a code-0 pulse: -0.46 to 1.00 % over the corners)
    * - F2
      - CI cost 257 CPU-minutes, 232 of them 60 linearity runs of 3.9 minutes
      - high
      - xtrtol=7 and gear in the linearity bench, shorter reads of codes 0 to 2, shorter idle bench (doc/failures.md, 22)
-     - the wall and CPU time that .ci/run prints
+     - the wall and CPU time that .ci/run prints (`make test`: 19.6 minutes, 143 CPU-minutes on 8 cores)
    * - F3
      - the array that does not drive loses 21 mV at replication end (11 % of its current)
      - medium
@@ -116,7 +116,7 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - replication loop margin estimated at 45 deg (tt) and 20 deg (ss_cold)
      - high
      - measured 40 deg at ss_cold with standard-Vt diode switches near 1 MOhm; now low-Vt transmission gates (doc/failures.md, 36)
-     - replication_pm (benches/loop.sp, Tian's probe between IN and INS) at every corner
+     - replication_pm (benches/loop.sp, Tian's probe between IN and INS): 81.0 to 84.2 deg over the corners
    * - F10
      - balance barely exercised: 0.6 mV before balance and one 1.56 mV pulse
      - low
@@ -133,7 +133,12 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - ZERO (the H-bridge's MOFF pin) parks every segment's gate at VDDH while the registered code is 0
      - leakage (benches/idle.sp: code 0 right after code 63 at 70 C)
    * - P3
+     - the 5 V cascodes' gate VB5 came from a replica at a fifth of their current density and sat anywhere from 1.25 to 1.71 V with mismatch; at the low end the region cascodes left saturation in hold (INL up to 1.8 LSB in 4 of 10 samples)
+     - high
+     - the replica runs at four times the output cascodes' density at code 63 (doc/failures.md, 41)
+     - inl_* and dnl_* rows over 10 mismatch samples at every corner
+   * - P4
      - the drawn copier's wiring slows its switch controls to about 10 ns, and a DAC turned off at the edge that ends replication pulls the storage gates down 21 mV (-11.5 % at the phase start)
      - high
      - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
-     - function_tt and function on the extracted copier
+     - function_tt and function on the extracted copier: -1.58 to -0.63 % over the corners

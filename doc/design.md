@@ -67,7 +67,10 @@ into the closed sink (the same in both phases).
    cell, so the loop bench can open the replication loop at one point. Each array also has
    a dump cascode to VDD that carries its current while another array drives, so its drain
    stays at the hold voltage (doc/failures.md, 33). The diode switches are low-Vt
-   transmission gates for the loop's phase margin at ss_cold (doc/failures.md, 36).
+   transmission gates for the loop's phase margin at ss_cold (doc/failures.md, 36). The replica that
+   sets VB5, the 5 V cascodes' gate, runs at four times the output cascodes' current
+   density at code 63, so the region cascodes stay saturated in hold over mismatch
+   (doc/failures.md, 41).
 10. **The H-bridge precharges its output mirror's gate while the source is off** to where the
    input diode carries about 0.4 uA, just under code 1's current, so code 1 after code 0 or
    a long idle starts at once (doc/failures.md, 21). Its dump line is on whenever neither
