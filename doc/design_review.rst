@@ -81,7 +81,7 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - CI cost 257 CPU-minutes, 232 of them 60 linearity runs of 3.9 minutes
      - high
      - xtrtol=7 and gear in the linearity bench, shorter reads of codes 0 to 2, shorter idle bench (doc/failures.md, 22)
-     - the wall and CPU time that .ci/run prints (`make test`: 19.6 minutes, 143 CPU-minutes on 8 cores)
+     - the wall and CPU time that .ci/run prints (a clean clone on 8 cores: 1097 s and 135.7 CPU-minutes)
    * - F3
      - the array that does not drive loses 21 mV at replication end (11 % of its current)
      - medium

@@ -52,8 +52,8 @@ The copier signs off alone (SIGNOFF PASS): DRC clean in Magic and KLayout, LVS m
 70,100 um2, and its row copier_function met at the three corners; both planted faults
 (a storage plate strapped to the wrong gate, a hold enable on the wrong array) are caught.
 The whole channel's configuration ends in SIGNOFF OPEN: every row that fails is a part not
-built yet, as signoff/pending lists. `make test` took 19.6 minutes of wall time and 143
-CPU-minutes on 8 cores.
+built yet, as signoff/pending lists. In a clean clone `.ci/run` took 1097 s of wall time and
+135.7 CPU-minutes on 8 cores, with the same figures.
 
 ![The copier's layout](doc/copier_layout.png)
 
