@@ -142,7 +142,7 @@ XC1 ga VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ 1.4 pF; with ~0.85 pF of m
 XC2 gb VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ as C1
 XC3 gc VSS sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 $ as C1: the three arrays see equal storage and equal injection
 * 5 V output cascodes, one per array; gate switched between VB5 and VSS
-XHA OUT vha ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide: Vgs <= 0.9 V at 20 uA, ss_cold, so VB5 fits under 1.62 V; drawn as four fingers, like XHR
+XHA OUT vha ya VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide: Vgs <= 0.9 V at 20 uA, ss_cold, so VB5 fits under 1.62 V; drawn as four fingers of 10 um
 XHB OUT vhb yb VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
 XHC OUT vhc yc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as XHA
 
