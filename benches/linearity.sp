@@ -6,9 +6,9 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
 
 * OPTIONS
-* Device bypass stays off (signoff/kulora.toml): with it the held storage gates moved by
-* about 1 mV, 0.2 LSB of scatter from code to code, at the default reltol (doc/failures.md,
-* 18 and 40). Without it the default reltol reads within 0.01 LSB of reltol 1e-5.
+* Device bypass stays off (signoff/kulora.toml). With it on, the held storage gates read
+* differently at each reltol (0.2 LSB of scatter at the default, doc/failures.md, 18); with
+* it off the default reltol reads within 0.01 LSB of reltol 1e-5 (doc/failures.md, 40).
 .option method=gear
 
 * SOURCES

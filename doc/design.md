@@ -172,9 +172,14 @@ The channel bench was run at tt in three settings. The residual after balance re
 1.410 mV at reltol 1e-4 with bypass off, and the residual before balance -0.248, -0.172
 and -0.174 mV.
 The start of the cathodic phase (amp_err_pct) moves from -0.954 % to -1.080 %. The
-residual moves by 0.06 mV, so the channel benches were left as they were. A channel run
-took 115 s of CPU at tt with bypass on, 109 s with it off and 130 s at reltol 1e-4 with it
-off (`signoff sim signoff/kulora.toml channel --corner tt`, extracted copier).
+residual moves by 0.06 mV. A channel run took 115 s of CPU at tt with bypass on, 109 s with
+it off and 130 s at reltol 1e-4 with it off (`signoff sim signoff/kulora.toml channel
+--corner tt`, extracted copier). A linearity run showed the same on the held gates
+(doc/failures.md, 40), so every bench of both configurations now runs with bypass off.
+
+The figures in the table above predate the VB5 replica's resize (doc/failures.md, 41). In
+the clean-clone CI run after it the trim picks DECAY 10 at every corner, with 0.52 % (tt),
+0.81 % (ss_cold) and 0.48 % (ff_hot), two runs each, extracted copier.
 
 ## What is not built yet
 See signoff/pending: the Verilog-A model and its bench, the logic bench, the reset test, the
