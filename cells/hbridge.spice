@@ -151,7 +151,7 @@ Cw_ga GA VDDH 5f $ estimated wire load
 * while the gate is high and stops where XMI and XPD carry equal currents.
 XPRE SRC_E1 SRC_E2 SRC_DUMP pre VDD VSS hb_nor3
 XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/32 of XMB: I2 about 0.47 uA
-XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of I2 for XNS: long L, a 0.5 uA branch
 XNS vclamp nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I2 through the replica stack
 XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one mirror unit: half of XMI, so XMI carries 2 I2 at vrep
 XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source, as XPD

@@ -321,3 +321,15 @@ corner given.
    w=0.5, four times the output cascodes' density at code 63, so VB5 leaves the region
    cascodes saturated: INL 0.12 to 0.27 LSB at tt and 0.13 to 0.32 LSB at ss_cold over 4
    samples (schematic, `signoff sim ... linearity --samples 4`).
+
+## benches after the sequencer's repairs
+42. **The code-1 channel run gave no figure at any corner (first clean-clone run).** Cause:
+   the balance of its code-0 pulse gives 16 empty pulses, and with the reads now one cycle
+   later (doc/failures.md, 23) BUSY fell near 250 us, so the code-1 phase started after the
+   run's 256 us end. Fix: the run lasts 300 us; the code-1 phase starts near 278 us at
+   every corner.
+43. **The copier's development bench stopped at ss with typical and with low passives in
+   the crossings.** Cause: with device bypass on, its DC sweep of a threshold probe landed
+   on a false operating point (400 uA through a 6.6/8 um device at 0.3 V of gate voltage),
+   and the measures that rest on it failed. Fix: the crossings run at ngspice's default
+   options, and both corners then ran (doc/crossings.md).
