@@ -329,7 +329,7 @@ corner given.
    run's 256 us end. Fix: the run lasts 300 us; the code-1 phase starts near 278 us at
    every corner.
 43. **The copier's development bench stopped at ss with typical and with low passives in
-   the crossings.** Cause: with device bypass on, its DC sweep of a threshold probe landed
-   on a false operating point (400 uA through a 6.6/8 um device at 0.3 V of gate voltage),
-   and the measures that rest on it failed. Fix: the crossings run at ngspice's default
-   options, and both corners then ran (doc/crossings.md).
+   the crossings.** Cause: under the options `klu bypass=1`, its DC sweep of a threshold
+   probe landed on a false operating point (400 uA through a 6.6/8 um device at 0.3 V of
+   gate voltage), and the measures that rest on it failed. Fix: the crossings run at
+   ngspice's default options, and both corners then ran (doc/crossings.md).
