@@ -1,0 +1,5 @@
+# Page
+<!-- parameters -->
+old table
+<!-- end of parameters -->
+after
