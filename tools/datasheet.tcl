@@ -124,15 +124,19 @@ proc datasheet::worst_at {entries corner} {
     return $worst
 }
 
+proc datasheet::field {row key} {
+    if {[dict exists $row $key]} { return [dict get $row $key] }
+    return ""
+}
+
 proc datasheet::parameter_table {rows values run} {
     set out {}
     lappend out "| Parameter | Min | Typ | Max | Unit | Limit | Conditions | Source |"
     lappend out "|---|---|---|---|---|---|---|---|"
-    foreach row $rows {
-        if {[dict exists $row stretch]} continue
-        set name [dict get $row name]
-        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
+    foreach row [lsearch -all -inline -not -glob $rows {*stretch true*}] {
+        set name [field $row name]
+        set unit [field $row unit]
+        set about [field $row about]
         if {![dict exists $values $name]} {
             lappend out "| $name | | | | $unit | [limit $row] | $about | not measured in $run |"
             continue
@@ -149,10 +153,8 @@ proc datasheet::results_table {rows values} {
     set out {}
     lappend out "| Row | Limit | tt | ss_cold | ff_hot | Unit | Source |"
     lappend out "|---|---|---|---|---|---|---|"
-    foreach row $rows {
-        if {[dict exists $row stretch]} continue
-        set name [dict get $row name]
-        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    foreach row [lsearch -all -inline -not -glob $rows {*stretch true*}] {
+        set name [field $row name]
         set cells {}
         foreach corner $corners {
             set worst ""
@@ -160,7 +162,7 @@ proc datasheet::results_table {rows values} {
             if {$worst ne ""} { set worst [number $worst] }
             lappend cells $worst
         }
-        lappend out "| $name | [limit $row] | [join $cells " | "] | $unit | [source $row] |"
+        lappend out "| $name | [limit $row] | [join $cells " | "] | [field $row unit] | [source $row] |"
     }
     return [join $out \n]
 }
