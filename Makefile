@@ -8,13 +8,15 @@
 #   make crossings  each block's bench at the crossings of the supply, temperature and
 #                 process ranges, figures in doc/crossings_figures.md
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
+#   make logic    the sequencer's testbench and reset test in Icarus
+#   make flow     the sequencer through the stock OpenROAD flow, build/flow
 # Nothing built is committed: all of it lands in build/.
 
 ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all setup cells rtl logic flow pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
 
@@ -49,6 +51,13 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
+
+# ---- the sequencer in Icarus, and through the stock OpenROAD flow (sky130hd) ----
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 # ---- the copier drawn in Magic from the kit's device generators ----
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

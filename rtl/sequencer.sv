@@ -38,22 +38,6 @@ module sequencer
     output logic       rng_q,
     output logic       cmp_en
 );
-    // ---- state encoding: binary; unused codes decode to IDLE ----
-    typedef enum logic [3:0] {
-        S_IDLE      = 4'd0,
-        S_PREPARE   = 4'd1,
-        S_REPLICATE = 4'd2,
-        S_WARM_C    = 4'd3,
-        S_MBB_C     = 4'd4,
-        S_CATHODIC  = 4'd5,
-        S_INTER     = 4'd6,
-        S_WARM_A    = 4'd7,
-        S_MBB_A     = 4'd8,
-        S_ANODIC    = 4'd9,
-        S_BAL_WAIT  = 4'd10,  // rest: E2 to VSS, E1 floating, comparator settling, then reads
-        S_BAL_PULSE = 4'd11   // the five steps of one balance pulse
-    } state_t;
-
     state_t     state, state_d;
     logic [7:0] cnt, cnt_d;          // cycles spent in the state
     logic [4:0] npulse, npulse_d;    // balance pulses given
@@ -69,7 +53,7 @@ module sequencer
     logic       zero_r;
     logic [4:0] reg_r;
 
-    // ---- synchronisers ----
+    // SYNCHRONISERS
     // trig_s resets high, so a TRIG held high through reset must be seen low before its
     // rising edge counts: a reset used as an abort never restarts stimulation.
     logic [2:0] trig_s;              // two flops, then the edge detector's third
@@ -90,7 +74,7 @@ module sequencer
     // so the first read waits one cycle past SETTLE_CYC for the synchroniser.
     localparam int READ_FROM = SETTLE_CYC + 1;
 
-    // ---- next state ----
+    // NEXT STATE
     wire accept = trig_rise && (pw != 8'd0);
     always_comb begin
         state_d    = state;
@@ -150,7 +134,7 @@ module sequencer
         endcase
     end
 
-    // ---- registers ----
+    // REGISTERS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= S_IDLE;
@@ -174,7 +158,10 @@ module sequencer
             first    <= first_d;
             rd_valid <= rd_valid_d;
             rd_prev  <= rd_prev_d;
-            if (state == S_IDLE && accept) begin
+            // The capture enable takes the synchronised edge alone, never the raw PW pin:
+            // a PW moving at this edge could otherwise start PREPARE with the last pulse's
+            // registers. A PW of 0 captured here is refused in PREPARE.
+            if (state == S_IDLE && trig_rise) begin
                 code_r  <= code;
                 rng_r   <= rng;
                 decay_r <= decay;
@@ -186,7 +173,8 @@ module sequencer
         end
     end
 
-    // ---- outputs: decoded from the next state and registered ----
+    // OUTPUTS
+    // decoded from the next state and registered
     typedef struct packed {
         logic       busy, dac_en;
         logic [5:0] dac_d;

@@ -1,0 +1,78 @@
+// Reset test of the sequencer: every output bit must be known under reset, whatever the inputs do.
+`timescale 1ns/1ps
+module reset_tb;
+    logic        clk;
+    logic        rst_n;
+    logic [20:0] pins;               // {trig, code, rng, decay, pw, cmp}
+    wire  [30:0] vout;
+    int          unknowns = 0;
+    int          looks = 0;
+
+    kulora_seq dut (.vin({clk, rst_n, pins}), .vout(vout));
+
+    task automatic look(input string when);
+        looks++;
+        for (int i = 0; i < 31; i++) begin
+            if ($isunknown(vout[i])) begin
+                unknowns++;
+                if (unknowns <= 20) $display("  unknown: vout[%0d] = %b %s", i, vout[i], when);
+            end
+        end
+    endtask
+
+    task automatic edges_in_reset(input int n, input logic [20:0] during, input string label);
+        for (int i = 0; i < n; i++) begin
+            #250 pins = during;
+            #250 clk = 1'b0;
+            #0 clk = 1'b1;
+            #1 look($sformatf("after edge %0d in reset, %s", i + 1, label));
+            #499 clk = 1'b0;
+        end
+    endtask
+
+    // one pattern: inputs set preset reset, reset with the clock stopped, then clock edges in
+    // reset with the inputs moving between X, 0 and 1
+    task automatic pattern(input logic [20:0] preset, input logic clock, input string label);
+        pins = preset;
+        clk = clock;
+        #300 rst_n = 1'b0;
+        #1 look({"at reset, clock stopped, ", label});
+        edges_in_reset(1, {21{1'bx}}, label);
+        edges_in_reset(1, '0, label);
+        edges_in_reset(1, '1, label);
+        edges_in_reset(1, preset, label);
+        #200 rst_n = 1'b1;
+    endtask
+
+    // a started pulse, stopped by reset with unknown inputs
+    task automatic pulse_then_reset();
+        rst_n = 1'b1;
+        pins = {1'b0, 6'd48, 1'b1, 4'd10, 8'd100, 1'b0};
+        repeat (3) begin
+            #500 clk = 1'b1;
+            #500 clk = 1'b0;
+        end
+        pins[20] = 1'b1;
+        repeat (40) begin
+            #500 clk = 1'b1;
+            #500 clk = 1'b0;
+        end
+        if (vout[30] !== 1'b0) $display("  note: BUSY not seen preset the mid-pulse reset");
+        pattern({21{1'bx}}, 1'b0, "mid-pulse, inputs X");
+    endtask
+
+    initial begin
+        // power-up: registers and inputs unknown, clock stopped
+        #1;
+        pattern({21{1'bx}}, 1'bx, "power-up, clock and inputs X");
+        pattern('0, 1'b0, "inputs 0");
+        pattern('1, 1'b1, "inputs 1, clock high");
+        pattern(21'h0AAAAA, 1'b0, "inputs 0101");
+        pattern(21'h155555, 1'b0, "inputs 1010");
+        pattern({21{1'bz}}, 1'bz, "clock and inputs Z");
+        pulse_then_reset();
+        $display("looks = %0d", looks);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+endmodule
