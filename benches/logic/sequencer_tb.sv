@@ -207,6 +207,17 @@ module sequencer_tb;
         return w - w * w / tau + w * w * w / (3.0 * tau * tau);
     endfunction
 
+    // the highest code that each of the copier's memory devices is sized for
+    function automatic int region_top(input int region);
+        case (region)
+            0: return 2;
+            1: return 5;
+            2: return 12;
+            3: return 28;
+            default: return 63;
+        endcase
+    endfunction
+
     // REGION TABLE (filled by the first case)
     logic [4:0] region_seen [0:63];
     bit         table_known = 1'b0;
@@ -544,6 +555,8 @@ module sequencer_tb;
             else if (real'(last_code[c]) / first_code[c] > REGION_SPAN)
                 fail($sformatf("region %0d spans codes %0d..%0d", c, first_code[c], last_code[c]));
             else $display("  region %0d: codes %0d..%0d", c, first_code[c], last_code[c]);
+            if (last_code[c] != region_top(c)) fail($sformatf("region %0d ends at code %0d, the copier's at %0d",
+                                                             c, last_code[c], region_top(c)));
         end
         if (!$onehot(region_seen[0])) fail("code 0: region not one-hot");
         table_known = 1'b1;

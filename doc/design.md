@@ -36,6 +36,12 @@ The electrical interphase (from the cathodic current's end to the anodic current
 INTER + WARM_A + MBB_A = 20 us. Each phase delivers current for PW us, after one microsecond
 into the closed sink (the same in both phases).
 
+The pins are captured at the third rising clock edge after TRIG rises, the edge at which BUSY
+rises. CODE, RANGE, DECAY and PW must therefore be stable from TRIG's rise until BUSY is high.
+The capture registers are enabled by the synchronised TRIG edge alone, and PREPARE refuses a
+captured PW of 0, so a pin that moves at the capture edge gives either no pulse or a pulse
+whose registers agree with one another.
+
 ## Departures from the plan, and why
 1. **REPLICATE is 16 us, and the interphase replicates for its last 16 us** (plan: 4 us).
    After reset or a code-0 pulse the storage gates start at VSS, and code 1's 0.31 uA an
@@ -181,7 +187,116 @@ The figures in the table above predate the VB5 replica's resize (doc/failures.md
 the clean-clone CI run after it the trim picks DECAY 10 at every corner, with 0.52 % (tt),
 0.81 % (ss_cold) and 0.48 % (ff_hot), two runs each, extracted copier.
 
+## Sequencer testbench
+benches/logic/sequencer_tb.sv drives the d_cosim wrapper (kulora_seq), so the vector map and the
+complemented outputs are checked along with the sequencer. Around it, benches/logic/channel_model.sv
+is a real-valued model of the channel on the bench load, stepped every 50 ns: replication stores
+I0/2 on each array from the DAC code and range that the sequencer drives, a leaking array follows
+I0/2 (1 - t/tau')^2 with tau' = 888 us x 10 / DECAY, the load is 3.7 kOhm and 240 nF between E1 and
+E2, and a closed sink holds its electrode at VSS. The comparator reads V(E1) - V(E2) with an
+offset (2 mV unless a case sets it). After it is enabled it shows the wrong sign for 1 us (3 us in
+one case), and after a balance pulse it holds the level that the pulse forced for the same time.
+Array B stores 2% more than A and C, so each pulse leaves a residual for balance to remove.
+
+The expected timeline is written from the sequence table, not from the RTL's counters. It is
+compared with every control output once a cycle, and the registered outputs (ZERO, region, DECAY,
+RANGE) are compared with the pins at the capture edge. Throughout each run the bench also checks
+these points:
+- one steering path at most, and a source reaches an electrode only while that electrode's sink
+  is closed, with one sink always closed;
+- no electrode below -0.3 V in the model, no held current without a path, and no replication with
+  the DAC off;
+- the load current at the start of each phase (1%) and each phase's charge (1%);
+- each balance pulse is exactly 1 us of current, I0/2 x 1 us of charge, toward zero as the model
+  sees it, in one direction for the whole balance, at most 16 pulses, and with a working comparator
+  balance ends within one step of the offset after the sign flips;
+- BUSY falls, every output is IDLE's for 12 cycles afterwards, and a TRIG left high does not start
+  another pulse.
+
+| Case | What it drives |
+|---|---|
+| reset_idle | outputs after reset |
+| codes_and_regions | every code 0..63 once (PW 1 to 3, both ranges, every DECAY); the region decode must be one-hot, rise with the code, span at most 2.35:1 and end each region at the code that the copier's memory device is sized for (2, 5, 12, 28, 63) |
+| nominal_code48, decay_off, reversed_mismatch | code 48, 1 mA, PW 100, DECAY 10 or 0, residual of either sign |
+| pw_1, pw_255, pw_0 | the shortest and longest phase, and no pulse (no BUSY) at PW 0 |
+| code_0 | ZERO asserted, no load current |
+| trig_phases | TRIG 20 ns and 980 ns after a clock edge |
+| inputs_in_mid_pulse | every pin changed every 7 us while BUSY |
+| trig_while_busy | TRIG toggled every 3 us through both phases and left high at the end |
+| capture_edge_before, _at, _after | every pin (and PW 10 to 0) changed 1 ps before, exactly at and 1 ps after the capture edge |
+| pw_register_zero | the PW register forced to 0 just after capture (a split capture): PREPARE must refuse it |
+| comparator_stuck_high, _stuck_low | exactly 16 pulses, then IDLE |
+| comparator_chattering | a comparator toggling every microsecond: no two reads agree, so no pulse, then IDLE |
+| comparator_valid_3us | valid only 3 us after enable and after each pulse, residual of either sign |
+| comparator_offset_12mV | offsets of +12 and -12 mV |
+| trig_high_through_reset | TRIG high before, through and after reset: no pulse until TRIG is seen low |
+| reset_in_mid_pulse | reset in the cathodic phase: every output IDLE's within 5 ns, no restart with TRIG high |
+| illegal_state | every unused state code (12 to 15) forced in IDLE and in the cathodic phase: IDLE at the next edge |
+
+A case that fails is reported as MISS with its count and listed at the end of the run, and the
+figure `failures` counts every failed check. The bench stops itself after 200,000 clock cycles
+(about 16,300 are needed), and each pulse after 1,200.
+
+benches/logic/reset_tb.sv holds the reset test. It starts with the clock and every input unknown,
+then asserts RST_N with the clock stopped and gives four clock edges in reset, with the inputs set
+to X, to 0, to 1, back to the pattern and (between patterns) to 0101, 1010 and Z. A last pattern
+resets a pulse in progress. Each of the 31 output bits is looked at after the reset's edge and
+after every clock edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
+
+`tclsh benches/logic.tcl` (bench `logic`, `make logic`) compiles both testbenches in Icarus 13
+from the same rtl/ files as the d_cosim build, and fails when a tool is missing, a compile or a
+run fails, or a summary line is missing or is not a count. Its parser has tests in
+tests/logic.test.
+
+Results (`signoff sim signoff/kulora.toml logic --corner tt`, RTL, about 3 s):
+| Figure | Result | Limit |
+|---|---|---|
+| failures | 0 of 24 cases | 0 |
+| reset_unknowns | 0 | 0 |
+
+The bench and the test fail where they should. These runs were made on patched copies:
+- The planted fault tests/faults/balance_reads_early.patch (first reads at samples 2 and 3 us
+  after enable) gives failures = 6, all in comparator_valid_3us (pulses the wrong way).
+- The old capture (enabled by TRIG and the raw PW pin) gives 122 failed checks in
+  capture_edge_at (doc/failures.md, 44).
+- A PW counted one short fails 22 of the 24 cases, and a cap of 17 pulses fails 8, the stuck
+  comparators among them.
+- A break before make at the anodic handover (E1's sink opened with the source in the dump)
+  fails 22 cases.
+- A state decode with no default branch fails illegal_state, and a region boundary moved from
+  code 12 to 13 fails codes_and_regions.
+- A TRIG synchroniser that resets to 000 fails trig_high_through_reset and reset_in_mid_pulse.
+- PREPARE without the PW check fails capture_edge_at and pw_register_zero.
+- A zero_r without its reset gives reset_unknowns = 10.
+
+## Sequencer through the OpenROAD flow
+flow/flow.tcl (bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on the
+sequencer (rtl/kulora_pkg.sv and rtl/sequencer.sv, read by Yosys through slang) for platform
+sky130hd. Its settings are in flow/config.mk and flow/constraint.sdc, and it works in the run
+folder, or in build/flow outside signoff, on two cores. Settings:
+- CORNERS = slow fast, with ss_n40C_1v60 and ff_n40C_1v95, a hold repair margin of 0.2 ns and a
+  setup margin of 0.1 ns; 30% core utilisation and a placement density of 0.6.
+- A 1000 ns clock with a 5% derate (early 0.95, late 1.05), 0.5 ns of setup uncertainty and
+  0.05 ns of hold uncertainty.
+- Inputs and outputs are given 200 ns, a fifth of the period. The pins come from the chip's
+  registers and are held through the capture, TRIG and the comparator pass synchronisers, and
+  each output drives one inverter ahead of a level shifter or switch that acts on the
+  microsecond scale. Outputs are loaded with 20 fF, and inputs are driven by buf_2.
+
+The figures come from OpenSTA on the final database (6_final.odb, its SDC and its SPEF), with
+one library loaded at a time. Violations are the detailed router's DRC records plus
+check_antennas on the final database.
+
+Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, 2 min 15 s wall, about
+3 CPU-minutes):
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 | Worst | Limit |
+|---|---|---|---|---|
+| setup slack (ns) | 794.36 | 798.22 | 794.36 | >= 0 |
+| hold slack (ns) | 0.844 | 0.222 | 0.222 | >= 0 |
+| DRC and antenna violations | | | 0 + 0 | 0 |
+
+The routed block has 586 instances (339 cells after synthesis, 3,817 um2) on a 13,180 um2 die.
+
 ## What is not built yet
-See signoff/pending: the Verilog-A model and its bench, the logic bench, the reset test, the
-flow, the planted circuit fault that moves a figure of the model, the planted logic fault and
-the datasheet.
+See signoff/pending: the Verilog-A model and its bench, the planted circuit fault that moves a
+figure of the model, and the datasheet.

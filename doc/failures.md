@@ -333,3 +333,31 @@ corner given.
    probe landed on a false operating point (400 uA through a 6.6/8 um device at 0.3 V of
    gate voltage), and the measures that rest on it failed. Fix: the crossings run at
    ngspice's default options, and both corners then ran (doc/crossings.md).
+
+## sequencer bench and flow
+44. **A PW pin that fell to 0 exactly at the capture edge started a pulse with the previous
+   pulse's registers.** The logic bench's case capture_edge_at showed it (122 failed checks:
+   code 60 and DECAY 5 from the pulse before, against 48 and 10 on the pins). Cause: the state
+   register and the capture registers each took the raw PW pin through `accept`, so in the
+   same edge the state could leave IDLE while the registers kept their old values. Icarus
+   orders the two blocks the way a skewed pin would. Fix: the capture registers are enabled
+   by the synchronised TRIG edge alone, and PREPARE already refuses a captured PW of 0. The
+   channel bench at tt still meets its rows with the fix (residual 1.52 mV, amplitude error
+   -1.04 %, least electrode voltage -9.2 mV; `signoff sim signoff/kulora.toml channel
+   --corner tt`).
+45. **The first bench passed the balance slip of failure 23.** Cause: its comparator model
+   counted the valid time from the last 50 ns step before the enable, so a sample taken
+   exactly 3 us after enable was already valid, and reads at 2 and 3 us disagreed instead
+   of agreeing on a stale level. Fix: the valid time counts from the first step that sees
+   the enable, and the output is valid only after it. Reads at 2 and 3 us now pulse the
+   wrong way in comparator_valid_3us (the planted fault balance_reads_early).
+46. **The first bench checked the region decode by its rules alone.** A decode that moved
+   code 13 into region 2 still passed, because 13/6 is within the 2.35:1 span. Fix: the bench
+   also holds each region's top code to the currents that the copier's memory devices are
+   sized for (codes 2, 5, 12, 28 and 63).
+47. **The flow stopped in clock-tree synthesis with RSZ-0060 (maximum buffer count).** The
+   0.5 ns clock uncertainty applied to hold as well as setup, and with the 0.95 early derate
+   and a 0.2 ns hold margin the fast library showed 77 endpoints failing hold by up to
+   0.29 ns; repair inserted 117 buffers and gave up. Fix: the uncertainty is 0.5 ns for setup
+   and 0.05 ns for hold, because a hold check compares one edge with itself. Repair then
+   inserted 5 hold buffers and the routed block holds 0.222 ns at ff_n40C_1v95.
