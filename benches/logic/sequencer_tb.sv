@@ -159,7 +159,7 @@ module sequencer_tb;
         return e;
     endfunction
 
-    function automatic int cathodic_start(input pins_t p);
+    function automatic int cathodic_start();
         return 4 + 16 + 2;
     endfunction
 
@@ -262,10 +262,10 @@ module sequencer_tb;
         real   t_capture;
         pins_t p;
         ctl_t  e;
-        int    k, step, pulses, bal_cycles, end_k;
+        int    k, step, pulses, bal_cycles;
         bit    into_e2, dir_known, done;
         real   i0, q_before, q_pulse, q_expect;
-        real   res0, v_end, step_v;
+        real   residual_start, residual_end, tolerance;
 
         pins = held;
         load.clear();
@@ -343,7 +343,7 @@ module sequencer_tb;
         dir_known = 0;
         done = 0;
         bal_cycles = 0;
-        res0 = 0.0;
+        residual_start = 0.0;
         i0 = (p.code == 6'd0) ? 0.0 : p.code * lsb(p.rng);
         prev_ctl = idle_outputs();
         for (k = 0; k < PULSE_CYCLES && !done; k++) begin
@@ -368,7 +368,7 @@ module sequencer_tb;
             if (k < anodic_start(p) + p.pw) begin
                 e = expected(k, p);
                 if (ctl !== e) fail($sformatf("cycle %0d: %s, expected %s", k, show(ctl), show(e)));
-                if (k == cathodic_start(p) && i0 > 0.0
+                if (k == cathodic_start() && i0 > 0.0
                     && (load.iload > -0.99 * i0 || load.iload < -1.01 * i0))
                     fail($sformatf("cathodic current %.3g A, expected %.3g A", -load.iload, i0));
                 if (k == anodic_start(p) && i0 > 0.0
@@ -380,7 +380,7 @@ module sequencer_tb;
             end else begin
                 // balance
                 if (bal_cycles == 0) begin
-                    res0 = load.vcap;
+                    residual_start = load.vcap;
                     q_expect = i0 / 2.0 * (p.pw * 1e-6 + leak_charge(p.pw * 1e-6, p.decay));
                     if (i0 > 0.0 && (load.q_cathodic < 0.99 * q_expect || load.q_cathodic > 1.01 * q_expect))
                         fail($sformatf("cathodic charge %.4g C, expected %.4g C", load.q_cathodic, q_expect));
@@ -389,10 +389,9 @@ module sequencer_tb;
                         fail($sformatf("anodic charge %.4g C, expected %.4g C", load.q_anodic, q_expect));
                 end
                 bal_cycles++;
-                if (ctl.busy) v_end = load.vcap;
+                if (ctl.busy) residual_end = load.vcap;
                 if (!ctl.busy) begin
                     done = 1;
-                    end_k = k;
                 end else if (step == 0) begin
                     if (ctl === balance_step(1, 1'b0)) begin
                         step = 2;
@@ -437,15 +436,15 @@ module sequencer_tb;
         if (load.cmp_mode == 0 && pulses < BAL_PULSES) begin
             // a working comparator: balance stops once the sign flips, within one step and
             // the load's own discharge through the closed sinks
-            step_v = 1.05 * i0 / 2.0 * 1e-6 / C_LOAD + 0.005 * (res0 > 0.0 ? res0 : -res0);
+            tolerance = 1.05 * i0 / 2.0 * 1e-6 / C_LOAD + 0.005 * (residual_start > 0.0 ? residual_start : -residual_start);
             if (pulses == 0) fail("no balance pulse with a working comparator");
-            else if (((res0 - load.cmp_offset) > 0.0) == ((v_end - load.cmp_offset) > 0.0))
-                fail($sformatf("balance stopped before the sign flipped (%.3f mV)", v_end * 1e3));
-            if (v_end - load.cmp_offset > step_v || v_end - load.cmp_offset < -step_v)
-                fail($sformatf("residual %.3f mV after balance", v_end * 1e3));
+            else if (((residual_start - load.cmp_offset) > 0.0) == ((residual_end - load.cmp_offset) > 0.0))
+                fail($sformatf("balance stopped before the sign flipped (%.3f mV)", residual_end * 1e3));
+            if (residual_end - load.cmp_offset > tolerance || residual_end - load.cmp_offset < -tolerance)
+                fail($sformatf("residual %.3f mV after balance", residual_end * 1e3));
         end
         $display("  %-28s code %0d range %0d decay %0d pw %0d: residual %.2f mV before balance, %.2f mV after %0d pulses",
-                 case_name, p.code, p.rng, p.decay, p.pw, res0 * 1e3, load.vcap * 1e3, pulses);
+                 case_name, p.code, p.rng, p.decay, p.pw, residual_start * 1e3, load.vcap * 1e3, pulses);
 
         // the model's alarms over the pulse
         if (load.no_path > 0) fail("held current with no steering path");

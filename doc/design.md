@@ -237,11 +237,11 @@ A case that fails is reported as MISS with its count and listed at the end of th
 figure `failures` counts every failed check. The bench stops itself after 200,000 clock cycles
 (about 16,300 are needed), and each pulse after 1,200.
 
-benches/logic/reset_tb.sv holds the reset test. It starts with the clock and every input unknown,
-then asserts RST_N with the clock stopped and gives four clock edges in reset, with the inputs set
-to X, to 0, to 1, back to the pattern and (between patterns) to 0101, 1010 and Z. A last pattern
-resets a pulse in progress. Each of the 31 output bits is looked at after the reset's edge and
-after every clock edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
+benches/logic/reset_tb.sv holds the reset test, in seven patterns. Each sets the inputs (all X
+with the clock X at power-up, then 0, 1, 0101, 1010, Z, and X in the middle of a pulse), asserts
+RST_N with the clock stopped, and gives four clock edges in reset with the inputs moved to X, 0, 1
+and back between them. Each of the 31 output bits is looked at after RST_N falls and after every
+edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
 
 `tclsh benches/logic.tcl` (bench `logic`, `make logic`) compiles both testbenches in Icarus 13
 from the same rtl/ files as the d_cosim build, and fails when a tool is missing, a compile or a
@@ -295,7 +295,7 @@ Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, 2 min 15 s 
 | hold slack (ns) | 0.844 | 0.222 | 0.222 | >= 0 |
 | DRC and antenna violations | | | 0 + 0 | 0 |
 
-The routed block has 586 instances (339 cells after synthesis, 3,817 um2) on a 13,180 um2 die.
+Synthesis gives 339 cells (3,817 um2), placed on a die of 13,180 um2.
 
 ## What is not built yet
 See signoff/pending: the Verilog-A model and its bench, the planted circuit fault that moves a
