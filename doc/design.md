@@ -295,7 +295,8 @@ Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, 2 min 15 s 
 | hold slack (ns) | 0.844 | 0.222 | 0.222 | >= 0 |
 | DRC and antenna violations | | | 0 + 0 | 0 |
 
-Synthesis gives 339 cells (3,817 um2), placed on a die of 13,180 um2.
+Synthesis gives 339 cells (3,817 um2), placed on a die of 13,180 um2. doc/sequencer_layout.png is the
+flow's own picture of the routed block from that run, reduced.
 
 ## What is not built yet
 See signoff/pending: the Verilog-A model and its bench, the planted circuit fault that moves a
