@@ -23,13 +23,14 @@ proc fail {message} {
 # Compile from the d_cosim build's own RTL files and run; the benches stop themselves on
 # a cycle count, so a run that does not end with its summary has crashed.
 proc run_bench {work name sources} {
+    global iverilog vvp
     set image [file join $work $name.vvp]
     set log [file join $work $name.log]
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources >& [file join $work $name.compile.log]}]} {
+    if {[catch {exec $iverilog -g2012 -Wall -o $image {*}$sources >& [file join $work $name.compile.log]}]} {
         puts [exec cat [file join $work $name.compile.log]]
         fail "$name does not compile"
     }
-    set crashed [catch {exec vvp -n $image >& $log}]
+    set crashed [catch {exec $vvp -n $image >& $log}]
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -42,9 +43,16 @@ proc run_bench {work name sources} {
 }
 
 if {[info script] eq $::argv0} {
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} { fail "$tool not found" }
+    # Icarus 12 refuses a return from a task, so the benches need 13; vvp comes from the
+    # same installation as the compiler.
+    set iverilog [lindex [auto_execok iverilog] 0]
+    if {$iverilog eq ""} { fail "iverilog not found" }
+    catch {exec $iverilog -V} version
+    if {![regexp {Icarus Verilog version (\d+)} $version -> major] || $major < 13} {
+        fail "$iverilog is not Icarus 13 or later"
     }
+    set vvp [file join [file dirname $iverilog] vvp]
+    if {![file executable $vvp]} { fail "no vvp beside $iverilog" }
     if {[info exists env(SIGNOFF_DIR)]} {
         set work [file join $env(SIGNOFF_DIR) logic]
     } else {

@@ -64,7 +64,7 @@ module sequencer_tb;
     task automatic fail(input string what);
         failures++;
         case_failures++;
-        if (case_failures <= 8) $display("  FAIL [%s] at %0t ns: %s", case_name, $time, what);
+        if (case_failures <= 8) $display("  FAIL [%s] at %.3f us: %s", case_name, $realtime / 1000.0, what);
     endtask
 
     task automatic begin_case(input string name);

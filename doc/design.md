@@ -244,7 +244,8 @@ and back between them. Each of the 31 output bits is looked at after RST_N falls
 edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
 
 `tclsh benches/logic.tcl` (bench `logic`, `make logic`) compiles both testbenches in Icarus 13
-from the same rtl/ files as the d_cosim build, and fails when a tool is missing, a compile or a
+from the same rtl/ files as the d_cosim build, and fails when Icarus is missing or older than
+13 (12 refuses a return from a task), a compile or a
 run fails, or a summary line is missing or is not a count. Its parser has tests in
 tests/logic.test.
 
@@ -287,8 +288,8 @@ The figures come from OpenSTA on the final database (6_final.odb, its SDC and it
 one library loaded at a time. Violations are the detailed router's DRC records plus
 check_antennas on the final database.
 
-Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, 2 min 15 s wall, about
-3 CPU-minutes):
+Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, two runs of 2 min 15 s and
+2 min 25 s wall, about 3 CPU-minutes each, the same figures):
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | Worst | Limit |
 |---|---|---|---|---|
 | setup slack (ns) | 794.36 | 798.22 | 794.36 | >= 0 |
