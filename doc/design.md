@@ -244,10 +244,9 @@ and back between them. Each of the 31 output bits is looked at after RST_N falls
 edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
 
 `tclsh benches/logic.tcl` (bench `logic`, `make logic`) compiles both testbenches in Icarus 13
-from the same rtl/ files as the d_cosim build, and fails when Icarus is missing or older than
-13 (12 refuses a return from a task), a compile or a
-run fails, or a summary line is missing or is not a count. Its parser has tests in
-tests/logic.test.
+from the same rtl/ files as the d_cosim build. It fails when Icarus is missing or older than 13
+(Icarus 12 refuses a return from a task), when a compile or a run fails, and when a summary
+line is missing or is not a count. Its parser has tests in tests/logic.test.
 
 Results (`signoff sim signoff/kulora.toml logic --corner tt`, RTL, about 3 s):
 | Figure | Result | Limit |
