@@ -7,6 +7,8 @@
 #   make layout   the copier's layout, build/copier.gds
 #   make crossings  each block's bench at the crossings of the supply, temperature and
 #                 process ranges, figures in doc/crossings_figures.md
+#   make model    the Verilog-A model of the channel's cathodic phase, build/model/kulora.osdi
+#   make decay-loads  the model's DECAY for a grid of loads, doc/decay_loads.md and two plots
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
 # Nothing built is committed: all of it lands in build/.
 
@@ -14,7 +16,7 @@ ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all setup cells rtl model decay-loads pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
 
@@ -49,6 +51,12 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
+
+# ---- the channel's Verilog-A model (OpenVAF) ----
+model: build/model/kulora.osdi
+build/model/kulora.osdi: model/kulora.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ---- the copier drawn in Magic from the kit's device generators ----
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -86,7 +94,7 @@ test-measure: setup
 	$(PY) -m pytest -q tests
 	for t in tests/*.test; do tclsh $$t || exit 1; done
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || exit 1; \

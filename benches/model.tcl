@@ -1,0 +1,357 @@
+#!/usr/bin/env tclsh
+# Every figure this bench prints, except q_transistors_nc, is the Verilog-A model's or one of
+# the model's parameters, taken from block runs at the corner that signoff names.
+
+set here [file dirname [file normalize [info script]]]
+
+# ---------------------------------------------------------------- TABLES
+
+# A finite number: ngspice writes nan or inf where a run went wrong.
+proc is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# A wrdata table with a header line: a dict from each column's name to its list of values.
+proc read_table {path} {
+    if {![file exists $path]} { error "no table $path" }
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[llength $lines] < 3} { error "table $path has no data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} { error "table $path: ragged line: $line" }
+        foreach name $names value $values {
+            if {![is_number $value]} { error "table $path: not a number: $value" }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} { error "no column $name" }
+    return [dict get $table $name]
+}
+
+# "name = number" lines of a log: a dict of the numbers.
+proc read_figures {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
+        if {[is_number $value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------- SIGNALS
+
+proc value_at {t y x} {
+    set n [llength $t]
+    if {$n < 2 || $n != [llength $y]} { error "value_at: no signal" }
+    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "value_at: $x outside the record" }
+    for {set k 1} {$k < $n} {incr k} {
+        set t1 [lindex $t $k]
+        if {$t1 >= $x} {
+            set t0 [lindex $t [expr {$k - 1}]]
+            set y0 [lindex $y [expr {$k - 1}]]
+            set y1 [lindex $y $k]
+            if {$t1 == $t0} { return $y1 }
+            return [expr {$y0 + ($y1 - $y0) * double($x - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $y end]
+}
+
+# Trapezoidal integral of y over from..to, both inside the record.
+proc integrate {t y from to} {
+    if {[llength $t] < 2 || [llength $t] != [llength $y]} { error "integrate: no signal" }
+    if {$to <= $from} { error "integrate: empty window $from..$to" }
+    set tp $from
+    set yp [value_at $t $y $from]
+    set sum 0.0
+    foreach tk $t yk $y {
+        if {$tk <= $from} continue
+        if {$tk >= $to} break
+        set sum [expr {$sum + 0.5 * ($yp + $yk) * ($tk - $tp)}]
+        set tp $tk
+        set yp $yk
+    }
+    set yend [value_at $t $y $to]
+    return [expr {$sum + 0.5 * ($yp + $yend) * ($to - $tp)}]
+}
+
+# First crossing of level, rising or falling, after which y stays on the new side for hold.
+proc crossing {t y level direction {hold 0}} {
+    set n [llength $t]
+    if {$n < 2 || $n != [llength $y]} { error "crossing: no signal" }
+    set sign [expr {$direction eq "rise" ? 1 : -1}]
+    for {set k 1} {$k < $n} {incr k} {
+        set a [expr {$sign * ([lindex $y [expr {$k - 1}]] - $level)}]
+        set b [expr {$sign * ([lindex $y $k] - $level)}]
+        if {$a < 0 && $b >= 0} {
+            set t0 [lindex $t [expr {$k - 1}]]
+            set t1 [lindex $t $k]
+            set tx [expr {$t0 + ($t1 - $t0) * double($a) / ($a - $b)}]
+            set stays [expr {$tx + $hold <= [lindex $t end]}]
+            for {set j $k} {$stays && $j < $n && [lindex $t $j] <= $tx + $hold} {incr j} {
+                if {$sign * ([lindex $y $j] - $level) < 0} { set stays 0 }
+            }
+            if {$stays} { return $tx }
+        }
+    }
+    error "crossing: y never crosses $level ($direction)"
+}
+
+# Least-squares straight line: {slope intercept}.
+proc line_fit {x y} {
+    set n [llength $x]
+    if {$n < 2 || $n != [llength $y]} { error "line_fit: no signal" }
+    set sx 0.0; set sy 0.0
+    foreach a $x b $y { set sx [expr {$sx + $a}]; set sy [expr {$sy + $b}] }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0; set sxy 0.0
+    foreach a $x b $y {
+        set sxx [expr {$sxx + ($a - $mx) ** 2}]
+        set sxy [expr {$sxy + ($a - $mx) * ($b - $my)}]
+    }
+    if {$sxx == 0} { error "line_fit: one abscissa" }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# ---------------------------------------------------------------- FITS
+
+# The held current's shape: I(t) = i0/2 (1 + x^2), x = max(1 - t/tau, 0).
+proc decay_shape {t rate} {
+    set x [expr {max(1.0 - $t * $rate, 0.0)}]
+    return [expr {0.5 * (1.0 + $x * $x)}]
+}
+
+# For one fall rate 1/tau, the best i0 and the squared error.
+proc decay_error {t i rate} {
+    set sff 0.0; set syf 0.0
+    foreach tk $t ik $i {
+        set f [decay_shape $tk $rate]
+        set sff [expr {$sff + $f * $f}]
+        set syf [expr {$syf + $ik * $f}]
+    }
+    set i0 [expr {$syf / $sff}]
+    set err 0.0
+    foreach tk $t ik $i { set err [expr {$err + ($ik - $i0 * [decay_shape $tk $rate]) ** 2}] }
+    return [list $i0 $err]
+}
+
+# Fits i0 and tau to a held current sampled at times t from the phase start: {i0 tau}.
+# Golden-section search over the fall rate, from none to one that empties MA in half the record.
+proc fit_decay {t i} {
+    if {[llength $t] < 4 || [llength $t] != [llength $i]} { error "fit_decay: too few samples" }
+    set span [expr {[lindex $t end] - [lindex $t 0]}]
+    if {$span <= 0} { error "fit_decay: no time span" }
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a 0.0
+    set b [expr {2.0 / [lindex $t end]}]
+    set c [expr {$b - $golden * ($b - $a)}]
+    set d [expr {$a + $golden * ($b - $a)}]
+    set ec [lindex [decay_error $t $i $c] 1]
+    set ed [lindex [decay_error $t $i $d] 1]
+    for {set k 0} {$k < 80} {incr k} {
+        if {$ec < $ed} {
+            set b $d; set d $c; set ed $ec
+            set c [expr {$b - $golden * ($b - $a)}]
+            set ec [lindex [decay_error $t $i $c] 1]
+        } else {
+            set a $c; set c $d; set ec $ed
+            set d [expr {$a + $golden * ($b - $a)}]
+            set ed [lindex [decay_error $t $i $d] 1]
+        }
+    }
+    set rate [expr {($a + $b) / 2.0}]
+    if {$rate * [lindex $t end] < 1e-6} { error "fit_decay: the current does not decay" }
+    set i0 [lindex [decay_error $t $i $rate] 0]
+    if {$i0 <= 0} { error "fit_decay: no held current" }
+    return [list $i0 [expr {1.0 / $rate}]]
+}
+
+# Output stage from a sweep of headroom (VDDH - V(out)): {ratio lambda vsat}.
+# ratio is the output against the input current at vref; lambda the relative slope over
+# 1 V..2.5 V; vsat scales the tanh that gives 90 % of the straight line where the sweep does.
+proc fit_compliance {headroom iout iin vref} {
+    if {[llength $headroom] < 4 || [llength $headroom] != [llength $iout]} {
+        error "fit_compliance: no sweep"
+    }
+    if {$iin <= 0} { error "fit_compliance: no input current" }
+    set order [lsort -real -indices $headroom]
+    set h {}; set i {}
+    foreach k $order { lappend h [lindex $headroom $k]; lappend i [lindex $iout $k] }
+    if {[lindex $h 0] > 0.1 || [lindex $h end] < 2.5 || [lindex $h end] < $vref} {
+        error "fit_compliance: the sweep must span 0.1..2.5 V of headroom"
+    }
+    set iref [value_at $h $i $vref]
+    if {$iref <= 0} { error "fit_compliance: no output current" }
+    set lambda [expr {([value_at $h $i 2.5] - [value_at $h $i 1.0]) / (1.5 * $iref)}]
+    set fraction {}
+    foreach hk $h ik $i { lappend fraction [expr {$ik / ($iref * (1.0 + $lambda * ($hk - $vref)))}] }
+    set h90 [crossing $h $fraction 0.9 rise]
+    return [list [expr {$iref / $iin}] $lambda [expr {$h90 / (0.5 * log(1.9 / 0.1))}]]
+}
+
+proc charge_error_pct {q_model q_transistors} {
+    if {$q_transistors == 0} { error "charge_error_pct: no transistor charge" }
+    return [expr {100.0 * ($q_model - $q_transistors) / $q_transistors}]
+}
+
+# ---------------------------------------------------------------- RUNS
+
+proc decay_pins {code node} {
+    set pins {}
+    for {set b 3} {$b >= 0} {incr b -1} {
+        set level [expr {($code >> $b) & 1 ? "hi_s" : "lo_s"}]
+        lappend pins "RK$b $level $node$b 1k"
+    }
+    return [join $pins \n]
+}
+
+# Writes a deck from a template under benches/model and runs it in the run folder.
+proc simulate {template name substitutions outputs} {
+    global here run_dir
+    set f [open [file join $here model $template]]
+    set text [read $f]
+    close $f
+    set deck [file join $run_dir $name.sp]
+    set f [open $deck w]
+    puts -nonewline $f [string map $substitutions $text]
+    close $f
+    foreach output $outputs { file delete -force [file join $run_dir $output] }
+    set log [file join $run_dir $name.log]
+    set home [pwd]
+    cd $run_dir
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $home
+    if {$failed} { error "ngspice failed on $name: $message (see $log)" }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    if {[regexp -line {^.*(Error|aborted|Timestep too small).*$} $text line]} {
+        error "ngspice reported on $name: $line"
+    }
+    foreach output $outputs {
+        if {![file exists [file join $run_dir $output]]} { error "$name wrote no $output" }
+    }
+    return $log
+}
+
+proc main {} {
+    global env run_dir here
+    foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDH} {
+        if {![info exists env($var)]} { error "$var must be set" }
+    }
+    set run_dir $env(SIGNOFF_DIR)
+    set root [pwd]
+    set decay 10
+    set common [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+                    @OPTIONS@ "klu bypass=0" @ROOT@ $root @DECAY@ $decay \
+                    @DECAY_PINS@ [decay_pins $decay dec] @CHANNEL_DECAY_PINS@ [decay_pins $decay k]]
+
+    # signoff's own .spiceinit loads the model's osdi and finds benches/ from the run folder
+    if {![info exists env(SPICE_USERINIT_DIR)]} { error "SPICE_USERINIT_DIR must be set" }
+
+    # SPLITTER LEAK AT EVERY CODE
+    set leaks [read_figures [simulate splitter_leak.sp splitter_leak $common {}]]
+    for {set code 1} {$code <= 15} {incr code} {
+        if {![dict exists $leaks leak_na_$code]} { error "no leak at DECAY $code" }
+    }
+    set leak [expr {[dict get $leaks leak_na_$decay] * 1e-9}]
+    if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }
+
+    # COPIER DECAY
+    # The leak switch's control rises at 21 us in 2 ns, so the phase starts at 21.001 us.
+    simulate copier_decay.sp copier_decay $common copier_decay.txt
+    set table [read_table [file join $run_dir copier_decay.txt]]
+    set t [column $table time]
+    set icp [column $table i(vicp)]
+    set gate [column $table v(xcp.ga)]
+    set start 21.001e-6
+    set phase_t {}; set phase_i {}; set phase_g {}
+    foreach tk $t ik $icp gk $gate {
+        set age [expr {$tk - $start}]
+        if {$age >= 0.5e-6 && $age <= 200e-6} {
+            lappend phase_t $age; lappend phase_i $ik; lappend phase_g $gk
+        }
+    }
+    lassign [fit_decay $phase_t $phase_i] i0 tau
+    set slope [lindex [line_fit $phase_t $phase_g] 0]
+    if {$slope >= 0} { error "the storage gate does not fall under the leak" }
+    set cstore [expr {$leak / -$slope}]
+    set vov [expr {$tau * -$slope}]
+
+    # OUTPUT STAGE
+    set vref 2.0
+    simulate hbridge_compliance.sp hbridge_compliance \
+        [concat $common [list @ICP@ $i0]] hbridge_compliance.txt
+    set table [read_table [file join $run_dir hbridge_compliance.txt]]
+    set iin [lindex [column $table iin] 0]
+    lassign [fit_compliance [column $table headroom] [column $table iout] $iin $vref] \
+        ratio lambda vsat
+
+    set params [dict create i0 $i0 tau $tau cstore $cstore vov $vov ileak [expr {$leak / $decay}] \
+                    ratio $ratio lambda $lambda vsat $vsat vref $vref decay $decay]
+    set f [open [file join $run_dir params.txt] w]
+    dict for {name value} $params { puts $f "$name $value" }
+    for {set code 1} {$code <= 15} {incr code} {
+        puts $f "leak_$code [expr {[dict get $leaks leak_na_$code] * 1e-9}]"
+    }
+    close $f
+
+    # MODEL
+    set q_model [model_charge $params $common 3.7e3 240e-9 model_phase]
+
+    # TRANSISTORS
+    simulate channel_phase.sp channel_phase $common channel_phase.txt
+    set table [read_table [file join $run_dir channel_phase.txt]]
+    set t [column $table time]
+    set start [crossing $t [column $table v(xdut.snk_e2)] [expr {$env(SIGNOFF_VDD) / 2.0}] fall 10e-6]
+    set q_transistors [integrate $t [column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
+
+    # FIGURES (all but q_transistors_nc are the model's)
+    puts [format "charge_err_pct = %.4f" [charge_error_pct $q_model $q_transistors]]
+    puts [format "q_model_nc = %.3f" [expr {$q_model * 1e9}]]
+    puts [format "q_transistors_nc = %.3f" [expr {$q_transistors * 1e9}]]
+    puts [format "i0_ua = %.4f" [expr {$i0 * 1e6}]]
+    puts [format "tau_us = %.1f" [expr {$tau * 1e6}]]
+    puts [format "leak_na = %.4f" [expr {$leak * 1e9}]]
+    puts [format "gate_slope_mv_per_us = %.4f" [expr {$slope * 1e-3}]]
+    puts [format "cstore_pf = %.3f" [expr {$cstore * 1e12}]]
+    puts [format "vov_mv = %.1f" [expr {$vov * 1e3}]]
+    puts [format "ratio = %.3f" $ratio]
+    puts [format "vsat_mv = %.1f" [expr {$vsat * 1e3}]]
+    puts [format "lambda_pct_per_v = %.4f" [expr {$lambda * 100}]]
+}
+
+# Runs the model deck for one load and returns the delivered charge of its phase.
+proc model_charge {params common rload cload name} {
+    global run_dir
+    set start 5e-6
+    set subs [list @START@ $start @START_EDGE@ [expr {$start + 10e-9}] \
+                  @STOP@ [expr {$start + 200e-6}] @STOP_EDGE@ [expr {$start + 200.01e-6}] \
+                  @END@ [expr {$start + 201.5e-6}] @TABLE@ $name.txt \
+                  @RLOAD@ $rload @CLOAD@ $cload]
+    foreach {key value} $params { lappend subs @[string toupper $key]@ $value }
+    simulate model_phase.sp $name [concat $subs $common] $name.txt
+    set table [read_table [file join $run_dir $name.txt]]
+    set t [column $table time]
+    return [integrate $t [column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+}
