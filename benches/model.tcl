@@ -247,7 +247,8 @@ proc simulate {template name substitutions outputs} {
     return $log
 }
 
-proc main {} {
+# With "leak", the splitter's leak alone (the bench model_leak); else the whole comparison.
+proc main {mode} {
     global env run_dir here
     foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDH} {
         if {![info exists env($var)]} { error "$var must be set" }
@@ -269,6 +270,10 @@ proc main {} {
     }
     set leak [expr {[dict get $leaks leak_na_$decay] * 1e-9}]
     if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }
+    if {$mode eq "leak"} {
+        puts [format "leak_na = %.4f" [expr {$leak * 1e9}]]
+        return
+    }
 
     # COPIER DECAY
     # The leak switch's control rises at 21 us in 2 ns, so the phase starts at 21.001 us.
@@ -350,7 +355,7 @@ proc model_charge {params common rload cload name} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
+    if {[catch {main [lindex $argv 0]} message]} {
         puts stderr "model.tcl: $message"
         exit 1
     }
