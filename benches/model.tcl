@@ -268,12 +268,13 @@ proc main {mode} {
     for {set code 1} {$code <= 15} {incr code} {
         if {![dict exists $leaks leak_na_$code]} { error "no leak at DECAY $code" }
     }
+    # each leak is the park current's change from DECAY 0, so a leak that falls with DECAY is negative
     set leak [expr {[dict get $leaks leak_na_$decay] * 1e-9}]
-    if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }
     if {$mode eq "leak"} {
         puts [format "leak_na = %.4f" [expr {$leak * 1e9}]]
         return
     }
+    if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }
 
     # COPIER DECAY
     # The leak switch's control rises at 21 us in 2 ns, so the phase starts at 21.001 us.
