@@ -58,6 +58,12 @@ build/model/kulora.osdi: model/kulora.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# ---- the model's DECAY over a grid of loads (outside CI): the model bench at tt for its
+# parameters (about 70 CPU-seconds), then 518 model runs
+decay-loads: rtl layout model
+	signoff sim signoff/kulora.toml model --corner tt --out build/model_tt
+	tclsh benches/model/decay_loads.tcl build/model_tt/spec/model/tt/params.txt build/decay_loads doc
+
 # ---- the copier drawn in Magic from the kit's device generators ----
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -202,6 +202,20 @@ proc fit_compliance {headroom iout iin vref} {
     return [list [expr {$iref / $iin}] $lambda [expr {$h90 / (0.5 * log(1.9 / 0.1))}]]
 }
 
+# Largest (v(t) - v(start + 10 us)) / v(start + 10 us) over 10..200 us of the phase, in %, with its sign.
+proc flatness_pct {t v start} {
+    set reference [value_at $t $v [expr {$start + 10e-6}]]
+    if {$reference == 0} { error "flatness_pct: no electrode voltage at 10 us" }
+    value_at $t $v [expr {$start + 200e-6}]
+    set worst 0.0
+    foreach tk $t vk $v {
+        if {$tk < $start + 10e-6 || $tk > $start + 200e-6} continue
+        set dev [expr {100.0 * ($vk - $reference) / $reference}]
+        if {abs($dev) > abs($worst)} { set worst $dev }
+    }
+    return $worst
+}
+
 proc charge_error_pct {q_model q_transistors} {
     if {$q_transistors == 0} { error "charge_error_pct: no transistor charge" }
     return [expr {100.0 * ($q_model - $q_transistors) / $q_transistors}]
@@ -341,12 +355,12 @@ proc main {mode} {
 }
 
 # Runs the model deck for one load and returns the delivered charge of its phase.
-proc model_charge {params common rload cload name} {
+proc model_charge {params common rload cload name {length 200e-6}} {
     global run_dir
     set start 5e-6
     set subs [list @START@ $start @START_EDGE@ [expr {$start + 10e-9}] \
-                  @STOP@ [expr {$start + 200e-6}] @STOP_EDGE@ [expr {$start + 200.01e-6}] \
-                  @END@ [expr {$start + 201.5e-6}] @TABLE@ $name.txt \
+                  @STOP@ [expr {$start + $length}] @STOP_EDGE@ [expr {$start + $length + 10e-9}] \
+                  @END@ [expr {$start + $length + 1.5e-6}] @TABLE@ $name.txt \
                   @RLOAD@ $rload @CLOAD@ $cload]
     foreach {key value} $params { lappend subs @[string toupper $key]@ $value }
     simulate model_phase.sp $name [concat $subs $common] $name.txt

@@ -134,6 +134,17 @@ test compliance-short {a sweep that does not reach 2.5 V of headroom fails} -bod
     fit_compliance {0.05 0.5 1.0 1.5} {1 2 3 4} 1 1.0
 } -returnCodes error -match glob -result {*must span*}
 
+test flatness-known {the largest deviation from the value at 10 us keeps its sign} -body {
+    set t {0 10e-6 50e-6 100e-6 200e-6 250e-6}
+    set falls [flatness_pct $t {9 2.0 2.1 1.8 2.05 9} 0]
+    set rises [flatness_pct $t {9 2.0 1.9 2.2 2.05 9} 0]
+    list [format %.6f $falls] [format %.6f $rises]
+} -result {-10.000000 10.000000}
+
+test flatness-short {a record that ends before 200 us into the phase fails} -body {
+    flatness_pct {0 10e-6 100e-6} {2.0 2.0 2.1} 0
+} -returnCodes error -match glob -result {value_at: * outside the record}
+
 test charge-sign {the error's sign follows the model} -body {
     list [charge_error_pct 105.0 100.0] [charge_error_pct 95.0 100.0]
 } -result {5.0 -5.0}

@@ -181,7 +181,63 @@ The figures in the table above predate the VB5 replica's resize (doc/failures.md
 the clean-clone CI run after it the trim picks DECAY 10 at every corner, with 0.52 % (tt),
 0.81 % (ss_cold) and 0.48 % (ff_hot), two runs each, extracted copier.
 
+## Channel model
+model/kulora.va (module kulora_channel) models the cathodic phase: the copier's held current
+as the leak drains MA's storage gate, through the output mirror and its compliance. `make
+model` compiles it with OpenVAF into build/model/kulora.osdi, and signoff loads it in every
+simulation ([spice] osdi in signoff/kulora.toml). The equations are these.
+
+- t is the time integral of the phase control, which the deck drives from VSS to VDD with
+  10 ns edges behind 1 kOhm (idt in the model).
+- Icp(t) = I0/2 (1 + x^2), with x = max(1 - t/tau', 0) and tau' = C Vov / (DECAY x I_step).
+- Iout = ratio x Icp x (1 + lambda (Vh - 2 V)) x tanh(Vh / vsat), with Vh = VDDH - V(E2),
+  while the control is high.
+- The load is a plain series R and C in the model deck (3.7 kOhm and 240 nF), with E1 on VSS.
+
+We checked idt against an integrator node made with ddt (a 1 uF-per-volt node charged by the
+control) in a small deck. Both gave 29.995 us at 30 us after a 10 ns control edge, so the
+model uses idt and needs none of the event functions that OpenVAF gets wrong.
+
+benches/model.tcl (the bench model) takes every parameter from block runs at the corner that
+signoff names, through its header and netlist, so the copier is the extracted one.
+
+| Parameter | Block run (benches/model/) | How it is taken |
+|---|---|---|
+| I0, tau' | copier_decay: bias, DAC and copier at code 48, DECAY 10, into the H-bridge's input, 220 us | least-squares fit of Icp(t) from 0.5 to 200 us into the phase |
+| I_step | splitter_leak: bias and copier, operating points | the change in the current of the IBC park, held at its own voltage, from DECAY 0 to each code; I_step is the leak at DECAY 10 over 10 |
+| C | copier_decay | the leak at DECAY 10 over the slope of GA (straight-line fit) |
+| Vov | copier_decay | tau' times the slope of GA |
+| ratio, lambda, vsat | hbridge_compliance: bias and H-bridge, input at the fitted I0, E2 swept from 2.5 V to 25 mV below VDDH | ratio at 2 V of headroom; lambda from 1 V to 2.5 V; vsat is the headroom at 90 % of the straight line over atanh(0.9) |
+
+The copier run drives its controls with 2 ns edges behind 1 kOhm, as the top cell's bridges
+and buffers do (doc/failures.md, 44). The transistor side is the flatness trim's run at
+DECAY 10: the top cell with its sequencer, one 200 us cathodic phase at code 48 on the 1 mA
+range into the bench load. The bench integrates the load current from 0.5 us before E2's
+sink opens to the end of the run, and the model's from 0.5 us before its control edge.
+charge_err_pct is 100 (Q_model - Q_transistors) / Q_transistors.
+
+| Corner | charge_err_pct | Q model | Q transistors | I0 | tau' | leak, DECAY 10 | C | Vov | ratio | vsat |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.006 % | 133.93 nC | 133.94 nC | 29.820 uA | 905.3 us | 1.118 nA | 2.489 pF | 406.7 mV | 25.013 | 130.7 mV |
+| ss_cold | +0.020 % | 133.40 nC | 133.37 nC | 29.703 uA | 919.5 us | 1.096 nA | 2.660 pF | 378.7 mV | 24.978 | 125.9 mV |
+| ff_hot | +0.096 % | 134.64 nC | 134.51 nC | 29.960 uA | 903.3 us | 1.156 nA | 2.318 pF | 450.4 mV | 25.025 | 139.8 mV |
+
+These come from `signoff sim signoff/kulora.toml model --corner CORNER` with the extracted
+copier. Q transistors is the transistor channel's figure, and every other figure is the
+model's or its parameter. A corner takes about 70 s of CPU, most of it the transistor run.
+
+The row splitter_leak bounds the model's leak parameter, printed by the bench model_leak
+(the splitter run alone, about 5 s). The splitter divides IS in exact ratios, and the bias
+block allows its IS output 25 %, so the row holds the leak at DECAY 10 within 25 % of
+10 x 0.125 nA (0.9375 to 1.5625 nA). It reads 1.118 nA at tt, 1.096 nA at ss_cold and
+1.156 nA at ff_hot. The planted fault tests/faults/splitter_bits_inverted.patch swaps the
+gates of each bit's leak and dump switches, and gives -1.128, -1.099 and -1.172 nA (the
+leak falls from 15 steps at DECAY 0 to 5 at DECAY 10). We ran both with `signoff sim
+signoff/kulora.toml model_leak --corner CORNER`, the fault in a patched clone of the
+project after `make rtl layout model`.
+
+`make decay-loads` runs the model over a grid of loads, and doc/decay_loads.md records it.
+
 ## What is not built yet
-See signoff/pending: the Verilog-A model and its bench, the logic bench, the reset test, the
-flow, the planted circuit fault that moves a figure of the model, the planted logic fault and
+See signoff/pending: the logic bench, the reset test, the flow, the planted logic fault and
 the datasheet.

@@ -333,3 +333,25 @@ corner given.
    probe landed on a false operating point (400 uA through a 6.6/8 um device at 0.3 V of
    gate voltage), and the measures that rest on it failed. Fix: the crossings run at
    ngspice's default options, and both corners then ran (doc/crossings.md).
+
+## model
+44. **The model's charge came out 1.5 % above the transistors' at ff_hot (tt and ss_cold
+   within 0.05 %).** The model's held current was 1.6 % high at the start of the phase.
+   Cause: the copier run drove REP and the hold enables with 10 ns edges behind 1 kOhm. The
+   diode switches still conducted when the end of replication kicked IN to 1.07 V, and the
+   storage gates rose by 3.3 mV, where the top cell's faster edges leave them within
+   0.3 mV. Fix: 2 ns edges, as the top cell's bridges and buffers give: +0.096 % at
+   ff_hot. The copier's held current thus depends on how fast REP falls.
+45. **The model bench's transistor run delivered 14.8 nC in place of about 134 nC.** Cause:
+   its DECAY pins were named after the copier run's nodes (dec0..dec3), so the top cell's
+   k0..k3 floated, and the phase delivered 75 uA, the 100 uA range's
+   current. Fix: each deck gets its own DECAY pins: -0.05 % at tt.
+46. **The first record over loads picked DECAY 8 at the bench load with 4.4 %, against the
+   trim's DECAY 10 on transistors.** Cause: the model's phase ended exactly 200 us after it
+   began, so the reading at 200 us fell on its 10 ns falling edge. Fix: the record's phase
+   lasts 200.5 us: DECAY 10 with 0.54 %.
+47. **The planted fault stopped the leak bench instead of failing its row.** Cause: the
+   bench took the leak as the park current's change from DECAY 0 and stopped on a leak that
+   was not positive, which the fault gives. Fix: model_leak prints the signed change, and
+   only the whole comparison needs it positive.
+
