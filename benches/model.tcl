@@ -252,7 +252,8 @@ proc simulate {template name substitutions outputs} {
     set f [open $log]
     set text [read $f]
     close $f
-    if {[regexp -line {^.*(Error|aborted|Timestep too small).*$} $text line]} {
+    set failure {^.*(Error|ERROR|Fatal|FATAL|aborted|Timestep too small|no such command|Unable to open|Undefined parameter).*$}
+    if {[regexp -line $failure $text line]} {
         error "ngspice reported on $name: $line"
     }
     foreach output $outputs {
