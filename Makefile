@@ -7,6 +7,8 @@
 #   make layout   the copier's layout, build/copier.gds
 #   make crossings  each block's bench at the crossings of the supply, temperature and
 #                 process ranges, figures in doc/crossings_figures.md
+#   make model    the Verilog-A model of the channel's cathodic phase, build/model/kulora.osdi
+#   make decay-loads  the model's DECAY for a grid of loads, doc/decay_loads.md and two plots
 #   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
 #   make logic    the sequencer's testbench and reset test in Icarus
 #   make flow     the sequencer through the stock OpenROAD flow, build/flow
@@ -16,7 +18,7 @@ ROOT    := $(CURDIR)
 PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl logic flow pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all setup cells rtl logic flow model decay-loads pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
 
@@ -59,6 +61,18 @@ logic:
 flow:
 	tclsh flow/flow.tcl
 
+# ---- the channel's Verilog-A model (OpenVAF) ----
+model: build/model/kulora.osdi
+build/model/kulora.osdi: model/kulora.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ---- the model's DECAY over a grid of loads (outside CI): the model bench at tt for its
+# parameters (about 70 CPU-seconds), then 518 model runs
+decay-loads: rtl layout model
+	signoff sim signoff/kulora.toml model --corner tt --out build/model_tt
+	tclsh benches/model/decay_loads.tcl build/model_tt/spec/model/tt/params.txt build/decay_loads doc
+
 # ---- the copier drawn in Magic from the kit's device generators ----
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -95,7 +109,7 @@ test-measure: setup
 	$(PY) -m pytest -q tests
 	for t in tests/*.test; do tclsh $$t || exit 1; done
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || exit 1; \
