@@ -11,24 +11,11 @@
 # Nothing built is committed: all of it lands in build/.
 
 ROOT    := $(CURDIR)
-PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all rtl pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
-
-# Python packages the project imports (tests and plots).
-setup: build/.setup
-build/.setup:
-	mkdir -p build
-	$(PY) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PY) -m pip install -q pytest matplotlib numpy
-	touch $@
-
-# ---- generated cells ----
-cells: cells/dac.spice
-cells/dac.spice: tools/gen_dac.py
-	$(PY) tools/gen_dac.py
 
 # ---- logic: d_cosim shared libraries through ngspice's vlnggen (Verilator) ----
 rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so
@@ -60,8 +47,8 @@ build/copier.gds: layout/copier.tcl
 	test -f $@ || { tail -20 build/copier_layout.log; exit 1; }
 
 # ---- one pulse at typical ----
-pulse: setup rtl
-	$(PY) benches/pulse.py
+pulse: rtl layout
+	tclsh benches/pulse.tcl
 
 # ---- the blocks' development benches at typical (not sign-off rows) ----
 blocks:
@@ -82,8 +69,7 @@ crossings:
 # ---- tests and sign-off ----
 test: test-measure signoff pending
 
-test-measure: setup
-	$(PY) -m pytest -q tests
+test-measure:
 	for t in tests/*.test; do tclsh $$t || exit 1; done
 
 signoff: rtl layout

@@ -72,7 +72,7 @@ CI prints that list.
 ## Run it
 
 On a fresh machine of this project's kind (the tools below are on it; `.ci/run` installs the
-Debian and Python packages the project uses):
+Debian packages the project uses):
 
     make pulse    # one biphasic pulse at typical: prints its figures, writes doc/pulse.png
     make test     # the measurement tests, `signoff run` on each configuration, the pending list
@@ -81,27 +81,27 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 runs the benches at the corners and holds each figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list. Also used: ngspice 45 (with XSPICE and `vlnggen`), Verilator, Magic,
-netgen and KLayout (the copier's layout), Icarus Verilog, tclsh with tcltest, Python 3 with
-pytest, NumPy and matplotlib, and the sky130A kit under $PDK_ROOT.
+netgen and KLayout (the copier's layout), Icarus Verilog, tclsh with tcltest (every script
+and test is Tcl), gnuplot (the plots) and the sky130A kit under $PDK_ROOT.
 
 ## Layout of the repository
 - cells/: one block a file (bias, dac, copier with splitter, hbridge, comparator) and the
-  top cell kulora.spice; tools/gen_dac.py writes cells/dac.spice.
+  top cell kulora.spice.
 - layout/copier.tcl: the copier with its arrays, MIM storage and splitter, drawn in Magic
   Tcl from the kit's device generators (`make layout` writes build/copier.gds).
 - rtl/: the sequencer (sequencer.sv), the code-to-region decode (kulora_pkg.sv) and the
   d_cosim wrapper (kulora_seq.sv).
-- benches/: the sign-off benches (plain ngspice decks; flatness.py is the DECAY trim search;
-  measure.py computes INL, DNL, flatness and the comparator's offset; loop.sp is the
-  replication loop's Tian probe; copier.sp the drawn copier's own bench), benches/blocks/
-  the blocks' development benches and the crossings (`make crossings`), benches/drivers/
-  the linearity bench's driver, balance.toml and balance.tcl the balance record
-  (`make balance`).
+- benches/: the sign-off benches (plain ngspice decks; flatness.tcl is the DECAY trim search;
+  measure.tcl computes INL, DNL, flatness and the comparator's offset; pulse.tcl draws
+  doc/pulse.png with gnuplot; loop.sp is the replication loop's Tian probe; copier.sp the
+  drawn copier's own bench), benches/blocks/ the blocks' development benches and the
+  crossings (`make crossings`), benches/drivers/ the linearity bench's driver, balance.toml
+  and balance.tcl the balance record (`make balance`).
 - signoff/: kulora.toml (cells, benches, settings, the project's own rows), copier.toml
   (the drawn copier, kind analog, with its two planted faults), the unchanged locked limits
   kulora.limits.toml and copier.limits.toml, and pending.
-- tests/: tests of the project's own measurements (pytest and tcltest), tests/cases/ their
-  inputs, tests/faults/ the planted faults.
+- tests/: tests of the project's own measurements (tcltest), tests/cases/ their inputs,
+  tests/faults/ the planted faults.
 - doc/: design.md (the design and its departures from the plan), failures.md (each design
   failure with cause and fix), design_review.rst (the review table), crossings.md,
   balance.md, pulse.png and copier_layout.png.
