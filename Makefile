@@ -1,15 +1,3 @@
-# kulora: build, run a pulse, test and sign off.
-#   make pulse    one biphasic pulse at typical (schematic): figures, and doc/pulse.png
-#   make test     the measurement tests, then `signoff run` on each configuration in
-#                 signoff/, then the pending list
-#   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
-#   make blocks   the blocks' development benches at typical
-#   make layout   the copier's layout, build/copier.gds
-#   make crossings  each block's bench at the crossings of the supply, temperature and
-#                 process ranges, figures in doc/crossings_figures.md
-#   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
-# Nothing built is committed: all of it lands in build/.
-
 ROOT    := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -17,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
 
-# ---- logic: d_cosim shared libraries through ngspice's vlnggen (Verilator) ----
+# D_COSIM LIBRARIES
 rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so
 
 # vlnggen names the library after the first .v file among its arguments.
@@ -37,7 +25,7 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
 
-# ---- the copier drawn in Magic from the kit's device generators ----
+# COPIER LAYOUT
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/copier.gds
@@ -46,27 +34,27 @@ build/copier.gds: layout/copier.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/copier.tcl > build/copier_layout.log 2>&1 || { tail -20 build/copier_layout.log; exit 1; }
 	test -f $@ || { tail -20 build/copier_layout.log; exit 1; }
 
-# ---- one pulse at typical ----
+# ONE PULSE AT TYPICAL
 pulse: rtl layout
 	tclsh benches/pulse.tcl
 
-# ---- the blocks' development benches at typical (not sign-off rows) ----
+# DEVELOPMENT BENCHES
 blocks:
 	for b in dac_unit copier_unit hbridge_unit comparator_unit; do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner tt || exit 1; done
 	signoff sim benches/blocks/splitter.toml splitter_unit --corner tt
 
-# ---- balance over 10 mismatch samples at tt (outside CI; about 10 CPU-minutes) ----
+# BALANCE OVER MISMATCH
 balance: rtl
 	signoff sim benches/balance.toml channel --corner tt --samples 10 -j 2 --out build/balance
 	tclsh benches/balance.tcl build/balance/spec/channel doc/balance_table.md
 
-# ---- the blocks' benches at the crossings of the ranges (outside CI) ----
+# CROSSINGS
 crossings:
 	mkdir -p build/crossings
 	tclsh benches/blocks/crossings.tcl doc/crossings_figures.md
 
-# ---- tests and sign-off ----
+# TESTS AND SIGN-OFF
 test: test-measure signoff pending
 
 test-measure:

@@ -1,23 +1,12 @@
 kulora channel: the whole channel with its sequencer, one biphasic pulse
-* Rows: function_tt and function (channel.amp_err_pct), residual (channel.residual_mv),
-* overhead_power (channel.overhead_mw), and the project's row electrode_min (channel.emin_v).
-* Figures:
-*   amp_err_pct  = 100 * (mean load current over the first 5 us of the cathodic phase
-*                  / (48 x 15.625 uA) - 1); the phase starts when E2's sink opens
-*                  (the sequencer's snk_e2 at the H-bridge pin falls through VDD/2).
-*   residual_mv  = V(E1) - V(E2) with no current flowing (E2 tied to VSS, E1 open),
-*                  read 0.5 us before BUSY falls at the end of balance.
-*   overhead_mw  = mean over the 100 us cathodic phase of VDD*I(VDD) + VDDH*I(VDDH)
-*                  - VDDH*I(load).
-*   emin_v       = least of V(E1) and V(E2) from TRIG to the end of balance.
-* Load: the specification's bench load 3.7 kOhm + 240 nF between E1 and E2.
-* Inputs: 1 MHz clock with 5 ns edges, TRIG, RST_N and the codes through 1 kOhm each;
-* IREF 10 uA in parallel with 10 MOhm. CODE 48, RANGE 1 (1 mA), DECAY {decay}, PW 100 us.
-* The run also writes pulse.txt (V(E1), V(E2), I(load)) for the pulse plot (benches/pulse.py).
+
+* INCLUDE
 .include benches/top_common.inc
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
-* CODE = 48 = 110000, RANGE = 1, PW = 100 = 01100100
+
+* SOURCES
+* CODE 48 = 110000, RANGE 1, PW 100 = 01100100
 RC5 hi_s c5 1k
 RC4 hi_s c4 1k
 RC3 lo_s c3 1k
@@ -25,7 +14,7 @@ RC2 lo_s c2 1k
 RC1 lo_s c1 1k
 RC0 lo_s c0 1k
 RRG hi_s rng 1k
-* DECAY from the parameter decay (default 10, the trim at tt; `--at decay=0` runs the constant current)
+* DECAY from the parameter decay (10, the trim at tt)
 .param decay=10
 VK3 k3_s 0 {vdd * (floor(decay / 8) - 2 * floor(decay / 16))}
 VK2 k2_s 0 {vdd * (floor(decay / 4) - 2 * floor(decay / 8))}
@@ -47,11 +36,15 @@ RP0 lo_s p0 1k
 VTRG trg_s 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
 RTRG trg_s trig 1k
 
-* bench load: access resistance and double layer; the current is read in VLOAD
+* LOAD
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
+
+* SAVES
 .save v(e1) v(e2) v(busy) v(xdut.snk_e2) v(xdut.src_e1) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
+
+* CONTROL
 .control
 source benches/channel.ngs
 .endc

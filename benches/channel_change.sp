@@ -1,14 +1,12 @@
 kulora channel with its inputs changed in mid-pulse
-* Rows (the project's own): inputs_registered (channel_change.amp_err_pct) and
-* inputs_registered_residual (channel_change.residual_mv). The same pulse as channel.sp
-* (CODE 48, RANGE 1, DECAY 7, PW 100 us, TRIG at 5 us, accepted at 7.5 us), but at 15 us,
-* in REPLICATE, the pins change to CODE 24, RANGE 0, DECAY 15, PW 20 and stay there.
-* The sequencer registered its inputs on the accepted TRIG, so the figures must be those
-* of channel.sp. Figures as in channel.sp.
+
+* INCLUDE
 .include benches/top_common.inc
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
-* a pin that changes: from level a to level b at 15 us, with a 5 ns edge
+
+* SOURCES
+* pins that change at 15 us, in REPLICATE
 VCH_HL chl_s 0 pwl(0 {vdd} 15u {vdd} 15.005u 0)
 VCH_LH clh_s 0 pwl(0 0 15u 0 15.005u {vdd})
 * CODE 48 (110000) -> 24 (011000)
@@ -38,11 +36,15 @@ RP0 lo_s p0 1k
 VTRG trg_s 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
 RTRG trg_s trig 1k
 
-* bench load: access resistance and double layer; the current is read in VLOAD
+* LOAD
 RLOAD e2 nl 3.7k
 VLOAD nl nc 0
 CLOAD nc e1 240n
+
+* SAVES
 .save v(e1) v(e2) v(busy) v(xdut.snk_e2) v(xdut.src_e1) i(vload) v(vdd) v(vddh) i(vdd) i(vddh)
+
+* CONTROL
 .control
 source benches/channel.ngs
 .endc

@@ -1,16 +1,11 @@
 kulora compliance: output current against the voltage left across the output stage
-* Row: headroom (compliance.droop_pct), with the rail at 4.5 V.
-* The real sequencer replicates CODE 48 from the DAC (1 mA range, DECAY 0, PW 90 us);
-* E2 reads into a bench source that holds 0 V while E2's sink is closed, rises to VDDH - 2 V
-* once the cathodic phase has started (29.5 us: the run fails unless E2's sink opens between
-* 29.3 and 29.7 us), steps (1 us edges) to VDDH - 0.7 V at 60 us and back at 90 us; E1 into
-* 0 V.
-*   droop_pct = 100 * (I2 - I07) / I2, where I07 is the mean current over 70..88 us
-*   (at 0.7 V) and I2 the mean of the means over 40..58 us and 98..117 us (at 2 V, on
-*   both sides, so that the copier's slow hold droop cancels).
+
+* INCLUDE
 .include benches/top_common.inc
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
+
+* SOURCES
 VTRG trg_s 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
 RTRG trg_s trig 1k
 * CODE 48 = 110000, RANGE 1, DECAY 0, PW 90 = 01011010
@@ -33,9 +28,17 @@ RP3 hi_s p3 1k
 RP2 lo_s p2 1k
 RP1 hi_s p1 1k
 RP0 lo_s p0 1k
+
+* LOAD
+* E2's source stays at 0 V until E2's sink has opened, because it would short the sink before.
 VREAD e2 0 pwl(0 0 29.8u 0 30.8u {vddh - 2} 60u {vddh - 2} 61u {vddh - 0.7} 90u {vddh - 0.7} 91u {vddh - 2})
 VE1 e1 0 0
+
+* SAVES
 .save v(xdut.snk_e2) i(vread)
+
+* CONTROL
+* The mean at 2 V is taken on both sides of the 0.7 V step, so the copier's slow hold droop cancels.
 .control
 tran 50n 128u 0 0.1u
 meas tran t0 when v(xdut.snk_e2)=0.9 fall=1 td=1u

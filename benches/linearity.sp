@@ -1,21 +1,21 @@
 kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 
 * INCLUDE
-* The top cell with the bench driver (benches/drivers/lin_driver.sv) in the sequencer's place.
+* The driver takes the sequencer's place.
 .include benches/top_common.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
 
 * OPTIONS
-* Device bypass stays off (signoff/kulora.toml). With it on, the held storage gates read
-* differently at each reltol (0.2 LSB of scatter at the default, doc/failures.md, 18); with
-* it off the default reltol reads within 0.01 LSB of reltol 1e-5 (doc/failures.md, 40).
+* Device bypass stays off in signoff/kulora.toml. With it on, the held storage gates read
+* differently at each reltol (0.2 LSB of scatter at the default). With it off the default
+* reltol reads within 0.01 LSB of reltol 1e-5.
 .option method=gear
 
 * SOURCES
 VRG rg_s 0 {(range_ma > 0.5) ? vdd : 0}
 RRG rg_s rng 1k
 
-* inputs the driver ignores, the clock among them, held low through 1 kOhm
+* inputs the driver ignores
 RCLK lo_s clk 1k
 RTRG lo_s trig 1k
 RC5 lo_s c5 1k
@@ -38,7 +38,7 @@ RP1 lo_s p1 1k
 RP0 lo_s p0 1k
 
 * LOAD
-* E2 reads into the rail minus the load voltage at 2 V, E1 into 0 V
+* E2 at the rail minus 2 V, E1 at 0 V
 VREAD e2 0 {vddh - 2}
 VE1 e1 0 0
 
@@ -49,8 +49,7 @@ VE1 e1 0 0
 * XSPICE cuts trtol from 7 to 1 whenever the deck holds a digital model, which doubles the
 * time points at every edge. The driver's edges are breakpoints in any case, so xtrtol
 * restores the default. With trtol 7 the trapezoidal rule rings from point to point in
-* I(VREAD) on the 100 uA range (0.19 LSB at one code), so the bench integrates with gear
-* (doc/failures.md, 22).
+* I(VREAD) on the 100 uA range (0.19 LSB at one code), so the bench integrates with gear.
 .control
 set xtrtol=7
 set wr_singlescale

@@ -1,11 +1,11 @@
 loop: the copier's replication loop, Tian's loop-gain probe between IN and INS
 
-* ---- OPTIONS
-* Device bypass off: with it the operating point at ss_cold lands on a false solution, the
-* copier's logic at mid-rail and a milliamp through the probe.
+* OPTIONS
+* Device bypass stays off, because with it the operating point at ss_cold lands on a false
+* solution, the copier's logic at mid-rail and a milliamp through the probe.
 .option bypass=0
 
-* ---- SUPPLIES AND REFERENCE
+* SUPPLIES AND REFERENCE
 VDDH vddh 0 {vddh}
 VDD vdd 0 {vdd}
 IREF 0 iref dc 10u
@@ -13,7 +13,7 @@ RIREF iref 0 10meg
 VHI hi_s 0 {vdd}
 VLO lo_s 0 0
 
-* ---- CONTROLS: replication, static levels behind 1 kOhm
+* CONTROLS
 RREP hi_s rep 1k
 RAON lo_s a_on 1k
 RBON lo_s b_on 1k
@@ -34,7 +34,7 @@ RKE2 hi_s snk_e2 1k
 RRNG hi_s rng 1k
 RCEN lo_s cmp_en 1k
 
-* code and region: set for each code in the control section
+* code and region, set for each code
 VD0 d0_s 0 0
 VD1 d1_s 0 0
 VD2 d2_s 0 0
@@ -58,23 +58,24 @@ RR2 r2_s reg2 1k
 RR3 r3_s reg3 1k
 RR4 r4_s reg4 1k
 
-* ---- DUT: the channel's blocks as in the top cell, the loop opened between IN and INS
+* DUT
 XBIAS iref ib_dac ib_cmp is_spl ib_cp ib_hb vdd vddh 0 bias
 XDAC ib_dac dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_en idac vdd 0 dac
 XCP idac ins icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + dec0 dec1 dec2 dec3 is_spl ib_cp vdd 0 copier
 XHB icp ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero e1 e2 vdd vddh 0 hbridge
 XCMP e1 e2 cmp_en cmp ib_cmp vdd 0 comparator
-Cw_idac idac 0 30f $ estimated wire load, as in the top cell
-Cw_icp icp 0 30f $ estimated wire load, as in the top cell
+Cw_idac idac 0 30f $ estimated wire load
+Cw_icp icp 0 30f $ estimated wire load
 Ccmp cmp 0 10f
 RLOAD e2 nl 3.7k
 CLOAD nl e1 240n
 
-* ---- PROBE: the voltage injection in series from IN to INS, the current injection into IN
+* PROBE
 VPRB idac ins dc 0 ac 1
 IPRB 0 idac dc 0 ac 0
 
+* CONTROL
 .control
 save v(idac) i(vprb) v(vdd)
 op

@@ -1,8 +1,6 @@
-* The common part of the benches that run the whole top cell: supplies, IREF, reset, the top
-* cell and a load on BUSY. Each deck adds the sequencer's model, the clock (clock.inc), TRIG,
-* the CODE, RANGE, DECAY and PW sources, the electrodes' load and its own .control.
 .include cells/kulora.spice
 
+* SUPPLIES, REFERENCE AND RESET
 VDDH vddh 0 {vddh}
 VDD  vdd  0 {vdd}
 IREF 0 iref dc 10u
@@ -12,6 +10,7 @@ RRST rst_s rst_n 1k
 VHI hi_s 0 {vdd}
 VLO lo_s 0 0
 
+* DUT
 XDUT vddh vdd 0 iref clk rst_n trig c5 c4 c3 c2 c1 c0 rng k3 k2 k1 k0
 + p7 p6 p5 p4 p3 p2 p1 p0 e1 e2 busy kulora
 CBUSY busy 0 10f

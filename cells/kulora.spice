@@ -1,47 +1,17 @@
-* kulora: single-channel biphasic current stimulator, top cell.
-*
-* A 6-bit DAC's current is replicated by a current copier into three switched arrays
-* MA, MB, MC; in each phase two of them drive a cascoded 5 V H-bridge through a 1:2.5 or
-* 1:25 PMOS mirror, while a sub-nanoamp leak from a current splitter drains MA's (MB's)
-* storage gate, so that the current decays and the electrode voltage stays flat. A
-* comparator reads the electrodes for active charge balance. The sequencer (rtl/) runs
-* inside this cell through XSPICE d_cosim: the deck that instantiates kulora defines the
-* model "kulora_seq" as
-*   .model kulora_seq d_cosim(simulation="<root>/build/rtl/kulora_seq.so")
-* built by `make rtl`.
-*
-* Ports (in order):
-*   VDDH    supply 5 V (4.5..5.5)      output stage, its level shifters and biases
-*   VDD     supply 1.8 V (1.62..1.98)  everything else
-*   VSS     ground
-*   IREF    in, 1.8 V domain: 10 uA sourced into the pin
-*   CLK     in, 1 MHz clock; RST_N in, asynchronous reset, low; TRIG in, a pulse per rising edge
-*   CODE5..CODE0  in, amplitude (LSB = full scale / 64)
-*   RANGE   in, 0 = 100 uA, 1 = 1 mA full scale
-*   DECAY3..DECAY0 in, leak setting, 0 = constant current
-*   PW7..PW0 in, phase width in us (0 = no pulse)
-*   E1 E2   out, 5 V domain: electrode pins; the cathodic phase sinks at E1, sources at E2
-*   BUSY    out, 1.8 V: high from an accepted TRIG to the end of balance
-*
-* Digital interface: the input pins and the comparator's output enter the sequencer through
-* XSPICE bridges (thresholds 0.6 and 1.2 V), as they would enter its synthesised logic;
-* every sequencer output leaves its bridge (2 ns edges) through a kit-device buffer that
-* drives the block's control pin, never a switch's gate directly. (A kit-device buffer on
-* each input pin as well cost about 50 simulator time points at every clock edge, a
-* channel run of over half an hour: doc/failures.md.)
-
-* Output buffer: a kit inverter, sized for a few hundred fF of control load. The sequencer's
-* output vector is the complement of its registers (rtl/kulora_seq.sv), so the block pin
-* carries the register's own sense.
 .subckt kulora_buf A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~1 kOhm: a few ns into the largest control load
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for the hole mobility: rise matched to fall
+* The sequencer's output vector is the complement of its registers, so the inverter gives
+* the block pin the register's own sense.
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kOhm: a few ns into the largest control
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
 .ends kulora_buf
 
 .subckt kulora VDDH VDD VSS IREF CLK RST_N TRIG CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE
 + DECAY3 DECAY2 DECAY1 DECAY0 PW7 PW6 PW5 PW4 PW3 PW2 PW1 PW0 E1 E2 BUSY
 
-* ---- sequencer (rtl/sequencer.sv through d_cosim) ----
+* SEQUENCER
+* The deck that includes this cell defines the model kulora_seq (d_cosim, build/rtl/kulora_seq.so).
+* Input pins enter the bridges directly, because a kit buffer on each cost about 50 time
+* points at every clock edge.
 AIN [CLK RST_N TRIG CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RANGE DECAY3 DECAY2 DECAY1 DECAY0
 + PW7 PW6 PW5 PW4 PW3 PW2 PW1 PW0 cmp]
 + [d_clk d_rst d_trig d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rng d_k3 d_k2 d_k1 d_k0
@@ -59,7 +29,7 @@ AOUT [q_busy q_en q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_rep q_aon q_bon q_con q_la q_l
 .model kulora_adc adc_bridge(in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
 .model kulora_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=2n t_fall=2n)
 
-* ---- output buffers: the sequencer's registers to the blocks' control pins ----
+* OUTPUT BUFFERS
 XBO0  s_busy BUSY    VDD VSS kulora_buf
 XBO1  s_en   dac_en  VDD VSS kulora_buf
 XBO2  s_d5   dac_d5  VDD VSS kulora_buf
@@ -92,7 +62,7 @@ XBO28 s_ke2  snk_e2  VDD VSS kulora_buf
 XBO29 s_rng  rng     VDD VSS kulora_buf
 XBO30 s_cen  cmp_en  VDD VSS kulora_buf
 
-* ---- analog blocks ----
+* ANALOG BLOCKS
 XBIAS IREF ib_dac ib_cmp is_spl ib_cp ib_hb VDD VDDH VSS bias
 XDAC  ib_dac dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_en idac VDD VSS dac
 XCP   idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
@@ -100,9 +70,9 @@ XCP   idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 re
 XHB   icp ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero E1 E2 VDD VDDH VSS hbridge
 XCMP  E1 E2 cmp_en cmp ib_cmp VDD VSS comparator
 
-* ---- estimated wire loads ----
-Cw_idac idac VSS 30f  $ estimated wire load: DAC to copier, about 300 um
-Cw_icp  icp  VSS 30f  $ estimated wire load: copier to H-bridge, about 300 um
-Cw_e1   E1   VSS 200f $ estimated wire load: H-bridge to the E1 pad
-Cw_e2   E2   VSS 200f $ estimated wire load: H-bridge to the E2 pad
+* WIRE LOADS
+Cw_idac idac VSS 30f  $ DAC to copier, about 300 um
+Cw_icp  icp  VSS 30f  $ copier to H-bridge, about 300 um
+Cw_e1   E1   VSS 200f $ H-bridge to the E1 pad
+Cw_e2   E2   VSS 200f $ H-bridge to the E2 pad
 .ends kulora

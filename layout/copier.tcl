@@ -9,7 +9,7 @@ cd build/copier_mag
 load copier
 snap internal
 
-# ---------------------------------------------------------------- UNITS AND PITCHES
+# UNITS AND PITCHES
 # internal units of 5 nm
 proc u {microns} { return [expr {int(round($microns * 200))}] }
 
@@ -25,7 +25,7 @@ set capgap [u 2.0]             ;# MIM plate to the nearest track (capm.11)
 set xvss [u -1.0]              ;# supply straps left of the rows
 set xvdd [u -2.0]
 
-# ---------------------------------------------------------------- DEVICE TABLE
+# DEVICE TABLE
 # Devices are placed cluster by cluster; a cluster starts in every row it uses at the same x,
 # so a block's switches, logic and devices line up across the rows.
 set rows {}
@@ -253,7 +253,7 @@ set rows {ld leak c ma mb hv sw p lg}
 # NMOS halves are off.
 set quiet {ga gb gc lk sp_t11 sp_t12 sp_t13 sp_t14 s2b}
 
-# ---------------------------------------------------------------- GENERATED GEOMETRY
+# GENERATED GEOMETRY
 # rectangles of the given layers in a saved cell, joined where they touch: {x1 y1 x2 y2} each
 proc groups {file layers} {
     set fh [open $file]
@@ -359,7 +359,7 @@ proc terminals {name def tx ty} {
     return $out
 }
 
-# ---------------------------------------------------------------- PLACEMENT
+# PLACEMENT
 # The generators' own options: guard ring with its bottom bar on metal1 (the bulk), gate
 # contacts at the bottom only. Every row is drawn apart first and moved once the channels
 # below it are known (Magic refuses two alike cells on the same spot).
@@ -439,7 +439,7 @@ foreach cl $clusters {
     }
 }
 
-# ---------------------------------------------------------------- CHANNELS
+# CHANNELS
 # Below each row runs a channel of metal3 tracks for its gate and bulk nets, above it one
 # for its source, drain and plate nets. Tracks are packed left edge first, so a net's track
 # is only as long as its terminals (and its strap) need. A quiet net's track runs between two
@@ -477,7 +477,7 @@ foreach name [dict keys $devs] {
 }
 set xright [tcl::mathfunc::max {*}$xall]
 
-# ---------------------------------------------------------------- STRAPS
+# STRAPS
 # A net in more than one channel gets a metal4 strap near its terminals. The supplies run on
 # two straps left of the rows. A quiet net's strap runs between two VSS straps.
 set m4 {}
@@ -555,7 +555,7 @@ foreach s $strapped {
     foreach ch $part { dict set chstrap $ch.$net [list $x $key] }
 }
 
-# ---------------------------------------------------------------- TRACKS
+# TRACKS
 proc span {ch net} {
     set pts [dict get $::xs $ch.$net]
     if {[dict exists $::chstrap $ch.$net]} { lappend pts [lindex [dict get $::chstrap $ch.$net] 0] }
@@ -649,7 +649,7 @@ dict for {ch tracks} $chtracks {
     }
 }
 
-# ---------------------------------------------------------------- WELLS AND PLATES
+# WELLS AND PLATES
 # each run of PMOS in a row shares one VDD well, the 5 V devices one thick-oxide area; the
 # MIM bottom plates are one VSS plate, which no capm.11 spacing concerns
 foreach row $rows {
@@ -680,7 +680,7 @@ foreach row $rows {
     }
 }
 
-# ---------------------------------------------------------------- WIRES
+# WIRES
 # terminal to its track: metal1 pad, via1, metal2 up or down, via2 (metal4 and via3 from a MIM)
 foreach name [dict keys $devs] {
     set row [dict get $devs $name row]
@@ -752,7 +752,7 @@ foreach part [list $straps $shields] {
     }
 }
 
-# ---------------------------------------------------------------- PORTS
+# PORTS
 # each port labelled on the first track of its net
 set index 0
 foreach p $ports {

@@ -1,47 +1,45 @@
 comparator_unit: development bench of the balance comparator
-* Serves the plan's comparator budget lines (development bench, not a sign-off row). Figures:
-*   trip_up_mv, trip_dn_mv: V(E1) - V(E2) where OUT crosses VDD/2 on a 1 mV/us triangle from
-*     -30 mV to +30 mV and back (E2 at VSS); offset_mv is their mean, hyst_mv their difference.
-*   delay_2mv_ns: from a step of E1 to 2 mV beyond the measured trip point (from 10 mV below it)
-*     to OUT crossing VDD/2.
-*   idd_on_ua: VDD current while enabled; idd_off_na: VDD current while EN is low (from the
-*     transient, before EN rises); the bench's reference branch has its own supply.
 
-* ---- parameters
+* PARAMETERS
 .param vlo = -10m   $ E1 before the step
 .param vhi = 2m     $ E1 after the step
 .param tri = 1      $ 1: triangle on E1, 0: step
 
-* ---- supplies
+* SUPPLIES
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* ---- bias: the bias block's 5 uA sink, a kit NMOS mirror fed by a bench source (10 MOhm in parallel)
+* BIAS
+* the bias block's 5 uA sink
 VDDB vddb 0 {vdd}
 IIB vddb nb 5u
 RIB vddb nb 10Meg
 XBN1 nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBN2 ib nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- inputs: E2 at VSS through 1 kOhm; E1 a triangle (or a step) behind 1 kOhm
+* INPUTS
+* E1 a triangle or a step
 RE2 e2 0 1k
 VE1T e1t 0 pwl(0 0 4u {-30m*tri} 64u {30m*tri} 124u {-30m*tri})
 VE1S e1x e1t pwl(0 {vlo*(1-tri)} 10u {vlo*(1-tri)} 10.01u {vhi*(1-tri)})
 RE1 e1x e1 1k
-* ---- EN: rises at 1 us, 10 ns edge, behind 1 kOhm
+* EN at 1 us
 VEN en_s 0 pwl(0 0 1u 0 1.01u {vdd})
 REN en_s en 1k
 
-* ---- DUT
+* DUT
 XDUT e1 e2 en out ib vdd vss comparator
 
-* ---- load: the next stage's input, a kit inverter (own supply: idd figures are the comparator's)
+* LOAD
+* The next stage's inverter has its own supply, so the idd figures are the comparator's.
 VDDL vddl 0 {vdd}
 XLP outb out vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN outb out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* SAVES
 .save v(e1) v(e2) v(out) i(VDD)
 
+* CONTROL
 .control
 set noaskquit
 tran 20n 124u

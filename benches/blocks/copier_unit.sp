@@ -1,33 +1,15 @@
 copier_unit: development bench of the copier (with its splitter)
-* Serves: the copier's first-cut figures (no sign-off row). Max step 0.1 us: coarser steps drift by ~1 %
-* over a 250 us hold (BSIM4 charge error), not the circuit. Input: a PMOS mirror of kit devices fed by
-* a bench current source of code x 0.9375 uA in parallel with 10 MOhm; it stands for the DAC, which is
-* on until 0.5 us after replication. Controls: PWL sources with 10 ns edges behind 1 kOhm.
-* OUT: a cascoded PMOS diode of 5 V kit devices at VDDH, standing for the H-bridge input.
-* Sequence: ZERO 0..0.8 us (storage gates to VSS), REP 1..17 us, gap, A_ON + C_ON (+ LEAK_A) from 18 us.
-* Figures:
-*   vt_mem              extrapolated threshold of a REG4 memory device at this corner (sqrt-I fit, V)
-*   vov_cN              V(GA) at the end of replication minus vt_mem, code N at each region's ends (V)
-*   vin_rep_cN          V(IN) at the end of replication (V); vd_rep_cN the memory drain there
-*   icp10_cN, icp200_cN Icp 10 us and 200 us after the phase starts, DECAY = 0 (uA); err*_lsb_cN the
-*                       error against N x 0.625 uA in LSB of 0.625 uA
-*   vy_hold_cN          the array drain Y (X node) in hold (V)
-*   copy_err10_lsb_cN   Icp(10 us) - 2/3 of the input current measured in replication, in LSB: the
-*                       copier's own error, without the bench mirror's
-*   droop_mc_pct        MC's current change over 250 us of hold (19.5..269.5 us), 2 dV(GC)/Vov (%),
-*                       code 48; dvgc_250us_uv the gate's change (uV)
-*   taup_dN_us          tau' = Vov(0) / (dV(GA)/dt) measured over 10..200 us at code 48, DECAY = N
-*   decay_best          the DECAY setting whose tau' is nearest 888 us (tau' scales as 1/DECAY)
 
-* ---- options and parameters
+* OPTIONS AND PARAMETERS
+* The largest step is 0.1 us, because coarser steps drift by 1 % over a 250 us hold.
 .param iunit=0.9375u
 
-* ---- supplies
+* SUPPLIES
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 
-* ---- input: bench current source (|| 10 MOhm) into a PMOS mirror of kit devices; the code is the
-* voltage of VKC (altered per run), the source is on until 17.5 us (VEN)
+* DAC STAND-IN
+* The code is the voltage of VKC, altered for each run.
 VKC kc 0 48
 VEN en 0 PWL(0 1 17.5u 1 17.51u 0)
 BDAC nd 0 I = v(kc)*{iunit}*v(en)
@@ -36,13 +18,13 @@ VIN ina in 0
 XMI1 nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMI2 ina nd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- bias currents (sourced into the pins, || 10 MOhm)
+* BIAS CURRENTS
 IIS vdd is 1u
 RIS vdd is 10Meg
 IIBC vdd ibc 2u
 RIBC vdd ibc 10Meg
 
-* ---- controls: PWL, 10 ns edges, behind 1 kOhm; static ones are DC sources altered per run
+* CONTROLS
 VZERO zs 0 PWL(0 {vdd} 0.8u {vdd} 0.81u 0)
 RZERO zs zero 1k
 VREP reps 0 PWL(0 0 1u 0 1.01u {vdd} 17u {vdd} 17.01u 0)
@@ -76,17 +58,17 @@ RD1 d1s decay1 1k
 RD2 d2s decay2 1k
 RD3 d3s decay3 1k
 
-* ---- DUT
+* DUT
 XDUT in in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + decay0 decay1 decay2 decay3 is ibc vdd 0 copier
 
-* ---- load: cascoded PMOS diode of 5 V devices at VDDH (H-bridge input); wells on the measured
-* side, so that VMEAS reads all of the current into OUT
+* LOAD
+* The wells sit on the measured side, so VMEAS reads all of OUT's current.
 VMEAS vddh hs 0
 XL1 hs out hm hs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XL2 hm out out hs sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- threshold probe: a REG4 memory device at the memory drain voltage
+* THRESHOLD PROBE
 VTG tg 0 0.9
 VTD td 0 0.42
 XVT td tg 0 0 sky130_fd_pr__nfet_01v8 w=6.6 l=8 ad=1.914 as=1.914 pd=13.78 ps=13.78
@@ -104,7 +86,7 @@ echo "vt_mem = $&vtv"
 set vt = $&vtv
 set vdd = $&vddv
 save i(vmeas) i(vin) v(in) v(xdut.ga) v(xdut.gc) v(xdut.ya) v(xdut.xaa.d0) v(xdut.xaa.d1) v(xdut.xaa.d2) v(xdut.xaa.d3) v(xdut.xaa.d4)
-* ---- region ends: replication only
+* region ends, replication only
 foreach c 1 2 3 5 6 12 13 28 29 63
   let cv = $c
   let r0 = $vdd*(cv <= 2)
@@ -133,7 +115,7 @@ foreach c 1 2 3 5 6 12 13 28 29 63
     echo "vin_rep_c$c = $&vi"
   end
 end
-* ---- phases with DECAY = 0: icp 10 us and 200 us after the phase starts (18 us)
+* phases with DECAY 0
 foreach c 1 12 13 48 63
   let cv = $c
   let r0 = $vdd*(cv <= 2)
@@ -175,7 +157,7 @@ foreach c 1 12 13 48 63
     echo "droop_mc_pct = $&droop"
   end
 end
-* ---- decay at code 48: tau' at DECAY = 8, then at the setting nearest 888 us
+* decay at code 48
 let vd3 = $vdd
 alter VD3 dc = $&vd3
 tran 50n 268u 0 0.1u

@@ -1,27 +1,16 @@
 dac_unit: bias + dac development bench (kulora)
-* Serves the DAC's development figures (no sign-off row):
-*   i_code1, i_code31, i_code32, i_code63 (uA): current into a source holding OUT at 0.9 V,
-*     averaged over the last 1 us of each 4 us code step
-*   lsb_ua = i_code63/63; dnl_31_32 = (i_code32 - i_code31)/lsb - 1 (LSB)
-*   settle_lsb: |I(OUT) 3 us after EN rises - I(OUT) 10 us after| / lsb, at code 63, G from VSS
-*   settle_1us_lsb: the same, 1 us after EN rises
-*   comp_lo_lsb, comp_hi_lsb: I(code 63, OUT at 0.5 V or VDD-0.5 V) - I(code 63, 0.9 V), in LSB
-*   i_code0_na: OUT current at code 0, enabled; idd_off_na: DAC's VDD current with EN low
-*   ib_dac, ib_cmp, is_spl, ib_cp, ib_hb (uA): the bias outputs into kit-device loads
-*   iref_ua: current into the IREF pin (the bench source less its 10 MOhm)
-*   ib_dac_cmpoff: IB_DAC with the comparator's branch cut (36..40 us), uA; v_iref (V)
 
-* ---- parameters and supplies ----
+* SUPPLIES
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 VDDH vddh 0 {vddh}
 
-* ---- reference: 10 uA source in parallel with 10 MOhm, read through VMREF ----
+* REFERENCE
 IREF 0 irefs 10u
 RREF irefs 0 10Meg
 VMREF irefs iref 0
 
-* ---- logic inputs: PWL with 10 ns edges behind 1 kOhm ----
+* LOGIC INPUTS
 * EN: low until 5 us. D: 63 from 0, then 1 at 15 us, 31 at 19, 32 at 23, 63 at 27, 0 at 39 us
 VEN en_s 0 PWL(0 0 5u 0 5.01u {vdd})
 REN en_s en 1k
@@ -38,12 +27,12 @@ RD3 d3_s d3 1k
 RD4 d4_s d4 1k
 RD5 d5_s d5 1k
 
-* ---- DUT ----
+* DUT
 XB iref ibd ibc iss ibcp ibh vdd vddh 0 bias
 VMIB ibd ibd_d 0
 XD ibd_d d0 d1 d2 d3 d4 d5 en out vddd 0 dac
 
-* ---- loads ----
+* LOADS
 * OUT: the copier's input held at 0.9 V; 0.5 V and VDD-0.5 V at code 63 for the compliance
 VOUT out 0 PWL(0 0.9 31u 0.9 31.5u 0.5 33u 0.5 33.5u {vdd-0.5} 35u {vdd-0.5} 35.5u 0.9)
 * comparator IB: PMOS diode from VDD (5 uA), cut at 36 us by a PMOS switch (comparator off)

@@ -1,18 +1,6 @@
 hbridge_unit: development bench of the cascoded H-bridge output stage
-* Serves the plan's hbridge budget lines (development bench, not a sign-off row). Figures:
-*   iout_c48_1m_ua, iout_c1_1m_ua, iout_c48_100u_ua, iout_c1_100u_ua: current out of E2 into a
-*     source at VDDH - 2 V; err_*_pct against code x 15.625 uA (1 mA range) or x 1.5625 uA
-*     (100 uA range); ratio_* is iout / the current actually taken from IN.
-*   droop_c48_pct, droop_c63_pct: (I at VDDH-2 V - I at VDDH-0.7 V) / I at VDDH-2 V, rail 4.5 V.
-*   settle_edge_c48_pct, settle_edge_c1_pct, settle_edge_c1r0_pct: load current 0.3 us after a
-*     dump-to-E2 steering edge (E2 sink already open), against its value 5.9 us after the edge.
-*   settle_swap_c48_pct: the same 0.3 us after the sink swap of a make-before-break start.
-*   vsink_984ua_mv: E1's sink switch drop in the cathodic phase, scaled to 984 uA.
-*   vmin_e1_mv, vmin_e2_mv: least node voltage through a make-before-break biphasic pulse.
-*   ileak_moff_na: current out of E2 at code 0 with MOFF high, at 70 C, E2 at 0.5 V and 2 V.
-*   iibh_ua: VDDH current in the IBH branch; idd_h_static_ua: VDDH current besides IN and IBH.
 
-* ---- parameters
+* PARAMETERS
 .param icode = 30u         $ Icp, code x 0.625 uA
 .param rngv = 1.8          $ RANGE level
 .param tsk2 = 2.5u         $ time E2's sink opens
@@ -21,23 +9,23 @@ hbridge_unit: development bench of the cascoded H-bridge output stage
 .param rx = 1m             $ E2 to the DC source: 1 mOhm in the DC cases, 1 TOhm in transients
 .param vhx = {vddh}
 
-* ---- supplies
+* SUPPLIES
 VDDH vddh 0 {vhx}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* ---- the copier's output, as a bench current source (1 GOhm in parallel) into IN, 20 ns edges
+* COPIER OUTPUT
 VSIN in_p in_s 0
 IIN in_s 0 dc {icode} pwl(0 0 0.5u 0 0.52u {icode} 16.5u {icode} 16.52u 0)
 RIN in_s 0 1G
 Cin in_s 0 0.2p $ copier output cascode drain and wire
 
-* ---- the bias block's 15 uA sink into IBH (10 MOhm in parallel)
+* BIAS
 VSIB ibh_p ibh_s 0
 IIBH ibh_s 0 15u
 RIBH ibh_s 0 10Meg
 
-* ---- controls: PWL with 10 ns edges behind 1 kOhm
+* CONTROLS
 VCD cd_s 0 dc 0 pwl(0 0 0.5u 0 0.51u 1.8 1.5u 1.8 1.51u 0 7.5u 0 7.51u 1.8 9.5u 1.8 9.51u 0 15.5u 0 15.51u 1.8 16.5u 1.8 16.51u 0)
 VCE2 ce2_s 0 dc 1.8 pwl(0 0 1.5u 0 1.51u 1.8 7.5u 1.8 7.51u 0)
 VCE1 ce1_s 0 dc 0 pwl(0 0 9.5u 0 9.51u 1.8 15.5u 1.8 15.51u 0)
@@ -53,10 +41,11 @@ R5 k1_s snk_e1 1k
 R6 rg_s range 1k
 R7 mo_s moff 1k
 
-* ---- DUT
+* DUT
 XDUT in_p ibh_p src_e1 src_e2 src_dump snk_e1 snk_e2 range moff e1 e2 vdd vddh vss hbridge
 
-* ---- load: 3.7 kOhm + 240 nF between E1 and E2; in the DC cases E2 sees a source instead
+* LOAD
+* In the DC cases E2 sees a source instead.
 VSL e2 l1 0
 RL l1 l2 3.7k
 CL l2 e1 240n
@@ -67,7 +56,7 @@ RX e2 e2x {rx}
 
 .control
 set noaskquit
-* ---------- DC: output accuracy at VDDH - 2 V (E2 into a source; E1 sunk, source to E2)
+* output accuracy at VDDH - 2 V
 alterparam icode = 30u
 alterparam rngv = 1.8
 reset
@@ -129,7 +118,7 @@ let x = i(VSIB)*1e6
 echo "iibh_ua = $&x"
 let x = (-i(VDDH) - i(VSIN) - i(VSIB) - i(VE2))*1e6
 echo "idd_h_static_ua = $&x"
-* ---------- transients into the bench load (E2 off the DC source)
+* transients into the bench load
 alterparam rx = 1T
 alterparam rngv = 1.8
 alterparam icode = 30u
@@ -183,7 +172,7 @@ meas tran ib find i(VSL) at=7.4u
 let x = (ia - ib)/ib*100
 echo "settle_edge_c1r0_pct = $&x"
 alterparam rx = 1m
-* ---------- DC: droop on a 4.5 V rail, code 48 and 63, 1 mA range
+* droop on a 4.5 V rail
 alterparam vhx = 4.5
 alterparam rngv = 1.8
 alterparam icode = 30u
@@ -200,7 +189,7 @@ let x = (ie[0] - ie[26]) / ie[0] * 100
 echo "droop_c63_pct = $&x"
 let x = ie[26]*1e6
 echo "iout_c63_1m_ua_at_0v7 = $&x"
-* ---------- DC: code 0, MOFF high, 70 C
+* code 0, MOFF high, 70 C
 alterparam vhx = $vhs
 alterparam icode = 0
 alterparam moffv = 1.8

@@ -1,23 +1,13 @@
 splitter_unit: development bench of the decay splitter
-* Serves: the splitter's first-cut figures (no sign-off row). IS is a bench current source of 1 uA in
-* parallel with 10 MOhm; LEAK is held by a voltage source (its current is the leak); DECAY pins
-* from DC sources behind 1 kOhm, altered per operating point.
-* Figures:
-*   leak_na_dN       current sunk from LEAK at 0.9 V, DECAY = N (nA)
-*   leak_d0_pa       the same with DECAY = 0 (pA): the off switches' own leakage
-*   step_na          (leak_d15 - leak_d0)/15: the mean DECAY step (nA)
-*   dnl_max_lsb      largest |step - mean step| over the 15 steps, in mean steps
-*   vsens_pct        (leak at LEAK 1.3 V - leak at 0.5 V)/leak at 0.9 V, DECAY = 8 (%)
-*   vis             the IS pin (ladder gate) voltage (V)
 
-* ---- supplies
+* SUPPLIES
 VDD vdd 0 {vdd}
 
-* ---- IS: 1 uA sourced into the pin, || 10 MOhm
+* IS
 IIS vdd is 1u
 RIS vdd is 10Meg
 
-* ---- controls
+* CONTROLS
 VD0 d0s 0 0
 VD1 d1s 0 0
 VD2 d2s 0 0
@@ -27,10 +17,12 @@ RD1 d1s decay1 1k
 RD2 d2s decay2 1k
 RD3 d3s decay3 1k
 
-* ---- DUT; LEAK held at a storage-gate voltage
+* DUT
+* LEAK held at a storage-gate voltage
 VLEAK lk 0 0.9
 XDUT is decay0 decay1 decay2 decay3 lk vdd 0 splitter
 
+* CONTROL
 .control
 op
 let vv = v(vdd)
