@@ -106,7 +106,7 @@ proc flatness::bisections {width} {
     return $probes
 }
 
-# Python's round(): halves go to the even neighbour.
+# Halves go to the even neighbour.
 proc flatness::round_even {x} {
     set floor [expr {entier(floor($x))}]
     set fraction [expr {$x - $floor}]

@@ -48,8 +48,8 @@ set script [string map [list @OUT@ $out @DATA@ $data] {
 set terminal pngcairo size 700,500 font "sans,9"
 set output "@OUT@"
 set multiplot layout 2,1 title "kulora, code 48, 1 mA range, 3.7 kOhm + 240 nF, tt 27 C\nextracted copier, other blocks schematic; run: make pulse (signoff sim channel --corner tt)"
-set grid lc rgb "#dddddd"
-set key top right
+set grid xtics ytics lt 1 lw 1 lc rgb "#d8d8d8"
+set key top right opaque
 set lmargin 10
 set format x ""
 set ylabel "V(E2) - V(E1) [V]"

@@ -103,5 +103,6 @@ and test is Tcl), gnuplot (the plots) and the sky130A kit under $PDK_ROOT.
 - tests/: tests of the project's own measurements (tcltest), tests/cases/ their inputs,
   tests/faults/ the planted faults.
 - doc/: design.md (the design and its departures from the plan), failures.md (each design
-  failure with cause and fix), design_review.rst (the review table), crossings.md,
-  balance.md, pulse.png and copier_layout.png.
+  failure with cause and fix), design_review.rst (the review table), datasheet_inputs.md
+  (each block's ports and budget lines and each bench's figures, for the datasheet),
+  crossings.md, balance.md, pulse.png and copier_layout.png.
