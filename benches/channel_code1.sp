@@ -6,8 +6,7 @@ kulora channel: a code-1 pulse right after a code-0 pulse, 1 mA range
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 
 * SOURCES
-* TRIG every 4 us from 5 us: the first rise is accepted, the sequencer ignores the others
-* while BUSY and accepts the first one after the code-0 pulse ends.
+* TRIG every 4 us from 5 us
 VTRG trg_s 0 pulse(0 {vdd} 5u 5n 5n 2u 4u)
 RTRG trg_s trig 1k
 
@@ -45,8 +44,7 @@ CLOAD nc e1 240n
 .save v(busy) v(xdut.snk_e2) i(vload)
 
 * CONTROL
-* The code-0 pulse's balance gives its 16 empty pulses, so the code-1 phase starts near
-* 278 us at every corner.
+* The code-1 phase starts near 278 us at every corner.
 .control
 tran 20n 300u 0 0.1u
 meas tran tb1 when v(busy)=0.9 fall=1 td=1u

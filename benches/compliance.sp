@@ -30,7 +30,7 @@ RP1 hi_s p1 1k
 RP0 lo_s p0 1k
 
 * LOAD
-* E2's source stays at 0 V until E2's sink has opened, because it would short the sink before.
+* E2's source stays at 0 V until E2's sink opens, because it would short the sink.
 VREAD e2 0 pwl(0 0 29.8u 0 30.8u {vddh - 2} 60u {vddh - 2} 61u {vddh - 0.7} 90u {vddh - 0.7} 91u {vddh - 2})
 VE1 e1 0 0
 
@@ -38,7 +38,7 @@ VE1 e1 0 0
 .save v(xdut.snk_e2) i(vread)
 
 * CONTROL
-* The mean at 2 V is taken on both sides of the 0.7 V step, so the copier's slow hold droop cancels.
+* The 2 V mean brackets the 0.7 V step, so the slow hold droop cancels.
 .control
 tran 50n 128u 0 0.1u
 meas tran t0 when v(xdut.snk_e2)=0.9 fall=1 td=1u

@@ -1,7 +1,7 @@
 copier: held output current against the replicated DAC current, code 48
 
 * OPTIONS
-* Gear integration: trapezoidal rule rings on the extracted OUT node (+-5 uA at 0.1 mV)
+* Gear, because the trapezoidal rule rings on the extracted OUT node.
 .options method=gear
 
 * PARAMETERS
@@ -11,20 +11,20 @@ copier: held output current against the replicated DAC current, code 48
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 
-* DAC stand-in: a bench current in a PMOS mirror of kit devices, on until 0.5 us after replication
+* DAC stand-in
 IDAC nd 0 PWL(0 {idac} 17.5u {idac} 17.51u 0)
 RDAC nd 0 10Meg
 XMI1 nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMI2 ina nd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 VIN ina in 0
 
-* bias currents sourced into the pins
+* bias currents
 IIS vdd is 1u
 RIS vdd is 10Meg
 IIBC vdd ibc 2u
 RIBC vdd ibc 10Meg
 
-* controls with 10 ns edges behind 1 kOhm: ZERO, then REP, then A_ON and C_ON
+* ZERO, then REP, then A_ON and C_ON
 VZERO zs 0 PWL(0 {vdd} 0.8u {vdd} 0.81u 0)
 RZERO zs zero 1k
 VREP reps 0 PWL(0 0 1u 0 1.01u {vdd} 17u {vdd} 17.01u 0)
@@ -52,8 +52,8 @@ RD3 lows decay3 1k
 XDUT in in out rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + decay0 decay1 decay2 decay3 is ibc vdd 0 copier
 
-* H-bridge input as the load: cascoded 5 V PMOS diode, its cascode gate from a 15 uA diode
-* at VDDH - 1.65 V; the wells sit on the measured side, so VMEAS reads all of OUT's current
+* LOAD
+* The wells sit on the measured side, so VMEAS reads all of OUT's current.
 VMEAS vddh hs 0
 XLI hm out hs hs sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=17.4 as=17.4 pd=120.87 ps=120.87
 XLC out vc hm hs sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87

@@ -6,9 +6,7 @@ kulora idle: output current at code 0 right after a code-63 pulse
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 
 * SOURCES
-* TRIG every 4 us from 5 us: the code-63 pulse is accepted at 7.5 us, and the code-0 pulse
-* at the first rise after BUSY falls, while the output mirror's gate and the copier's
-* storage gates still carry the first pulse's charge.
+* TRIG every 4 us from 5 us
 VTRG trg_s 0 pulse(0 {vdd} 5u 5n 5n 2u 4u)
 RTRG trg_s trig 1k
 
@@ -47,9 +45,7 @@ CLOAD nc e1 240n
 .save v(busy) v(xdut.snk_e2) v(xdut.snk_e1) i(vload)
 
 * CONTROL
-* Each phase of the code-0 pulse runs from its sink opening to PW later. The figure is the
-* largest mean load current over its first 5 us or over the whole phase: a mean, so that
-* the charge of a switching edge is not read as output current.
+* Means, so that a switching edge's charge is not read as output current.
 .control
 tran 50n 420u 0 0.1u
 meas tran tb2 when v(busy)=0.9 rise=2 td=1u

@@ -6,9 +6,8 @@ kulora linearity: output current of codes 0..63 at the electrode pins, decay off
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/lin_driver.so")
 
 * OPTIONS
-* Device bypass stays off in signoff/kulora.toml. With it on, the held storage gates read
-* differently at each reltol (0.2 LSB of scatter at the default). With it off the default
-* reltol reads within 0.01 LSB of reltol 1e-5.
+* Bypass stays off in signoff/kulora.toml, because with it on the held storage gates read
+* differently at each reltol (0.2 LSB of scatter).
 .option method=gear
 
 * SOURCES
@@ -46,10 +45,9 @@ VE1 e1 0 0
 .save i(vread) v(busy)
 
 * CONTROL
-* XSPICE cuts trtol from 7 to 1 whenever the deck holds a digital model, which doubles the
-* time points at every edge. The driver's edges are breakpoints in any case, so xtrtol
-* restores the default. With trtol 7 the trapezoidal rule rings from point to point in
-* I(VREAD) on the 100 uA range (0.19 LSB at one code), so the bench integrates with gear.
+* XSPICE cuts trtol to 1 with a digital model in the deck, and xtrtol restores 7 because the
+* driver's edges are breakpoints anyway. Gear, because trapezoidal integration rings in
+* I(VREAD) at trtol 7 (0.19 LSB at one code on the 100 uA range).
 .control
 set xtrtol=7
 set wr_singlescale

@@ -1,55 +1,55 @@
 .subckt dac IB D0 D1 D2 D3 D4 D5 EN OUT VDD VSS
 
 * ENABLE
-XIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.25 on every PMOS that sees VDD while off: L 0.15 leaks 24 nA/um at ff_hot
+XIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PMOS L 0.25: off leakage
 XIE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * DIODE BRANCH
-XMD0 AD G VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8 nf=8 ad=3.262 as=3.262 pd=25.11 ps=25.11  $ 32 fingers of 2.5/8 in four devices carry IB, so LSB / IB = 3/32
+XMD0 AD G VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8 nf=8 ad=3.262 as=3.262 pd=25.11 ps=25.11  $ 32 fingers: LSB / IB = 3/32
 XMD1 AD G VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8 nf=8 ad=3.262 as=3.262 pd=25.11 ps=25.11
 XMD2 AD G VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8 nf=8 ad=3.262 as=3.262 pd=25.11 ps=25.11
 XMD3 AD G VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=8 nf=8 ad=3.262 as=3.262 pd=25.11 ps=25.11
-XMDC G VBC AD VDD sky130_fd_pr__pfet_01v8 w=64.0 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ 32/3 unit cascodes: AD sits at the units' drain voltage
-XSIB G EN IB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Vgs >= 1.2 V: under 10 mV at 10 uA
-XSG G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ G parked at VSS, so the restart comes from below with the diode's full overdrive
+XMDC G VBC AD VDD sky130_fd_pr__pfet_01v8 w=64.0 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6  $ units' density: equal drains
+XSIB G EN IB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 10 mV drop
+XSG G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast restart from VSS
 
 * CASCODE BIAS
-XMP PC G VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=8 nf=2 ad=1.087 as=1.087 pd=8.37 ps=8.37  $ two thirds of a unit, same fingers: 0.625 uA that tracks the units
+XMP PC G VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=8 nf=2 ad=1.087 as=1.087 pd=8.37 ps=8.37  $ 2/3 unit: tracks the units
 XSP PC EN NC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1 NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for a 1:1 fold
 XMN2 VBC NC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN NC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMX VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L 0.5/4 puts the unit drains about 0.3 V below VDD
+XMX VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit drains 0.3 V down
 XSX VBC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMP
-XMDP DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ near the copier's IN voltage, so steering moves little charge
+XMDP DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ near IN: little steering charge
 
 * BIT 0
 XI0 D0B D0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ0 D0B D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO0a SO0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D0)
+XNO0a SO0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO0b SO0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO0c SO0 EN NO0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO0d NO0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND0a SD0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D0)
+XND0a SD0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND0b SD0 D0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND0c SD0 EN ND0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND0d ND0 D0B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one instance a unit, so that each draws its own mismatch
-XU0_0 A0 G VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ the diode's finger, so the ratio holds; 60 um2 for 0.85 % sigma
-XC0 C0 VBC A0 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ weak inversion: Vdsat about 0.1 V
-XO0 OUT SO0 C0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 10 mV at full current
+* one instance a unit: own mismatch
+XU0_0 A0 G VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 60 um2: 0.85 % sigma
+XC0 C0 VBC A0 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ weak inversion
+XO0 OUT SO0 C0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 10 mV drop
 XP0 DUMP SD0 C0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 1
 XI1 D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ1 D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO1a SO1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D1)
+XNO1a SO1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO1b SO1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO1c SO1 EN NO1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO1d NO1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND1a SD1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D1)
+XND1a SD1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND1b SD1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND1c SD1 EN ND1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND1d ND1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,11 +62,11 @@ XP1 DUMP SD1 C1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 p
 * BIT 2
 XI2 D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ2 D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO2a SO2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D2)
+XNO2a SO2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO2b SO2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO2c SO2 EN NO2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO2d NO2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND2a SD2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D2)
+XND2a SD2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND2b SD2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2c SD2 EN ND2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2d ND2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,11 +81,11 @@ XP2 DUMP SD2 C2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 
 * BIT 3
 XI3 D3B D3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ3 D3B D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO3a SO3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D3)
+XNO3a SO3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO3b SO3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO3c SO3 EN NO3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO3d NO3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND3a SD3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D3)
+XND3a SD3 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND3b SD3 D3B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND3c SD3 EN ND3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND3d ND3 D3B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,11 +104,11 @@ XP3 DUMP SD3 C3 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58
 * BIT 4
 XI4 D4B D4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ4 D4B D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO4a SO4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D4)
+XNO4a SO4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO4b SO4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO4c SO4 EN NO4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO4d NO4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND4a SD4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D4)
+XND4a SD4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND4b SD4 D4B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND4c SD4 EN ND4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND4d ND4 D4B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,11 +135,11 @@ XP4 DUMP SD4 C4 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58
 * BIT 5
 XI5 D5B D5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ5 D5B D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XNO5a SO5 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT switch gate: NAND(EN, D5)
+XNO5a SO5 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ OUT gate
 XNO5b SO5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO5c SO5 EN NO5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO5d NO5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND5a SD5 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump switch gate: NAND(EN, not D5)
+XND5a SD5 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dump gate
 XND5b SD5 D5B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND5c SD5 EN ND5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND5d ND5 D5B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

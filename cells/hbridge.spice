@@ -22,7 +22,7 @@ XN3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 * LEVEL SHIFTER
 .subckt hb_ls A OUT OUTB VDD VDDH VSS
 XI A AB VDD VSS hb_inv18
-XN1 OUTB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: only 1.62 V of Vgs at ss_cold
+XN1 OUTB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: 1.62 V Vgs, ss_cold
 XN2 OUT AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP1 OUTB OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the NMOS wins
 XP2 OUT OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,8 +35,8 @@ XP2 OUT OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.12
 XP1 m A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
 XN1 m A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2 Y m VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise
-XN2 Y m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: a 10 ns fall outlasts the shifter's skew
-XC VSS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 90 fF, inverted over the whole fall
+XN2 Y m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 ns fall outlasts skew
+XC VSS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 90 fF, inverted throughout
 .ends hb_bufsf
 
 * LINE SWITCH
@@ -44,8 +44,8 @@ XC VSS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=5 ad=1.74 as=1.74 pd=12.58 p
 XL A O OB VDD VDDH VSS hb_ls
 XBP OB PG VDDH VSS hb_bufsf
 XBU O PU VDDH VSS hb_bufsf
-XMP LINE PG SRCV VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kOhm: a 1 pF line settles in ns
-XMU LINE PU VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line to VDDH in 10 ns
+XMP LINE PG SRCV VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 kOhm into 1 pF
+XMU LINE PU VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ns to VDDH
 .ends hb_sw
 
 * SINK SWITCH
@@ -53,19 +53,19 @@ XMU LINE PU VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XL A O OB VDD VDDH VSS hb_ls
 XP1 m O VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 m O VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2 GK m VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 pF of switch gate in 10 ns
+XP2 GK m VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 pF in 10 ns
 XN2 GK m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS E GK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 um: 60 mV at 984 uA, ss_cold, 4.5 V
+XS E GK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 mV at 984 uA
 .ends hb_sink
 
 * OUTPUT SEGMENTS
 .subckt hb_seg GS CE1 CE2 CD E1 E2 VDDH VSS nu=1
 * One instance is one mismatch draw of the group's whole area, the same spread as the sum of
 * its units' draws. Segments 1..9 always switch together, so they are one group of nu = 9.
-XM A GS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={200*nu} l=2 nf={5*nu} ad={11.6*(5*nu+1)/2} as={11.6*(5*nu+1)/2} pd={80.58*(5*nu+1)/2} ps={80.58*(5*nu+1)/2} $ 40 um fingers like the input's; 80 um2 a unit halves the mismatch that bows the INL
+XM A GS VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={200*nu} l=2 nf={5*nu} ad={11.6*(5*nu+1)/2} as={11.6*(5*nu+1)/2} pd={80.58*(5*nu+1)/2} ps={80.58*(5*nu+1)/2} $ 80 um2 units: half the INL bow
 XC1 E1 CE1 A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ the input cascode's density
 XC2 E2 CE2 A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2}
-XCD VSS CD A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ keeps A where it will be in the phase
+XCD VSS CD A VDDH sky130_fd_pr__pfet_g5v0d10v5 w={100*nu} l=1 nf={5*nu} ad={5.8*(5*nu+1)/2} as={5.8*(5*nu+1)/2} pd={40.58*(5*nu+1)/2} ps={40.58*(5*nu+1)/2} $ holds A at its phase voltage
 .ends hb_seg
 
 * RESERVOIR UNIT
@@ -79,15 +79,15 @@ XC4 P N sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .subckt hbridge IN IBH SRC_E1 SRC_E2 SRC_DUMP SNK_E1 SNK_E2 RANGE MOFF E1 E2 VDD VDDH VSS
 
 * CASCODE BIAS
-XMB IBH IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2: mirror 0.37 V, cascodes 0.33 V at VDDH - 0.7 V
-XR1 IBH VDDH hb_res $ a steering line moves VC under 50 mV
+XMB IBH IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VC at VDDH - 1.65 V
+XR1 IBH VDDH hb_res $ under 50 mV a line
 XR2 IBH VDDH hb_res
 XR3 IBH VDDH hb_res
 XR4 IBH VDDH hb_res
 
 * MIRROR INPUT
-XMI AI IN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=17.4 as=17.4 pd=120.87 ps=120.87 $ 160 um2: at 40 um2 the Vt spread would bow the INL by 0.5 LSB
-XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 $ output cascodes' density: equal mirror Vds
+XMI AI IN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=17.4 as=17.4 pd=120.87 ps=120.87 $ 160 um2: INL bow
+XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 $ equal mirror Vds
 
 * SEGMENT GATE LINES
 XIM MOFF MOFFB VDD VSS hb_inv18
@@ -104,12 +104,12 @@ Cw_ga GA VDDH 5f $ estimated wire load
 * code 1's own current. XPD pulls hard while the gate is high and stops where XMI and XPD
 * carry equal currents.
 XPRE SRC_E1 SRC_E2 SRC_DUMP pre VDD VSS hb_nor3
-XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/32 of XMB: I2 about 0.47 uA
-XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a 0.5 uA branch
+XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I2 about 0.47 uA
+XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, 0.5 uA
 XNS vclamp nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I2 through the replica
-XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of XMI: XMI carries 2 I2 at vrep
-XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source, as XPD
-XPD pdrain vclamp IN IN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of XFP: XMI settles at 0.7 I2
+XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one mirror unit
+XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source
+XPD pdrain vclamp IN IN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ XMI settles at 0.7 I2
 XPS pdrain pre VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: little charge from IN
 Cw_pre vclamp VSS 10f $ estimated wire load
 

@@ -1,7 +1,7 @@
 .subckt kulora_buf A Y VDD VSS
 * The sequencer's output vector is the complement of its registers, so the inverter gives
 * the block pin the register's own sense.
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kOhm: a few ns into the largest control
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few ns edges
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise matched to fall
 .ends kulora_buf
 
@@ -71,8 +71,8 @@ XHB   icp ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero E1 E2 VDD VDDH VSS
 XCMP  E1 E2 cmp_en cmp ib_cmp VDD VSS comparator
 
 * WIRE LOADS
-Cw_idac idac VSS 30f  $ DAC to copier, about 300 um
-Cw_icp  icp  VSS 30f  $ copier to H-bridge, about 300 um
+Cw_idac idac VSS 30f  $ DAC to copier, 300 um
+Cw_icp  icp  VSS 30f  $ copier to H-bridge, 300 um
 Cw_e1   E1   VSS 200f $ H-bridge to the E1 pad
 Cw_e2   E2   VSS 200f $ H-bridge to the E2 pad
 .ends kulora

@@ -2,7 +2,7 @@
 
 * DIODE ARM
 * Series arm R is one unit, shunt arm 2R two units in series, every gate on IS. Node n1 is VSS.
-XD1a IS IS h1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um2: sigma Vt about 2.5 mV
+XD1a IS IS h1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um2 unit
 XD1b h1 IS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode arm carries IS
 
 * SERIES ARMS
@@ -57,7 +57,7 @@ XI0 DECAY0 d0b VDD VSS splitter_inv
 XI1 DECAY1 d1b VDD VSS splitter_inv
 XI2 DECAY2 d2b VDD VSS splitter_inv
 XI3 DECAY3 d3b VDD VSS splitter_inv
-XL0 t14 DECAY0 LEAK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5: off current far below an LSB
+XL0 t14 DECAY0 LEAK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5: tiny off current
 XK0 t14 d0b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL1 t13 DECAY1 LEAK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK1 t13 d1b VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -31,7 +31,7 @@ REN en_s en 1k
 XDUT e1 e2 en out ib vdd vss comparator
 
 * LOAD
-* The next stage's inverter has its own supply, so the idd figures are the comparator's.
+* The inverter's own supply keeps it out of the idd figures.
 VDDL vddl 0 {vdd}
 XLP outb out vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN outb out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

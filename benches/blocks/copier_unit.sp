@@ -82,7 +82,7 @@ meas dc vb find v(tg) when it=16u
 let vtv = (va*sqrt(16)-vb*sqrt(6))/(sqrt(16)-sqrt(6))
 let vddv = v(vdd)[0]
 echo "vt_mem = $&vtv"
-* plots change with each analysis: keep the two constants as shell variables
+* Plots change with each analysis, so the two constants are kept as shell variables.
 set vt = $&vtv
 set vdd = $&vddv
 save i(vmeas) i(vin) v(in) v(xdut.ga) v(xdut.gc) v(xdut.ya) v(xdut.xaa.d0) v(xdut.xaa.d1) v(xdut.xaa.d2) v(xdut.xaa.d3) v(xdut.xaa.d4)

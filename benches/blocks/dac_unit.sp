@@ -11,7 +11,7 @@ RREF irefs 0 10Meg
 VMREF irefs iref 0
 
 * LOGIC INPUTS
-* EN: low until 5 us. D: 63 from 0, then 1 at 15 us, 31 at 19, 32 at 23, 63 at 27, 0 at 39 us
+* EN at 5 us; codes 63, 1, 31, 32, 63, 0
 VEN en_s 0 PWL(0 0 5u 0 5.01u {vdd})
 REN en_s en 1k
 VD0 d0_s 0 PWL(0 {vdd} 19u {vdd} 23u {vdd} 23.01u 0 27u 0 27.01u {vdd} 39u {vdd} 39.01u 0)
@@ -33,22 +33,22 @@ VMIB ibd ibd_d 0
 XD ibd_d d0 d1 d2 d3 d4 d5 en out vddd 0 dac
 
 * LOADS
-* OUT: the copier's input held at 0.9 V; 0.5 V and VDD-0.5 V at code 63 for the compliance
+* OUT at 0.9 V, then 0.5 V and VDD - 0.5 V
 VOUT out 0 PWL(0 0.9 31u 0.9 31.5u 0.5 33u 0.5 33.5u {vdd-0.5} 35u {vdd-0.5} 35.5u 0.9)
-* comparator IB: PMOS diode from VDD (5 uA), cut at 36 us by a PMOS switch (comparator off)
+* comparator IB, cut at 36 us
 VMC ibc ibc_l 0
 XLCS ibc_k cmpoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLC ibc_l ibc_l ibc_k vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VCOFF cmpoff_s 0 PWL(0 0 36u 0 36.01u {vdd})
 RCOFF cmpoff_s cmpoff 1k
-* splitter IS: NMOS diode to VSS (1 uA)
+* splitter IS
 VMS iss iss_l 0
 XLS iss_l iss_l 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copier IBC: stack of two NMOS diodes (2 uA)
+* copier IBC
 VMP ibcp ibcp_l 0
 XLP1 ibcp_l ibcp_l ibcp_m 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP2 ibcp_m ibcp_m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* H-bridge IBH: 5 V PMOS diode from VDDH (15 uA)
+* H-bridge IBH
 VMH ibh_l ibh 0
 XLH ibh_l ibh_l vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

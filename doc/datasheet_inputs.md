@@ -57,7 +57,8 @@ Budget lines:
   most 0.05 LSB over 0.5 V to VDD - 0.5 V.
 - Headroom: VDD - OUT >= 0.5 V holds the unit's Vsd (0.23 to 0.26 V), the cascode's Vsd
   (at least 0.2 V at OUT = VDD - 0.5 V) and the switch (under 10 mV).
-- Off state: every PMOS that can see VDD across it while off has L >= 0.25 um.
+- Off state: every PMOS that can see VDD across it while off has L >= 0.25 um, because a 1.8 V
+  PMOS at L = 0.15 um leaks about 24 nA/um at ff_hot.
 
 ## comparator
 A continuous-time comparator for active charge balancing. Two 5 V NMOS switches connect the
