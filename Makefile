@@ -1,40 +1,11 @@
-# kulora: build, run a pulse, test and sign off.
-#   make pulse    one biphasic pulse at typical (schematic): figures, and doc/pulse.png
-#   make test     the measurement tests, then `signoff run` on each configuration in
-#                 signoff/, then the pending list
-#   make rtl      the sequencer and the linearity bench's driver as d_cosim libraries
-#   make blocks   the blocks' development benches at typical
-#   make layout   the copier's layout, build/copier.gds
-#   make crossings  each block's bench at the crossings of the supply, temperature and
-#                 process ranges, figures in doc/crossings_figures.md
-#   make model    the Verilog-A model of the channel's cathodic phase, build/model/kulora.osdi
-#   make decay-loads  the model's DECAY for a grid of loads, doc/decay_loads.md and two plots
-#   make balance  the channel's residual before and after balance, 10 mismatch samples at tt
-#   make logic    the sequencer's testbench and reset test in Icarus
-#   make flow     the sequencer through the stock OpenROAD flow, build/flow
-# Nothing built is committed: all of it lands in build/.
-
 ROOT    := $(CURDIR)
-PY      ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells rtl logic flow model decay-loads pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all rtl logic flow model decay-loads datasheet pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
 
-# Python packages the project imports (tests and plots).
-setup: build/.setup
-build/.setup:
-	mkdir -p build
-	$(PY) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PY) -m pip install -q pytest matplotlib numpy
-	touch $@
-
-# ---- generated cells ----
-cells: cells/dac.spice
-cells/dac.spice: tools/gen_dac.py
-	$(PY) tools/gen_dac.py
-
-# ---- logic: d_cosim shared libraries through ngspice's vlnggen (Verilator) ----
+# D_COSIM LIBRARIES
 rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so
 
 # vlnggen names the library after the first .v file among its arguments.
@@ -54,26 +25,25 @@ build/rtl/kulora_seq.v: rtl/kulora_seq.sv
 build/rtl/lin_driver.v: benches/drivers/lin_driver.sv
 	mkdir -p build/rtl && cp $< $@
 
-# ---- the sequencer in Icarus, and through the stock OpenROAD flow (sky130hd) ----
+# LOGIC
 logic:
 	tclsh benches/logic.tcl
 
 flow:
 	tclsh flow/flow.tcl
 
-# ---- the channel's Verilog-A model (OpenVAF) ----
+# MODEL
 model: build/model/kulora.osdi
 build/model/kulora.osdi: model/kulora.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# ---- the model's DECAY over a grid of loads (outside CI): the model bench at tt for its
-# parameters (about 70 CPU-seconds), then 518 model runs
+# The model bench at tt gives the parameters (about 70 CPU-seconds), then 518 model runs.
 decay-loads: rtl layout model
 	signoff sim signoff/kulora.toml model --corner tt --out build/model_tt
 	tclsh benches/model/decay_loads.tcl build/model_tt/spec/model/tt/params.txt build/decay_loads doc
 
-# ---- the copier drawn in Magic from the kit's device generators ----
+# COPIER LAYOUT
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/copier.gds
@@ -82,31 +52,30 @@ build/copier.gds: layout/copier.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/copier.tcl > build/copier_layout.log 2>&1 || { tail -20 build/copier_layout.log; exit 1; }
 	test -f $@ || { tail -20 build/copier_layout.log; exit 1; }
 
-# ---- one pulse at typical ----
-pulse: setup rtl
-	$(PY) benches/pulse.py
+# ONE PULSE AT TYPICAL
+pulse: rtl layout model
+	tclsh benches/pulse.tcl
 
-# ---- the blocks' development benches at typical (not sign-off rows) ----
+# DEVELOPMENT BENCHES
 blocks:
 	for b in dac_unit copier_unit hbridge_unit comparator_unit; do \
 	  signoff sim benches/blocks/blocks.toml $$b --corner tt || exit 1; done
 	signoff sim benches/blocks/splitter.toml splitter_unit --corner tt
 
-# ---- balance over 10 mismatch samples at tt (outside CI; about 10 CPU-minutes) ----
+# BALANCE OVER MISMATCH
 balance: rtl
 	signoff sim benches/balance.toml channel --corner tt --samples 10 -j 2 --out build/balance
 	tclsh benches/balance.tcl build/balance/spec/channel doc/balance_table.md
 
-# ---- the blocks' benches at the crossings of the ranges (outside CI) ----
+# CROSSINGS
 crossings:
 	mkdir -p build/crossings
 	tclsh benches/blocks/crossings.tcl doc/crossings_figures.md
 
-# ---- tests and sign-off ----
+# TESTS AND SIGN-OFF
 test: test-measure signoff pending
 
-test-measure: setup
-	$(PY) -m pytest -q tests
+test-measure:
 	for t in tests/*.test; do tclsh $$t || exit 1; done
 
 signoff: rtl layout model

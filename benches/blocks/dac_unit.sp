@@ -1,28 +1,17 @@
 dac_unit: bias + dac development bench (kulora)
-* Serves the DAC's development figures (no sign-off row):
-*   i_code1, i_code31, i_code32, i_code63 (uA): current into a source holding OUT at 0.9 V,
-*     averaged over the last 1 us of each 4 us code step
-*   lsb_ua = i_code63/63; dnl_31_32 = (i_code32 - i_code31)/lsb - 1 (LSB)
-*   settle_lsb: |I(OUT) 3 us after EN rises - I(OUT) 10 us after| / lsb, at code 63, G from VSS
-*   settle_1us_lsb: the same, 1 us after EN rises
-*   comp_lo_lsb, comp_hi_lsb: I(code 63, OUT at 0.5 V or VDD-0.5 V) - I(code 63, 0.9 V), in LSB
-*   i_code0_na: OUT current at code 0, enabled; idd_off_na: DAC's VDD current with EN low
-*   ib_dac, ib_cmp, is_spl, ib_cp, ib_hb (uA): the bias outputs into kit-device loads
-*   iref_ua: current into the IREF pin (the bench source less its 10 MOhm)
-*   ib_dac_cmpoff: IB_DAC with the comparator's branch cut (36..40 us), uA; v_iref (V)
 
-* ---- parameters and supplies ----
+* SUPPLIES
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 VDDH vddh 0 {vddh}
 
-* ---- reference: 10 uA source in parallel with 10 MOhm, read through VMREF ----
+* REFERENCE
 IREF 0 irefs 10u
 RREF irefs 0 10Meg
 VMREF irefs iref 0
 
-* ---- logic inputs: PWL with 10 ns edges behind 1 kOhm ----
-* EN: low until 5 us. D: 63 from 0, then 1 at 15 us, 31 at 19, 32 at 23, 63 at 27, 0 at 39 us
+* LOGIC INPUTS
+* EN at 5 us; codes 63, 1, 31, 32, 63, 0
 VEN en_s 0 PWL(0 0 5u 0 5.01u {vdd})
 REN en_s en 1k
 VD0 d0_s 0 PWL(0 {vdd} 19u {vdd} 23u {vdd} 23.01u 0 27u 0 27.01u {vdd} 39u {vdd} 39.01u 0)
@@ -38,28 +27,28 @@ RD3 d3_s d3 1k
 RD4 d4_s d4 1k
 RD5 d5_s d5 1k
 
-* ---- DUT ----
+* DUT
 XB iref ibd ibc iss ibcp ibh vdd vddh 0 bias
 VMIB ibd ibd_d 0
 XD ibd_d d0 d1 d2 d3 d4 d5 en out vddd 0 dac
 
-* ---- loads ----
-* OUT: the copier's input held at 0.9 V; 0.5 V and VDD-0.5 V at code 63 for the compliance
+* LOADS
+* OUT at 0.9 V, then 0.5 V and VDD - 0.5 V
 VOUT out 0 PWL(0 0.9 31u 0.9 31.5u 0.5 33u 0.5 33.5u {vdd-0.5} 35u {vdd-0.5} 35.5u 0.9)
-* comparator IB: PMOS diode from VDD (5 uA), cut at 36 us by a PMOS switch (comparator off)
+* comparator IB, cut at 36 us
 VMC ibc ibc_l 0
 XLCS ibc_k cmpoff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLC ibc_l ibc_l ibc_k vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VCOFF cmpoff_s 0 PWL(0 0 36u 0 36.01u {vdd})
 RCOFF cmpoff_s cmpoff 1k
-* splitter IS: NMOS diode to VSS (1 uA)
+* splitter IS
 VMS iss iss_l 0
 XLS iss_l iss_l 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copier IBC: stack of two NMOS diodes (2 uA)
+* copier IBC
 VMP ibcp ibcp_l 0
 XLP1 ibcp_l ibcp_l ibcp_m 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP2 ibcp_m ibcp_m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* H-bridge IBH: 5 V PMOS diode from VDDH (15 uA)
+* H-bridge IBH
 VMH ibh_l ibh 0
 XLH ibh_l ibh_l vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
