@@ -1,7 +1,7 @@
 .subckt dac IB D0 D1 D2 D3 D4 D5 EN OUT VDD VSS
 
 * ENABLE
-XIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PMOS L 0.25: off leakage
+XIE1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.25: low ff_hot leakage
 XIE2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * DIODE BRANCH
@@ -37,7 +37,7 @@ XND0b SD0 D0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 XND0c SD0 EN ND0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND0d ND0 D0B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one instance a unit: own mismatch
-XU0_0 A0 G VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 60 um2: 0.85 % sigma
+XU0_0 A0 G VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=8 nf=3 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ diode's fingers, 0.85 % sigma
 XC0 C0 VBC A0 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ weak inversion
 XO0 OUT SO0 C0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 10 mV drop
 XP0 DUMP SD0 C0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
