@@ -137,7 +137,8 @@ proc measure::inl_dnl {levels} {
     return [list $inl $dnl $lsb]
 }
 
-proc measure::linearity {path {window 1e-6}} {
+# The 64 code levels of a linearity record, each the mean of its read's last microsecond.
+proc measure::levels {path {window 1e-6}} {
     set columns [read_table $path]
     set t [column $columns time]
     set current [column $columns i(vread)]
@@ -157,6 +158,11 @@ proc measure::linearity {path {window 1e-6}} {
         lassign $span a b
         lappend levels [mean_over $t $current [expr {max($a, $b - $window)}] $b]
     }
+    return $levels
+}
+
+proc measure::linearity {path {window 1e-6}} {
+    set levels [levels $path $window]
     lassign [inl_dnl $levels] inl dnl lsb
     return [list inl_lsb [expr {abs([worst $inl])}] dnl_lsb [expr {abs([worst $dnl])}] \
                 dnl1_lsb [lindex $dnl 0] lsb_ua [expr {abs($lsb) * 1e6}] \

@@ -25,7 +25,8 @@ foreach range {0.1 1} name {100u 1m} {
         set file [file join $data ${name}_$sample.dat]
         set fh [open $file w]
         for {set code 0} {$code < 64} {incr code} {
-            set step [expr {$code == 0 ? "NaN" : [lindex $dnl $code-1]}]
+            set step NaN
+            if {$code > 0} { set step [lindex $dnl $code-1] }
             puts $fh "$code [lindex $inl $code] $step"
         }
         close $fh
