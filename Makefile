@@ -72,6 +72,12 @@ crossings:
 	mkdir -p build/crossings
 	tclsh benches/blocks/crossings.tcl doc/crossings_figures.md
 
+# DATASHEET FROM THE LAST SIGNOFF RUN
+RUN ?= the signoff run in build/signoff/kulora
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff/kulora/spec/values.csv "$(RUN)"
+	tclsh tools/linearity_plot.tcl build/signoff/kulora/spec "$(RUN)" doc/linearity.png
+
 # TESTS AND SIGN-OFF
 test: test-measure signoff pending
 

@@ -46,22 +46,22 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - inputs changed while busy change the pulse (CODE 48 to 24 leaves about 150 mV)
      - high
      - CODE, RANGE, DECAY and PW are registered on an accepted TRIG; the blocks see only the registers
-     - inputs_registered and inputs_registered_residual (benches/channel_change.sp)
+     - inputs_registered and inputs_registered_residual (benches/channel_change.sp); sequencer_bench cases inputs_in_mid_pulse and capture_edge_*
    * - R7
      - a comparator that never flips gives 64 pulses, about 100 mV
      - medium
      - at most 16 pulses; comparator on through BALANCE; two agreeing reads through a two-flop synchroniser
-     - residual at every corner; the stuck-comparator case of the logic bench is pending
+     - residual at every corner; sequencer_bench cases comparator_stuck_high, comparator_stuck_low and comparator_chattering
    * - R8
      - an electrode driven below VSS at a handover (-0.3 V to -1 V)
      - high
      - make before break at every handover; the comparator's inner inputs at VSS while open
-     - electrode_min (channel.emin_v >= -0.3 V) at every corner
+     - electrode_min (channel.emin_v >= -0.3 V) at every corner; sequencer_bench's make-before-break check in every case
    * - R9
      - a stopped clock or an upset state leaves DC into the electrode
      - medium
      - illegal states decode to IDLE; a clock-independent time-out is beyond the specification
-     - the illegal-state case of the logic bench is pending
+     - sequencer_bench cases illegal_state and reset_in_mid_pulse
    * - R10
      - a compliance bench without the DAC would need an ideal current source
      - medium
@@ -101,17 +101,17 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - balance reads samples taken 2 and 3 us after enable; a comparator valid at 3 us gives a pulse the wrong way
      - medium
      - the first read waits for the synchroniser, a sample taken 4 us after enable (doc/failures.md, 23)
-     - a self-checking Icarus run of rtl/sequencer.sv (fails before, passes after); the logic bench is pending
+     - sequencer_bench case comparator_valid_3us; the planted fault balance_reads_early
    * - F7
      - TRIG held high through reset fires a pulse 2.5 us after RST_N rises
      - medium
      - the TRIG synchroniser resets high, so TRIG must be seen low first (doc/failures.md, 24)
-     - the same Icarus run; the reset test is pending
+     - sequencer_bench case trig_high_through_reset; sequencer_reset
    * - F8
      - a pin moving at the capture edge gives registers that disagree, or PW 0 captured (a 256 us phase)
      - medium
      - ZERO and the region are registered from the captured code; a captured PW of 0 returns to IDLE; inputs hold 3 us after TRIG (doc/failures.md, 25)
-     - the same Icarus run (pw_r forced to 0 after capture)
+     - sequencer_bench cases capture_edge_before, capture_edge_at, capture_edge_after and pw_register_zero
    * - F9
      - replication loop margin estimated at 45 deg (tt) and 20 deg (ss_cold)
      - high

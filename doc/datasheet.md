@@ -73,9 +73,530 @@ other blocks as schematics.
 ## Curves
 ![One pulse with decay on and off](pulse.png)
 
-One biphasic pulse, code 48, 1 mA range, bench load, DECAY 10 and DECAY 0, tt; transistors
-with the copier extracted, from `make pulse`.
+One biphasic pulse at code 48 on the 1 mA range into the bench load, with DECAY 10 and with
+DECAY 0, at tt. Transistors with the copier extracted, from `make pulse`. With DECAY 10 the
+electrode voltage stays flat through each phase; with DECAY 0 it climbs with the double
+layer's charge.
+
+![Electrode voltage against DECAY](decay_curves.png)
+
+The electrode voltage over a 200 us cathodic phase at the bench load for DECAY 0 to 15. Model,
+with the parameters that the model bench fitted at tt, from `make decay-loads`.
+
+![INL and DNL on both ranges](linearity.png)
+
+INL and DNL over the 64 codes on both ranges, the ten mismatch samples at tt. Transistors
+with the copier extracted, from the linearity records of the CI run named under Parameters
+(`make datasheet`).
+
+![The loads that DECAY covers](decay_loads.png)
+
+The DECAY code that keeps the electrode voltage flattest for each load of access resistance
+and double layer, with the loads that no code holds within 5 % in grey and the bench load
+ringed. Model, tt parameters, from `make decay-loads`; doc/decay_loads.md gives each cell's
+flatness.
+
+| Access resistance | 120 nF | 180 nF | 240 nF | 330 nF | 470 nF | 680 nF | 1000 nF | 1500 nF |
+|---|---|---|---|---|---|---|---|---|
+| 1.8 kOhm | - | - | - | 15 | 11 | 7 | 5 | 3 |
+| 2.7 kOhm | - | - | 14 | 10 | 7 | 5 | 3 | 2 |
+| 3.7 kOhm | - | 14 | 10 | 7 | 5 | 4 | 2 | 2 |
+| 4.7 kOhm | 15 | 11 | 8 | 6 | 4 | 3 | 2 | 1 |
+
+A dash marks a load whose time constant is shorter than the fastest decay that DECAY 15
+gives, so no code holds it within 5 %. Loads with more capacitance or resistance than the
+grid need codes below 1 and are held by DECAY 1 or 0 less well.
 
 ![The copier's layout](copier_layout.png)
 
-The copier as drawn by layout/copier.tcl (`make layout`), 0.070 mm2.
+The copier with its splitter as drawn by layout/copier.tcl (`make layout`), 0.070 mm2: the
+memory halves in common centroid with dummies, the storage MIMs between dummy MIMs, the
+splitter ladder in one row, and the 5 V devices in one thick-oxide area.
+
+![The sequencer routed](sequencer_layout.png)
+
+The sequencer through the stock OpenROAD flow on sky130hd (`make flow`): 339 cells on a die of
+13,180 um2.
+
+## Model
+model/kulora.va (OpenVAF) models the cathodic phase for the records that are too long for the
+transistors. The time into the phase is the integral of a control voltage that the deck
+drives with real edges.
+
+    Icp(t) = I0/2 (1 + x^2),  x = max(1 - t/tau', 0),  tau' = C Vov / (DECAY x I_step)
+    Iout   = ratio x Icp x (1 + lambda (Vh - 2 V)) x tanh(Vh / vsat),  Vh = VDDH - V(E2)
+
+The bench model takes every parameter from block runs at the same corner, with the copier
+extracted, and compares the model's charge with the transistor channel's (row model_charge).
+
+| Parameter | Block run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| I0 (uA) | copier at code 48 into the H-bridge's input | 29.820 | 29.703 | 29.960 |
+| tau' (us), DECAY 10 | fit of the copier's decay | 905.3 | 919.5 | 903.3 |
+| leak at DECAY 10 (nA) | splitter through the copier's park | 1.118 | 1.096 | 1.156 |
+| storage capacitance C (pF) | leak over the storage gate's slope | 2.489 | 2.660 | 2.318 |
+| overdrive Vov (mV) | tau' times the gate's slope | 406.7 | 378.7 | 450.4 |
+| mirror ratio, 1 mA range | H-bridge at 2 V of headroom | 25.013 | 24.978 | 25.025 |
+| compliance scale vsat (mV) | H-bridge, headroom swept to 25 mV | 130.7 | 125.9 | 139.8 |
+
+These come from `signoff sim signoff/kulora.toml model --corner CORNER` (model, copier
+extracted); the CI run's model_charge figures are in the parameter table.
+
+## Sequencer
+rtl/sequencer.sv is synchronous to CLK, with an asynchronous active-low reset. TRIG, and the
+comparator's output, pass two-flop synchronisers, and CODE, RANGE, DECAY and PW are captured
+on the synchronised TRIG edge. A TRIG edge counts only after TRIG was seen low after reset,
+and every unused state code returns to IDLE at the next edge. The logic bench checks every
+state's length and every control against the timeline above, in 24 cases (changed inputs,
+stuck and slow comparators, PW 0, 1 and 255, TRIG while busy or through a reset, illegal
+states, reset in mid-pulse). The flow closes at the slow and the fast library with a 5 %
+derate; its figures are in the parameter table.
+
+## Blocks
+The sequencer's inputs and the comparator's output enter the logic through bridges with
+thresholds of 0.6 and 1.2 V, as they would enter its synthesised gates. Every sequencer output
+leaves its bridge (2 ns edges) through a kit inverter that drives the block's control pin,
+never a switch's gate directly.
+
+### bias
+Every bias current of the channel is copied from IREF. IREF (10 uA) flows into a cascoded
+NMOS diode of four W5/L4 units under a W10/L0.5 cascode, closed from the cascode's drain.
+The outputs are copies of that unit (2.5 uA each). IB_DAC is four units under a cascode of
+the reference's density, so both sides see the same Vds and the copy is 1:1 within 2 %. VCN,
+the NMOS cascode gate, is a narrow NMOS diode fed 2 uA from the PMOS mirror. The PMOS
+mirror's own feed is an uncascoded NMOS copy, so no state with VCN at VSS can hold.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| IREF | in | 1.8 V | 10 uA from the bench (with its 10 MOhm); the pin sits at about 0.6 V |
+| IB_DAC | out | 1.8 V | sinks 10 uA from the DAC's IB; compliance down to about 0.3 V |
+| IB_CMP | out | 1.8 V | sinks 5 uA from the comparator's IB (0.6 to 1.5 V); may sit in triode at 0 A |
+| IS_SPL | out | 1.8 V | sources 1 uA into the splitter's IS (0.3 to 0.9 V) |
+| IB_CP | out | 1.8 V | sources 2 uA into the copier's IBC (0.6 to 1.4 V) |
+| IB_HB | out | 5 V | sinks 15 uA from the H-bridge's IBH (VDDH - 2.5 to VDDH - 1.0 V) through a 5 V cascode |
+| VDD, VDDH, VSS | supply | | VDDH carries only IB_HB |
+
+Budget lines:
+- 1.8 V bias power 40 uW. Besides the branch currents the block draws 4 uA from VDD (the PMOS
+  diode's 2 uA and the VCN branch's 2 uA).
+- IB_DAC within 2 % of IREF at every corner, the other outputs within 25 %.
+
+### dac
+A 6-bit binary-weighted current-steering DAC with cascoded PMOS unit cells. Bit k steers
+2^k units of 0.9375 uA (LSB = IB x 3/32) to OUT when Dk is high, or to the dump when it is
+low. The units copy a cascoded PMOS diode of 32 fingers of 2.5/8 um that carries IB. A unit
+is one device of three such fingers, so LSB / IB = 3/32 by construction, and every device of
+the ratio has the same finger width (the same model bin and narrow-width shift). The 63 units
+are 63 separate instances, one mismatch draw each. One 60 um2 device matches as well as three
+of 20 um2, and simulates three times faster.
+
+With EN low, G is at VSS, the IB branch and the cascode-bias branch are cut, and cascodes
+and switches are off, so no current flows from VDD. When EN rises the diode pulls G up from
+VSS with its full overdrive (tens of uA), and the gate node (about 25 pF) settles in about
+1.5 us instead of slewing down at 10 uA. The dump is a diode-connected NMOS to VSS (0.77 V at
+29 uA, tt), inside the copier's IN window.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| IB | in | 1.8 V | the bias sinks 10 uA here (IB_DAC); the pin sits at G: 0.40 V (ss_cold), 0.63 V (tt), 0.88 V (ff_hot) |
+| D0..D5 | in | 1.8 V logic | active high; the complements are made inside |
+| EN | in | 1.8 V logic | low: off (under 10 nA from VDD); high: on |
+| OUT | out | 1.8 V | code x 0.9375 uA sourced; compliance 0.5 V to VDD - 0.5 V |
+| VDD, VSS | supply | | |
+
+Budget lines:
+- Start: within 0.1 LSB 3 us after enable.
+- OUT up to VDD - 0.5 V at ss_cold.
+- Unit sigma at most 1 % (0.85 % here, from a 50-unit mismatch run); output compression at
+  most 0.05 LSB over 0.5 V to VDD - 0.5 V.
+- Headroom: VDD - OUT >= 0.5 V holds the unit's Vsd (0.23 to 0.26 V), the cascode's Vsd
+  (at least 0.2 V at OUT = VDD - 0.5 V) and the switch (under 10 mV).
+- Off state: every PMOS that can see VDD across it while off has L >= 0.25 um, because a 1.8 V
+  PMOS at L = 0.15 um leaks about 24 nA/um at ff_hot.
+
+### comparator
+A continuous-time comparator for active charge balancing. Two 5 V NMOS switches connect the
+electrode pins to the inner inputs only while EN is high. While EN is low the inner inputs
+are tied to VSS and every branch is off. A PMOS input pair (the 1.8 V PMOS needs about 1 V of
+Vsg, so its sources sit near 1 V with the inputs at VSS +- 150 mV) drives an NMOS mirror load,
+and an NMOS common-source stage and three inverters give a rail-to-rail output.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| E1 | in | 5 V | electrode 1, read near VSS (-0.15 to +0.15 V while EN is high) |
+| E2 | in | 5 V | electrode 2, read near VSS |
+| EN | in | 1.8 V logic | high: switches closed and comparator biased; low: off, at most 10 nA from VDD |
+| OUT | out | 1.8 V logic | high when V(E1) > V(E2); low while EN is low |
+| IB | in | 1.8 V | the bias block sinks 5 uA (a PMOS diode from VDD, cut while EN is low) |
+| VDD, VSS | supply | | |
+
+Budget lines:
+- Residual: 3 sigma offset at most 12 mV (the row comparator_offset holds the mean +- 3 sigma
+  of 30 mismatch samples within +-50 mV at each corner).
+- Resolves a 2 mV input within 2 us, valid 3 us after EN rises; on for the whole BALANCE state.
+- Inner inputs tied to VSS while the isolation switches are open.
+- Off in the phases, so no power budget while EN is low (at most 10 nA).
+
+### splitter
+A programmable sub-nanoamp leak for the copier's decay: a MOS R-2R current splitter (after
+the thesis "Design of integrated neural/muscular stimulators", section 3.2.2, Fig. 3.8).
+Every transistor shares one gate, so the channel current of each is f(VG, Vs) - f(VG, Vd) and
+the ladder divides its input current in exact ratios of the unit geometry, in weak or strong
+inversion alike. Thirteen halving stages bring IS = 1 uA down to IS/1024 .. IS/8192, and the
+four smallest shunt arms are steered by DECAY[3:0] to LEAK or to a dump at VDD:
+
+    I(LEAK) = DECAY x IS/8192 = DECAY x 0.122 nA   (0.122 to 1.83 nA)
+
+Every arm ends on a saturated drain (LEAK at 0.5 to 1.3 V, the dump at VDD), so the ratio does
+not depend on where LEAK sits. The ladder's unit is an nfet_01v8 of W1/L4. The diode arm at
+n1 carries IS and sets the gate voltage, and the rest of the ladder carries another IS.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| IS | in | 1.8 V | 1 uA sourced in by the bias block; the pin sits at the ladder gate, 0.6 to 0.9 V |
+| DECAY0..DECAY3 | in | 1.8 V logic | leak setting, LSB first; 0 = no leak |
+| LEAK | out | 1.8 V | sinks DECAY x IS/8192 from a node at 0.5 to 1.3 V (the storage gate) |
+| VDD, VSS | supply | | |
+
+Budget lines:
+- I_leak = DECAY x about 0.125 nA (0.125 to 1.9 nA).
+- tau' = C Vov / I_leak reaches 888 us at code 48 near mid-range DECAY at every corner.
+- Splitter power 5 uW (here 2 x IS from VDD, about 3.6 uW).
+
+### copier
+A current copier with an exponentially decaying output: three equal switched arrays MA, MB
+and MC of standard-Vt 1.8 V NMOS memory transistors (thesis "Design of integrated
+neural/muscular stimulators", section 3.2.2). In replication (REP) each array is
+diode-connected at IN through transmission gates and takes I_DAC/3. Its gate voltage stays
+on a storage gate, each on its own MIM (C1, C2, C3). In hold, A_ON, B_ON and C_ON turn on each
+array's 5 V output cascode, so OUT sinks 2/3 I_DAC (cathodic A + C, anodic B + C) or 1/3
+(balance, C alone). An array that is off while another drives sinks its current from VDD
+through its dump cascode, so its drain stays at the hold voltage. LEAK_A (LEAK_B) lets the
+splitter drain GA (GB) linearly, so that
+
+    I(t) = I0/2 (1 + (1 - t/tau')^2),   tau' = C Vov / I_leak
+
+Each array has five memory transistors, one a region (REG0..REG4, one-hot), sized in ratio to
+the region's mean current so that Vov stays within 0.30 to 0.46 V. Each memory transistor
+has its own 1.8 V cascode of four times its W/L, so the current density is the same in every
+region and the memory drain D sits at one voltage, set by the bias replica (about 0.42 V at
+tt). The region is chosen by switching the cascode gates between VCAS and VSS, and the memory
+drain is the same in replication and hold. The storage capacitance is 1.4 pF of MIM plus about
+0.85 pF of memory gates, 2.25 pF in all.
+
+| Region | Codes | Array current | Memory W/L |
+|---|---|---|---|
+| REG0 | 1, 2 | 0.31 to 0.63 uA | 0.040 |
+| REG1 | 3 to 5 | 0.94 to 1.56 uA | 0.105 |
+| REG2 | 6 to 12 | 1.88 to 3.75 uA | 0.21 |
+| REG3 | 13 to 28 | 4.06 to 8.75 uA | 0.45 |
+| REG4 | 29 to 63 | 9.06 to 19.7 uA | 0.92 |
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| IN | in | 1.8 V | I_DAC = code x 0.9375 uA sourced in; in replication IN is the storage gate (0.75 to 1.05 V over corners); in hold parked on a diode at about 0.5 V |
+| INS | in | 1.8 V | the diode switches' side of the replication loop (IN to G through INS); tied to IN outside the loop bench |
+| OUT | out | 5 V | sinks Icp = 2/3 I_DAC (two arrays on) through a 5 V NMOS cascode; 1.5 to 5.5 V |
+| REP | in | 1.8 V logic | high: replicate (every array diode-connected at IN) |
+| A_ON, B_ON, C_ON | in | 1.8 V logic | array MA, MB or MC drives OUT |
+| LEAK_A, LEAK_B | in | 1.8 V logic | the splitter's leak drains GA or GB (else it is parked on a replica) |
+| ZERO | in | 1.8 V logic | code 0: every storage gate held at VSS (through IN, pulled to VSS) |
+| REG0..REG4 | in | 1.8 V logic | one-hot array region |
+| DECAY0..DECAY3 | in | 1.8 V logic | leak setting, LSB first (0 = no leak) |
+| IS | in | 1.8 V | 1 uA sourced in for the splitter (the pin at about 0.7 V) |
+| IBC | in | 1.8 V | 2 uA sourced in for the bias replicas (the pin at about 0.9 V) |
+| VDD, VSS | supply | | |
+
+Budget lines:
+- Icp = code x 0.625 uA (30 uA at code 48).
+- Copier overdrive 0.30 to 0.46 V over each of five regions.
+- Replication switches: overdrive at least 0.15 V at both extremes, injection at most 1.5 mV
+  on 2 pF.
+- DAC node at most VDD - 0.5 V at ss_cold, and at least D + vdsat + 50 mV at ff_hot.
+- X node in hold at least Vds(memory) + vdsat + 50 mV at ss_cold, at most 1.8 V at ff_hot.
+- The 5 V cascode gate comes from a VSS-referred replica, never from VDDH.
+- Storage droop of MC at most 0.1 % in 250 us at ff_hot.
+- Replication settled to 0.1 LSB; loop phase margin at least 60 deg.
+
+### hbridge
+A cascoded 5 V H-bridge. A PMOS mirror on VDDH copies the copier's current Icp (sunk from
+IN) into one or ten equal output segments (1:2.5 or 1:25). Each segment is 2.5 times the
+mirror input (five 40/2 units against the input's two), and its drain node has three PMOS
+cascodes: to E2 (cathodic), to E1 (anodic) and to a dump at VSS. The cascode whose gate line
+sits at VC carries the segment's current, and a cascode whose line is at VDDH is off, so the
+off cascodes are the steering switches. Input and output cascodes share VC and one current
+density, so the mirror's input and output devices see the same Vds at every code and the
+ratio holds over the codes without an amplifier. Two 5 V NMOS switches tie an electrode to
+VSS. Every control is 1.8 V logic, shifted to VDDH inside by cross-coupled level shifters with
+no static current.
+
+VC (= IBH) is the bias block's 15 uA in a PMOS diode, VDDH - 1.65 V, so the mirror keeps about
+0.37 V of Vsd at code 48 and the cascodes about 0.33 V at VDDH - 0.7 V. The reservoir on VC is
+four units of four 30 x 30 um MIM plates (about 7.4 pF a unit, 29.6 pF in all). The mirror
+units are W/L 20, with a vdsat of about 0.15 V at 19.7 uA a unit (code 63). The segment gate
+line GA (segment 0) follows IN unless MOFF is high, and GR (segments 1..9) follows it only
+when RANGE is high. A line switch puts its line at VC (or at the mirror gate IN) when its
+input is high, and at VDDH when it is low.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| IN | in | 5 V | mirror input, a cascoded PMOS diode from VDDH; the copier sinks Icp (0.625 to 39.4 uA, 30 uA at code 48); V(IN) = VDDH - 1.0 to 1.2 V |
+| IBH | in | 5 V | cascode bias: the bias block sinks 15 uA; V(IBH) = VC, about VDDH - 1.65 V |
+| SRC_E1 | in | 1.8 V logic | high: source current steered to E1 (anodic) |
+| SRC_E2 | in | 1.8 V logic | high: source current steered to E2 (cathodic) |
+| SRC_DUMP | in | 1.8 V logic | high: source current steered to the dump at VSS; the dump also takes it whenever SRC_E1 and SRC_E2 are both low |
+| SNK_E1 | in | 1.8 V logic | high: E1 tied to VSS (5 V NMOS switch, gate at VDDH) |
+| SNK_E2 | in | 1.8 V logic | high: E2 tied to VSS |
+| RANGE | in | 1.8 V logic | 0: one segment (1:2.5, 100 uA range); 1: ten segments (1:25, 1 mA range) |
+| MOFF | in | 1.8 V logic | high: every segment's gate at VDDH (code 0, nothing reaches the load) |
+| E1, E2 | out | 5 V | electrode pins, 0 to VDDH |
+| VDD, VDDH, VSS | supply | | |
+
+Budget lines:
+- Icp = code x 0.625 uA, 30 uA at code 48; mirror 1:25 on the 1 mA range, 1:2.5 on 100 uA.
+- Headroom at 0.7 V on a 4.5 V rail: sink switch at most 60 mV, mirror vdsat and cascode
+  vdsat at most 0.2 V each, the same at code 63's 984 uA; 1 % droop from 2 V to 0.7 V.
+- Phase start: output within 1 % of its held value 0.3 us after the steering edge, with a
+  VDDH-referred cascode bias on at least 25 pF of MIM and a 10 to 20 uA branch.
+- Make before break: the block switches cleanly only in the order the sequencer gives.
+- Overhead power: mirror input 150 uW at code 48; 5 V biases at most 75 uW (the IBH branch is
+  the only 5 V bias); level shifters static, about 0.
+- Output compression at most 0.05 LSB over codes 1..63 at VDDH - 2 V.
+- Code-0 output at most 10 nA at 70 C (MOFF).
+
+## Test benches
+These are the benches that the rows and the figures above come from. Every bench feeds its
+signals through a real source impedance with real edges and loads each block with its next
+stage.
+
+### Sign-off benches
+
+#### Common to the benches of the whole top cell
+benches/top_common.inc holds the supplies, IREF, reset, the top cell and a load on BUSY. Each
+deck adds the sequencer's model, the clock (benches/clock.inc, 1 MHz with 5 ns edges behind
+1 kOhm), TRIG, the CODE, RANGE, DECAY and PW sources, the electrodes' load and its own control
+section. Inputs enter through 1 kOhm each, and IREF is 10 uA in parallel with 10 MOhm. The
+bench load is the specification's 3.7 kOhm + 240 nF between E1 and E2, and its current is
+read in VLOAD.
+
+#### channel
+Rows: function_tt and function (channel.amp_err_pct), residual (channel.residual_mv),
+overhead_power (channel.overhead_mw) and the project's row electrode_min (channel.emin_v).
+CODE 48, RANGE 1 (1 mA), DECAY from the parameter decay (default 10, the trim at tt;
+`--at decay=0` runs the constant current), PW 100 us, TRIG at 5 us. The run also writes
+pulse.txt (V(E1), V(E2), I(load)) for the pulse plot (benches/pulse.tcl). The run and its
+figures are in benches/channel.ngs, shared with channel_change.
+
+| Figure | Definition |
+|---|---|
+| amp_err_pct | 100 x (mean load current over the first 5 us of the cathodic phase / (48 x 15.625 uA) - 1); the phase starts when E2's sink opens (the sequencer's snk_e2 at the H-bridge pin falls through VDD/2) |
+| residual_mv | V(E1) - V(E2) with no current flowing (E2 tied to VSS, E1 open), read 0.5 us before BUSY falls at the end of balance |
+| residual_pre_mv | the same, 3 us after the anodic phase's source turns off, before balance |
+| overhead_mw | mean over the 100 us cathodic phase of VDD x I(VDD) + VDDH x I(VDDH) - VDDH x I(load) |
+| emin_v | least of V(E1) and V(E2) from TRIG to the end of balance |
+
+#### channel_change
+Rows (the project's own): inputs_registered (channel_change.amp_err_pct) and
+inputs_registered_residual (channel_change.residual_mv). The same pulse as channel (CODE 48,
+RANGE 1, DECAY 7, PW 100 us, TRIG at 5 us, accepted at 7.5 us), but at 15 us, in REPLICATE,
+the pins change to CODE 24, RANGE 0, DECAY 15 and PW 20 and stay there. The sequencer
+registered its inputs on the accepted TRIG, so the figures must be those of channel. The
+figures are defined as in channel.
+
+#### channel_code1
+Row (the project's own): code1_start (channel_code1.amp_err_pct), the mean load current over
+the first 5 us of the cathodic phase of a code-1 pulse (PW 10 us) that follows a code-0 pulse
+(PW 1 us), against 15.625 uA, on the 1 mA range with DECAY 0. TRIG rises every 4 us from 5 us.
+
+#### compliance
+Row: headroom (compliance.droop_pct), with the rail at 4.5 V. The sequencer replicates CODE 48
+from the DAC (1 mA range, DECAY 0, PW 90 us). E2 reads into a bench source that holds 0 V while
+E2's sink is closed and rises to VDDH - 2 V once the cathodic phase has started. The run fails
+unless E2's sink opens between 29.3 and 29.7 us. The source steps (1 us edges) to VDDH - 0.7 V
+at 60 us and back at 90 us, and E1 reads into 0 V.
+
+    droop_pct = 100 x (I2 - I07) / I2
+
+I07 is the mean current over 70 to 88 us (at 0.7 V), and I2 the mean of the means over 40 to
+58 us and 98 to 117 us (at 2 V on both sides, so that the copier's slow hold droop cancels).
+
+#### idle
+Row: leakage (idle.iout_na), the output current at code 0 right after a code-63 pulse (PW 20
+us), at 70 C. The code-0 pulse (PW 100 us) is accepted at the first TRIG rise after BUSY
+falls, while the output mirror's gate and the copier's storage gates still carry the first
+pulse's charge. The figure is the largest magnitude of the mean load current over the first
+5 us or over the whole of either phase.
+
+#### linearity
+Rows: inl_100u, dnl_100u, inl_1m, dnl_1m, their stretch rows and code1_from_zero
+(linearity.inl_lsb, dnl_lsb, dnl1_lsb). The top cell runs with the bench driver
+(benches/drivers/lin_driver.sv) in the sequencer's place, which steps through codes 0 to 63
+with decay off. E2 reads into the rail minus 2 V, E1 into 0 V. BUSY
+marks each read window, and benches/measure.tcl averages I(VREAD) over the last microsecond of
+each window.
+
+| Figure | Definition |
+|---|---|
+| inl_lsb | largest magnitude of the end-point INL over the 64 codes |
+| dnl_lsb | largest magnitude of the DNL over codes 1..63 |
+| dnl1_lsb | the step from code 0 to code 1, with its sign, which replicates from storage gates at VSS |
+| lsb_ua | the end-point LSB |
+| i63_ua | the current at code 63 |
+
+#### offset
+Row: comparator_offset (offset.offset_mv), mean +-3 sigma over 30 mismatch samples. The
+comparator, biased by the bias block from IREF, reads E1 against E2 as in balance. E2 is held
+at VSS through 1 kOhm, and E1 is a slow triangle from -30 mV to +30 mV and back (3 mV/us)
+behind 1 kOhm. EN rises at 1 us and the triangle starts at 5 us. benches/measure.tcl takes
+the input at the rising trip (OUT high) and at the falling trip, and prints their mean as
+offset_mv and their difference as hyst_mv.
+
+#### flatness
+Rows: flatness (flatness.dev_pct) and its stretch row. benches/flatness.tcl is a command
+bench. Each run is the whole top cell with its sequencer: one 200 us cathodic phase at CODE 48
+on the 1 mA range into the bench load, TRIG at 3 us, DECAY = d, ending 1.5 us after the
+reading at 200 us, with bypass off.
+
+    Ve(t) = V(E2) - V(E1), the phase starting when E2's sink opens
+    dev(d) = the largest (Ve(t) - Ve(10 us)) / Ve(10 us) over 10 to 200 us, with its sign
+
+The search brackets the sign change of Ve(200 us) - Ve(10 us) (rising: too little leak) from
+DECAY 10. It probes where the known slopes extrapolate to zero (bisection when that could
+overrun the budget), then keeps the better of the two codes around the sign change: at most
+6 runs, and 2 when the sign change lies next to DECAY 10 and the slope is near linear in
+DECAY. It prints dev_pct (the chosen code's |dev|), decay_code and runs.
+
+#### loop
+Row: replication_pm (loop.pm_deg). Tian's loop-gain probe between IN and INS in an AC run,
+with the channel's blocks as in the top cell and the controls of REPLICATE. The bench runs the
+lowest and highest code of each region and prints the least phase margin (pm_deg), the least
+gain margin and the highest unity-gain frequency, with each code's figures beside them.
+
+#### model and model_leak
+Rows: model_charge (model.charge_err_pct) and the project's row splitter_leak
+(model_leak.leak_na). benches/model.tcl is a command bench. At each corner it runs the blocks
+for the model's parameters (the splitter's leak at every DECAY code, the copier's decay at
+code 48, DECAY 10, the H-bridge's compliance), fits them, then runs the model and the
+transistor channel: one 200 us cathodic phase at code 48 on the 1 mA range, DECAY 10, into
+the bench load.
+
+| Figure | Definition |
+|---|---|
+| charge_err_pct | 100 x (Q model - Q transistors) / Q transistors, each the load current integrated from 0.5 us before the phase starts to the end of the run |
+| leak_na | the current that DECAY 10 adds to the splitter's leak over DECAY 0 (model_leak, the splitter run alone) |
+| i0_ua, tau_us, cstore_pf, vov_mv, ratio, vsat_mv | the fitted parameters |
+
+#### logic
+Rows: sequencer_bench (logic.failures) and sequencer_reset (logic.reset_unknowns).
+benches/logic.tcl compiles two testbenches in Icarus 13 from the same rtl/ files as the
+d_cosim build. benches/logic/sequencer_tb.sv drives the d_cosim wrapper around a real-valued
+channel model (benches/logic/channel_model.sv: the held current's decay, the bench load and a
+comparator with an offset and a valid delay) and compares every control with the expected
+timeline once a cycle. benches/logic/reset_tb.sv drives the inputs to X, 0, 1, Z and mixed
+levels around reset, and counts every output bit that is X or Z after RST_N falls and after
+each of four clock edges in reset.
+
+#### flow
+Rows: flow_violations, flow_setup_slack and flow_hold_slack. flow/flow.tcl runs the stock
+OpenROAD-flow-scripts flow for sky130hd on rtl/sequencer.sv (CORNERS = slow fast with
+ss_n40C_1v60 and ff_n40C_1v95, a 1 us clock with a 5 % derate), then times the final database
+with OpenSTA at each library alone. Violations are the detailed router's DRC records plus the
+antenna check of the final database.
+
+#### copier (signoff/copier.toml)
+Row: copier_function (copier.amp_err_pct), the drawn copier's held output current against two
+thirds of the current replicated from a bench DAC stand-in (a bench current in a PMOS mirror
+of kit devices), code 48 (45 uA), region 4. The load is the H-bridge's input, a cascoded 5 V
+PMOS diode with its wells on the measured side.
+
+### Development benches (benches/blocks/, no sign-off rows)
+
+#### dac_unit
+The bias block and the DAC. IREF is a 10 uA source in parallel with 10 MOhm, read through
+VMREF. The logic inputs are PWL sources with 10 ns edges behind 1 kOhm: EN is low until 5 us,
+and D is 63 from 0, then 1 at 15 us, 31 at 19 us, 32 at 23 us, 63 at 27 us and 0 at 39 us.
+OUT is held at 0.9 V (the copier's input), and at 0.5 V and VDD - 0.5 V at code 63 for the
+compliance. Each bias output feeds a kit-device load like its block's input: the comparator's
+IB a PMOS diode from VDD (5 uA), cut at 36 us by a PMOS switch; the splitter's IS an NMOS
+diode to VSS (1 uA); the copier's IBC a stack of two NMOS diodes (2 uA); the H-bridge's IBH a
+5 V PMOS diode from VDDH (15 uA).
+
+| Figure | Definition |
+|---|---|
+| i_code1, i_code31, i_code32, i_code63 | current into the source holding OUT at 0.9 V, averaged over the last 1 us of each 4 us code step (uA) |
+| lsb_ua, dnl_31_32 | i_code63 / 63, and (i_code32 - i_code31) / lsb - 1 (LSB) |
+| settle_lsb | abs(I(OUT) 3 us after EN rises - I(OUT) 10 us after) / lsb, at code 63, G from VSS |
+| settle_1us_lsb | the same, 1 us after EN rises |
+| comp_lo_lsb, comp_hi_lsb | I(code 63, OUT at 0.5 V or VDD - 0.5 V) - I(code 63, 0.9 V), in LSB |
+| i_code0_na, idd_off_na | OUT current at code 0, enabled; the DAC's VDD current with EN low |
+| ib_dac, ib_cmp, is_spl, ib_cp, ib_hb | the bias outputs into their loads (uA) |
+| iref_ua, v_iref | current into the IREF pin (the bench source less its 10 MOhm), and its voltage |
+| ib_dac_cmpoff | IB_DAC with the comparator's branch cut (36 to 40 us), uA |
+
+#### comparator_unit
+The comparator's IB is the bias block's 5 uA sink, here a kit NMOS mirror fed by a bench
+source with 10 MOhm in parallel. E2 sits at VSS through 1 kOhm, and E1 is a triangle or a step
+behind 1 kOhm. EN rises at 1 us with a 10 ns edge behind 1 kOhm. The load is the next stage's
+input, a kit inverter on its own supply.
+
+| Figure | Definition |
+|---|---|
+| trip_up_mv, trip_dn_mv | V(E1) - V(E2) where OUT crosses VDD/2 on a 1 mV/us triangle from -30 mV to +30 mV and back (E2 at VSS) |
+| offset_mv, hyst_mv | their mean and their difference |
+| delay_2mv_ns | from a step of E1 to 2 mV beyond the measured trip point (from 10 mV below it) to OUT crossing VDD/2 |
+| idd_on_ua | VDD current while enabled |
+| idd_off_na | VDD current while EN is low (from the transient, before EN rises) |
+
+#### copier_unit
+The copier's first-cut figures. The input is a PMOS mirror of kit devices fed by a bench
+current source of code x 0.9375 uA in parallel with 10 MOhm. It stands for the DAC, which is
+on until 0.5 us after replication. Controls are PWL sources with 10 ns edges behind 1 kOhm.
+OUT is a cascoded PMOS diode of 5 V kit devices at VDDH, standing for the H-bridge's input.
+Sequence: ZERO 0 to 0.8 us (storage gates to VSS), REP 1 to 17 us, a gap, then A_ON and C_ON
+(and LEAK_A) from 18 us. The largest time step is 0.1 us.
+
+| Figure | Definition |
+|---|---|
+| vt_mem | extrapolated threshold of a REG4 memory device at this corner (square-root fit, V) |
+| vov_cN | V(GA) at the end of replication minus vt_mem, code N at each region's ends (V) |
+| vin_rep_cN, vd_rep_cN | V(IN) and the memory drain at the end of replication (V) |
+| icp10_cN, icp200_cN | Icp 10 us and 200 us after the phase starts, DECAY 0 (uA) |
+| err10_lsb_cN, err200_lsb_cN | their error against N x 0.625 uA, in LSB of 0.625 uA |
+| vy_hold_cN | the array drain Y (X node) in hold (V) |
+| copy_err10_lsb_cN | Icp(10 us) - 2/3 of the input current measured in replication, in LSB: the copier's own error, without the bench mirror's |
+| droop_mc_pct, dvgc_250us_uv | MC's current change over 250 us of hold (19.5 to 269.5 us), 2 dV(GC)/Vov, at code 48, and the gate's change |
+| taup_dN_us | tau' = Vov(0) / (dV(GA)/dt) over 10 to 200 us at code 48, DECAY N |
+| decay_best | the DECAY setting whose tau' is nearest 888 us (tau' scales as 1/DECAY) |
+
+#### hbridge_unit
+The copier's output is a bench current source (1 GOhm in parallel) into IN with 20 ns edges,
+and the bias block's 15 uA sink into IBH has 10 MOhm in parallel. Controls are PWL sources
+with 10 ns edges behind 1 kOhm. The load is 3.7 kOhm + 240 nF between E1 and E2, and in the DC
+cases E2 reads into a source at VDDH - 2 V instead (E1 sunk, the source steered to E2).
+
+| Figure | Definition |
+|---|---|
+| iout_c48_1m_ua, iout_c1_1m_ua, iout_c48_100u_ua, iout_c1_100u_ua | current out of E2 into a source at VDDH - 2 V |
+| err_*_pct | against code x 15.625 uA (1 mA range) or x 1.5625 uA (100 uA range) |
+| ratio_* | iout / the current actually taken from IN |
+| droop_c48_pct, droop_c63_pct | (I at VDDH - 2 V - I at VDDH - 0.7 V) / I at VDDH - 2 V, rail 4.5 V |
+| settle_edge_c48_pct, settle_edge_c1_pct, settle_edge_c1r0_pct | load current 0.3 us after a dump-to-E2 steering edge (E2's sink already open), against its value 5.9 us after the edge |
+| settle_swap_c48_pct | the same 0.3 us after the sink swap of a make-before-break start |
+| vsink_984ua_mv | E1's sink switch drop in the cathodic phase, scaled to 984 uA |
+| vmin_e1_mv, vmin_e2_mv | least node voltage through a make-before-break biphasic pulse |
+| ileak_moff_05v_na, ileak_moff_2v_na | current out of E2 at code 0 with MOFF high, at 70 C, E2 at 0.5 V and 2 V |
+| iibh_ua, idd_h_static_ua | VDDH current in the IBH branch, and VDDH current besides IN and IBH |
+
+#### splitter_unit
+IS is a bench current source of 1 uA in parallel with 10 MOhm, LEAK is held by a voltage source
+(its current is the leak), and the DECAY pins come from DC sources behind 1 kOhm, altered for
+each operating point.
+
+| Figure | Definition |
+|---|---|
+| leak_na_dN | current sunk from LEAK at 0.9 V, DECAY N (nA) |
+| leak_d0_pa | the same with DECAY 0 (pA): the off switches' own leakage |
+| step_na | (leak_d15 - leak_d0) / 15, the mean DECAY step (nA) |
+| dnl_max_lsb | largest abs(step - mean step) over the 15 steps, in mean steps |
+| vsens_pct | (leak at LEAK 1.3 V - leak at 0.5 V) / leak at 0.9 V, DECAY 8 (%) |
+| vis | the IS pin (ladder gate) voltage (V) |

@@ -3,7 +3,7 @@
 The plan is the project's architecture record (blocks, ports, sequence and budgets); this
 page says what was built and why it differs where it does. The reasons for the sizes stand
 beside the devices in each block's file under cells/; the ports, timelines and budget lines
-are collected in doc/datasheet_inputs.md.
+are in the datasheet, doc/datasheet.md.
 
 ## Blocks as built
 | Block | File | Devices (flattened) | What it is |

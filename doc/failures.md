@@ -383,3 +383,11 @@ corner given.
    was not positive, which the fault gives. Fix: model_leak prints the signed change, and
    only the whole comparison needs it positive.
 
+
+## planted faults
+52. **Two planted faults no longer applied after the comment pass over the cells and the layout
+   script.** signoff's fault check stopped with "patch exited with 1" on hold_gate_c_on_b, and
+   splitter_bits_inverted had the same stale context. Cause: the patches' context lines held
+   the old comments. Fix: both patches made again against the current files, with the same
+   change each, and tests/faults.test dry-runs every patch under tests/faults/ so that a
+   stale one fails the tests before sign-off.
