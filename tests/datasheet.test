@@ -8,19 +8,19 @@ set cases [file join $root tests cases datasheet]
 proc rows {} { datasheet::read_rows [file join $::cases rows.toml] }
 proc values {} { datasheet::read_values [file join $::cases values.csv] }
 
-test parameters {least, mean at tt and greatest; stretch rows left out; a row without values says so} -body {
+test parameters {least, mean at tt and greatest; stretch rows left out; a pipe escaped; a row without values says so} -body {
     datasheet::parameter_table [rows] [values] "run A"
 } -result {| Parameter | Min | Typ | Max | Unit | Limit | Conditions | Source |
 |---|---|---|---|---|---|---|---|
-| gain | -2.50 | -1.00 | 0.500 | % | min -5, max 5 | amplitude error | transistors, copier extracted |
-| inl | -0.400 | -0.100 | 0.450 | LSB | max 0.5 |  | transistors, copier extracted |
+| gain | -2.50 | -1 | 0.500 | % | min -5, max 5 | amplitude error | transistors, copier extracted |
+| inl | -0.400 | -0.100 | 0.450 | LSB | max 0.5 | largest \|INL\| | transistors, copier extracted |
 | charge | | | | % | min -3, max 3 |  | not measured in run A |}
 
 test results {each corner's value farthest from zero} -body {
     datasheet::results_table [rows] [values]
 } -result {| Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| gain | min -5, max 5 | -1.00 | -2.50 | 0.500 | % | transistors, copier extracted |
+| gain | min -5, max 5 | -1 | -2.50 | 0.500 | % | transistors, copier extracted |
 | inl | max 0.5 | -0.400 | 0.450 | 0.300 | LSB | transistors, copier extracted |
 | charge | min -3, max 3 |  |  |  | % | model against transistors, copier extracted |}
 
@@ -29,9 +29,9 @@ test worst-both-orders {the larger magnitude wins in either order, sign kept} -b
         [datasheet::worst_at {{tt 0.4} {tt -0.2}} tt] [datasheet::worst_at {{ss_cold 1.0}} tt]
 } -result {-0.4 -0.4 0.4 {}}
 
-test number-format {three significant figures, no exponent} -body {
-    lmap x {0.01234 1.234 12.34 123.4 -0.5} {datasheet::number $x}
-} -result {0.012 1.23 12.3 123 -0.500}
+test number-format {three significant figures, no exponent; whole counts as integers} -body {
+    lmap x {0.01234 1.234 12.34 123.4 -0.5 0 0.0 3.0} {datasheet::number $x}
+} -result {0.012 1.23 12.3 123 -0.500 0 0 3}
 
 test splice {only the text between the markers changes} -setup {
     set page [makeFile {} page.md]

@@ -17,6 +17,7 @@ namespace eval datasheet {
         loop          {transistors, copier extracted}
         offset        {transistors, schematic}
         model         {model against transistors, copier extracted}
+        model_leak    {transistors, copier extracted}
         logic         {RTL in Icarus}
         flow          {routed netlist, OpenROAD}
     }
@@ -77,6 +78,7 @@ proc datasheet::read_values {path} {
 
 proc datasheet::number {x} {
     set a [expr {abs($x)}]
+    if {$x == round($x) && $a < 1e6} { return [expr {round($x)}] }
     if {$a >= 100} { return [format %.0f $x] }
     if {$a >= 10} { return [format %.1f $x] }
     if {$a >= 1} { return [format %.2f $x] }
@@ -136,7 +138,7 @@ proc datasheet::parameter_table {rows values run} {
     foreach row [lsearch -all -inline -not -glob $rows {*stretch true*}] {
         set name [field $row name]
         set unit [field $row unit]
-        set about [field $row about]
+        set about [string map {| \\|} [field $row about]]
         if {![dict exists $values $name]} {
             lappend out "| $name | | | | $unit | [limit $row] | $about | not measured in $run |"
             continue

@@ -20,6 +20,7 @@ name = "inl"
 figure = "linearity.inl_lsb"
 max = 0.5
 unit = "LSB"
+about = "largest |INL|"
 samples = 2
 
 [[spec]]

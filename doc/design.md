@@ -354,6 +354,3 @@ signoff/kulora.toml model_leak --corner CORNER`, the fault in a patched clone of
 project after `make rtl layout model`.
 
 `make decay-loads` runs the model over a grid of loads, and doc/decay_loads.md records it.
-
-## What is not built yet
-See signoff/pending.
