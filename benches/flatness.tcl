@@ -4,6 +4,9 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval flatness {
+    # The phase ends on the clock edge at 200 us, and E2's level shifters move the source within
+    # a few ns of it, so the last reading is 50 ns before that edge.
+    variable t_end 199.95e-6
     variable spiceinit {set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -83,8 +86,9 @@ proc flatness::phase_start {t snk {hold 10e-6}} {
     measure::fail "E2's sink never opened for a phase: no cathodic phase"
 }
 
-# The deviation in percent and the slope Ve(200 us) - Ve(10 us) of one run.
+# The deviation in percent and the slope Ve(end) - Ve(10 us) of one run.
 proc flatness::evaluate {table} {
+    variable t_end
     set columns [measure::read_table $table]
     set t [measure::column $columns time]
     set e1 [measure::column $columns v(e1)]
@@ -93,8 +97,8 @@ proc flatness::evaluate {table} {
     set t0 [phase_start $t $snk]
     set ve {}
     foreach a $e1 b $e2 { lappend ve [expr {$b - $a}] }
-    set deviation [measure::flatness $t $ve 10e-6 200e-6 $t0]
-    set slope [expr {[measure::interp $t $ve [expr {$t0 + 200e-6}]] - [measure::interp $t $ve [expr {$t0 + 10e-6}]]}]
+    set deviation [measure::flatness $t $ve 10e-6 $t_end $t0]
+    set slope [expr {[measure::interp $t $ve [expr {$t0 + $t_end}]] - [measure::interp $t $ve [expr {$t0 + 10e-6}]]}]
     return [list $deviation $slope]
 }
 

@@ -355,6 +355,22 @@ test phase-start-and-evaluate {a rising record, and one whose sink never opens} 
     lappend out [fails {flatness::evaluate $path}]
 } -result {1 ok MEASURE}
 
+test evaluate-stops-before-phase-end {the source leaves E2 on the edge 200 us after the sink's first low sample: the reading is the plateau's} -body {
+    set rows {}
+    for {set i 0} {$i < 236} {incr i} {
+        set x [expr {$i * 1e-6}]
+        set sink [expr {$x < 29.5e-6 ? 1.8 : 0.0}]
+        set ve [expr {$x > 29e-6 ? 2.8 : 0.0}]
+        if {$i >= 230} { set ve 0.5 }
+        lappend rows [list $x 0.0 $ve $sink]
+        if {$i == 229} { lappend rows [list [expr {30e-6 + 199.99e-6}] 0.0 2.8 0.0] }
+    }
+    set path [file join [folder evaluate-stops-before-phase-end] flat.txt]
+    write_table $path {time v(e1) v(e2) v(xdut.snk_e2)} $rows
+    lassign [flatness::evaluate $path] deviation slope
+    list [near $deviation 0.0 -abs 1e-9] [near $slope 0.0 -abs 1e-9]
+} -result {ok ok}
+
 test phase-start-skips-power-up-glitch {a few ns high at power-up is not the phase} -body {
     set t {0 1e-9 2e-9 3e-9}
     set snk {0.0 0.0 1.8 1.8}

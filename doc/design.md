@@ -128,6 +128,12 @@ crosses zero, or the middle of the bracket where that guess could overrun the bu
 six runs. The flatter of the two codes around the sign change is kept. The slope is close
 to linear in DECAY, and two runs were enough at tt, ss_cold and ff_hot.
 
+The phase ends on the clock edge 200 us after E2's sink opens, and the source leaves E2
+within a few nanoseconds of it (the CI run's records at the three corners show the first
+millivolt of movement 0.3 to 1.5 ns after the edge). The last reading is therefore taken
+50 ns before that edge, at 199.95 us. At tt this moved the figure from 0.5245 % to 0.5244 %
+(`signoff sim signoff/kulora.toml flatness --corner tt`, extracted copier).
+
 The trim reads a small difference. At the right code the electrode voltage (about 2.75 V)
 moves by a few tens of millivolts over 190 us, while the storage gate GA falls by about
 95 mV at 0.5 mV/us, roughly 10 uV a time step. We ran DECAY 11 on the extracted copier at
