@@ -129,8 +129,8 @@ six runs. The flatter of the two codes around the sign change is kept. The slope
 to linear in DECAY, and two runs were enough at tt, ss_cold and ff_hot.
 
 The phase ends on the clock edge 200 us after E2's sink opens, and the source leaves E2
-within a few nanoseconds of it (the CI run's records at the three corners show the first
-millivolt of movement 0.3 to 1.5 ns after the edge). The last reading is therefore taken
+within a few nanoseconds of it (the CI run's records at the three corners show Ve starting to
+move 0.2 to 0.8 ns after the edge). The last reading is therefore taken
 50 ns before that edge, at 199.95 us. At tt this moved the figure from 0.5245 % to 0.5244 %
 (`signoff sim signoff/kulora.toml flatness --corner tt`, extracted copier).
 
