@@ -1,9 +1,14 @@
 ROOT    := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic flow model decay-loads datasheet pulse blocks layout balance crossings test test-measure signoff pending clean
+.PHONY: all setup rtl logic flow model decay-loads datasheet pulse blocks layout balance crossings test test-measure signoff pending clean
 
 all: rtl
+
+# Debian packages the project uses besides the machine's own tools
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make g++ gnuplot-nox tcl tcllib >/dev/null
 
 # D_COSIM LIBRARIES
 rtl: build/rtl/kulora_seq.so build/rtl/lin_driver.so

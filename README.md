@@ -81,11 +81,13 @@ holds no row today.
 
 ## Run it
 
-On a fresh machine of this project's kind (the tools below are on it; `.ci/run` installs the
-Debian packages the project uses):
+On a fresh machine of this project's kind (the tools below are on it), as root:
 
-    make pulse    # one biphasic pulse at typical: prints its figures, writes doc/pulse.png
-    make test     # the project's own tests, `signoff run` on each configuration, the pending list
+    make setup pulse  # the Debian packages the project uses, then one biphasic pulse at typical
+    make test         # the project's own tests, `signoff run` on each configuration, the pending list
+
+`make pulse` prints the pulse's figures and writes doc/pulse.png. `.ci/run` is CI's way to the
+same: it installs the packages, runs `make test` and prints its wall and CPU time.
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`): it
 runs the benches at the corners and holds each figure to the specification. Its last line is
