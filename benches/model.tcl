@@ -3,38 +3,13 @@
 # the model's parameters, taken from block runs at the corner that signoff names.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
 
 # ---------------------------------------------------------------- TABLES
 
 # A finite number: ngspice writes nan or inf where a run went wrong.
 proc is_number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
-# A wrdata table with a header line: a dict from each column's name to its list of values.
-proc read_table {path} {
-    if {![file exists $path]} { error "no table $path" }
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[llength $lines] < 3} { error "table $path has no data" }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    foreach line [lrange $lines 1 end] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} { error "table $path: ragged line: $line" }
-        foreach name $names value $values {
-            if {![is_number $value]} { error "table $path: not a number: $value" }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
-proc column {table name} {
-    if {![dict exists $table $name]} { error "no column $name" }
-    return [dict get $table $name]
 }
 
 # "name = number" lines of a log: a dict of the numbers.
@@ -51,39 +26,9 @@ proc read_figures {path} {
 
 # ---------------------------------------------------------------- SIGNALS
 
-proc value_at {t y x} {
-    set n [llength $t]
-    if {$n < 2 || $n != [llength $y]} { error "value_at: no signal" }
-    if {$x < [lindex $t 0] || $x > [lindex $t end]} { error "value_at: $x outside the record" }
-    for {set k 1} {$k < $n} {incr k} {
-        set t1 [lindex $t $k]
-        if {$t1 >= $x} {
-            set t0 [lindex $t [expr {$k - 1}]]
-            set y0 [lindex $y [expr {$k - 1}]]
-            set y1 [lindex $y $k]
-            if {$t1 == $t0} { return $y1 }
-            return [expr {$y0 + ($y1 - $y0) * double($x - $t0) / ($t1 - $t0)}]
-        }
-    }
-    return [lindex $y end]
-}
-
 # Trapezoidal integral of y over from..to, both inside the record.
 proc integrate {t y from to} {
-    if {[llength $t] < 2 || [llength $t] != [llength $y]} { error "integrate: no signal" }
-    if {$to <= $from} { error "integrate: empty window $from..$to" }
-    set tp $from
-    set yp [value_at $t $y $from]
-    set sum 0.0
-    foreach tk $t yk $y {
-        if {$tk <= $from} continue
-        if {$tk >= $to} break
-        set sum [expr {$sum + 0.5 * ($yp + $yk) * ($tk - $tp)}]
-        set tp $tk
-        set yp $yk
-    }
-    set yend [value_at $t $y $to]
-    return [expr {$sum + 0.5 * ($yp + $yend) * ($to - $tp)}]
+    expr {[measure::mean_over $t $y $from $to] * ($to - $from)}
 }
 
 # First crossing of level, rising or falling, after which y stays on the new side for hold.
@@ -193,27 +138,13 @@ proc fit_compliance {headroom iout iin vref} {
     if {[lindex $h 0] > 0.1 || [lindex $h end] < 2.5 || [lindex $h end] < $vref} {
         error "fit_compliance: the sweep must span 0.1..2.5 V of headroom"
     }
-    set iref [value_at $h $i $vref]
+    set iref [measure::interp $h $i $vref]
     if {$iref <= 0} { error "fit_compliance: no output current" }
-    set lambda [expr {([value_at $h $i 2.5] - [value_at $h $i 1.0]) / (1.5 * $iref)}]
+    set lambda [expr {([measure::interp $h $i 2.5] - [measure::interp $h $i 1.0]) / (1.5 * $iref)}]
     set fraction {}
     foreach hk $h ik $i { lappend fraction [expr {$ik / ($iref * (1.0 + $lambda * ($hk - $vref)))}] }
     set h90 [crossing $h $fraction 0.9 rise]
     return [list [expr {$iref / $iin}] $lambda [expr {$h90 / (0.5 * log(1.9 / 0.1))}]]
-}
-
-# Largest (v(t) - v(start + 10 us)) / v(start + 10 us) over 10..200 us of the phase, in %, with its sign.
-proc flatness_pct {t v start} {
-    set reference [value_at $t $v [expr {$start + 10e-6}]]
-    if {$reference == 0} { error "flatness_pct: no electrode voltage at 10 us" }
-    value_at $t $v [expr {$start + 200e-6}]
-    set worst 0.0
-    foreach tk $t vk $v {
-        if {$tk < $start + 10e-6 || $tk > $start + 200e-6} continue
-        set dev [expr {100.0 * ($vk - $reference) / $reference}]
-        if {abs($dev) > abs($worst)} { set worst $dev }
-    }
-    return $worst
 }
 
 proc charge_error_pct {q_model q_transistors} {
@@ -294,10 +225,10 @@ proc main {mode} {
     # COPIER DECAY
     # The leak switch's control rises at 21 us in 2 ns, so the phase starts at 21.001 us.
     simulate copier_decay.sp copier_decay $common copier_decay.txt
-    set table [read_table [file join $run_dir copier_decay.txt]]
-    set t [column $table time]
-    set icp [column $table i(vicp)]
-    set gate [column $table v(xcp.ga)]
+    set table [measure::read_table [file join $run_dir copier_decay.txt]]
+    set t [measure::column $table time]
+    set icp [measure::column $table i(vicp)]
+    set gate [measure::column $table v(xcp.ga)]
     set start 21.001e-6
     set phase_t {}; set phase_i {}; set phase_g {}
     foreach tk $t ik $icp gk $gate {
@@ -316,9 +247,9 @@ proc main {mode} {
     set vref 2.0
     simulate hbridge_compliance.sp hbridge_compliance \
         [concat $common [list @ICP@ $i0]] hbridge_compliance.txt
-    set table [read_table [file join $run_dir hbridge_compliance.txt]]
-    set iin [lindex [column $table iin] 0]
-    lassign [fit_compliance [column $table headroom] [column $table iout] $iin $vref] \
+    set table [measure::read_table [file join $run_dir hbridge_compliance.txt]]
+    set iin [lindex [measure::column $table iin] 0]
+    lassign [fit_compliance [measure::column $table headroom] [measure::column $table iout] $iin $vref] \
         ratio lambda vsat
 
     set params [dict create i0 $i0 tau $tau cstore $cstore vov $vov ileak [expr {$leak / $decay}] \
@@ -335,10 +266,10 @@ proc main {mode} {
 
     # TRANSISTORS
     simulate channel_phase.sp channel_phase $common channel_phase.txt
-    set table [read_table [file join $run_dir channel_phase.txt]]
-    set t [column $table time]
-    set start [crossing $t [column $table v(xdut.snk_e2)] [expr {$env(SIGNOFF_VDD) / 2.0}] fall 10e-6]
-    set q_transistors [integrate $t [column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
+    set table [measure::read_table [file join $run_dir channel_phase.txt]]
+    set t [measure::column $table time]
+    set start [crossing $t [measure::column $table v(xdut.snk_e2)] [expr {$env(SIGNOFF_VDD) / 2.0}] fall 10e-6]
+    set q_transistors [integrate $t [measure::column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
 
     # FIGURES (all but q_transistors_nc are the model's)
     puts [format "charge_err_pct = %.4f" [charge_error_pct $q_model $q_transistors]]
@@ -365,9 +296,9 @@ proc model_charge {params common rload cload name {length 200e-6}} {
                   @RLOAD@ $rload @CLOAD@ $cload]
     foreach {key value} $params { lappend subs @[string toupper $key]@ $value }
     simulate model_phase.sp $name [concat $subs $common] $name.txt
-    set table [read_table [file join $run_dir $name.txt]]
-    set t [column $table time]
-    return [integrate $t [column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
+    set table [measure::read_table [file join $run_dir $name.txt]]
+    set t [measure::column $table time]
+    return [integrate $t [measure::column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -23,25 +23,25 @@ proc decaying {i0 tau} {
 # ---------------------------------------------------------------- TABLES
 
 test table-known {columns by name, in order} -body {
-    set table [read_table [file join $cases table.txt]]
-    list [column $table time] [column $table i(vload)]
-} -result {{0.0000000000e+00 1.0000000000e-06 2.0000000000e-06} {0.0000000000e+00 7.5000000000e-04 7.4000000000e-04}}
+    set table [measure::read_table [file join $cases table.txt]]
+    list [measure::column $table time] [measure::column $table i(vload)]
+} -result {{0.0 1e-6 2e-6} {0.0 0.00075 0.00074}}
 
 test table-nan {a nan in a table fails} -body {
-    read_table [file join $cases table_garbled.txt]
-} -returnCodes error -match glob -result {*not a number: nan}
+    measure::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*table_garbled.txt:3: nan or inf}
 
 test table-ragged {a short line fails} -body {
-    read_table [file join $cases table_ragged.txt]
-} -returnCodes error -match glob -result {*ragged line*}
+    measure::read_table [file join $cases table_ragged.txt]
+} -returnCodes error -match glob -result {*table_ragged.txt:3: 2 fields, header has 3}
 
 test table-missing {no table fails} -body {
-    read_table [file join $cases no_such_table.txt]
+    measure::read_table [file join $cases no_such_table.txt]
 } -returnCodes error -match glob -result {no table *}
 
 test column-missing {a column the run did not write fails} -body {
-    column [read_table [file join $cases table.txt]] v(e1)
-} -returnCodes error -result {no column v(e1)}
+    measure::column [measure::read_table [file join $cases table.txt]] v(e1)
+} -returnCodes error -match glob -result {no column v(e1);*}
 
 test figures-garbled {numbers are read, a garbled figure is left out} -body {
     read_figures [file join $cases leak.log]
@@ -59,11 +59,11 @@ test integrate-ramp {a ramp between samples, and its sign} -body {
 
 test integrate-empty {a window that ends before it starts fails} -body {
     integrate {0 1 2} {0 1 2} 1.5 0.5
-} -returnCodes error -match glob -result {integrate: empty window*}
+} -returnCodes error -match glob -result {empty interval 1.5..0.5}
 
 test integrate-outside {a window outside the record fails} -body {
     integrate {0 1 2} {0 1 2} 0 3
-} -returnCodes error -match glob -result {value_at: 3 outside the record}
+} -returnCodes error -match glob -result {interval 0..3 outside the record*}
 
 test crossing-edges {rising and falling edges are told apart} -body {
     set t {0 1 2 3 4}
@@ -133,17 +133,6 @@ test compliance-order {a sweep from the top down gives the same fit} -body {
 test compliance-short {a sweep that does not reach 2.5 V of headroom fails} -body {
     fit_compliance {0.05 0.5 1.0 1.5} {1 2 3 4} 1 1.0
 } -returnCodes error -match glob -result {*must span*}
-
-test flatness-known {the largest deviation from the value at 10 us keeps its sign} -body {
-    set t {0 10e-6 50e-6 100e-6 200e-6 250e-6}
-    set falls [flatness_pct $t {9 2.0 2.1 1.8 2.05 9} 0]
-    set rises [flatness_pct $t {9 2.0 1.9 2.2 2.05 9} 0]
-    list [format %.6f $falls] [format %.6f $rises]
-} -result {-10.000000 10.000000}
-
-test flatness-short {a record that ends before 200 us into the phase fails} -body {
-    flatness_pct {0 10e-6 100e-6} {2.0 2.0 2.1} 0
-} -returnCodes error -match glob -result {value_at: * outside the record}
 
 test charge-sign {the error's sign follows the model} -body {
     list [charge_error_pct 105.0 100.0] [charge_error_pct 95.0 100.0]

@@ -39,8 +39,8 @@ proc phase_record {params code rload cload name} {
     dict set model ileak [expr {$code == 0 ? 0.0 : [dict get $params leak_$code] / $code}]
     # half a microsecond longer than PW 200, so that the reading at 200 us is not on the falling edge
     model_charge $model $common $rload $cload $name 200.5e-6
-    set table [read_table [file join $run_dir $name.txt]]
-    list [column $table time] [column $table v(e2)]
+    set table [measure::read_table [file join $run_dir $name.txt]]
+    list [measure::column $table time] [measure::column $table v(e2)]
 }
 
 proc main {params_path work doc} {
@@ -69,7 +69,7 @@ proc main {params_path work doc} {
             set best {}
             for {set code 0} {$code <= 15} {incr code} {
                 lassign [phase_record $params $code $r $c load] t v
-                set dev [flatness_pct $t $v $start]
+                set dev [measure::flatness $t $v 10e-6 200e-6 $start]
                 if {$best eq {} || abs($dev) < abs([lindex $best 1])} { set best [list $code $dev] }
             }
             lappend rows [list $r $c {*}$best]

@@ -322,7 +322,9 @@ control) in a small deck. Both gave 29.995 us at 30 us after a 10 ns control edg
 model uses idt and needs none of the event functions that OpenVAF gets wrong.
 
 benches/model.tcl (the bench model) takes every parameter from block runs at the corner that
-signoff names, through its header and netlist, so the copier is the extracted one.
+signoff names, through its header and netlist, so the copier is the extracted one. It reads its
+records, interpolates, averages and measures flatness with the procs of benches/measure.tcl,
+the same ones that the linearity and flatness benches use.
 
 | Parameter | Block run (benches/model/) | How it is taken |
 |---|---|---|
