@@ -11,7 +11,8 @@ VHI hi_s 0 {vdd}
 VLO lo_s 0 0
 
 * DUT
-XDUT vddh vdd 0 iref clk rst_n trig c5 c4 c3 c2 c1 c0 rng k3 k2 k1 k0
+* DECAYA takes DECAY's pins: equal codes
+XDUT vddh vdd 0 iref clk rst_n trig c5 c4 c3 c2 c1 c0 rng k3 k2 k1 k0 k3 k2 k1 k0
 + p7 p6 p5 p4 p3 p2 p1 p0 e1 e2 busy kulora
 CBUSY busy 0 10f
 

@@ -76,7 +76,7 @@ XC3 P N sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC4 P N sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends hb_res
 
-.subckt hbridge IN IBH SRC_E1 SRC_E2 SRC_DUMP SNK_E1 SNK_E2 RANGE MOFF E1 E2 VDD VDDH VSS
+.subckt hbridge IN IBH SRC_E1 SRC_E2 SRC_DUMP SNK_E1 SNK_E2 RANGE MOFF PRE E1 E2 VDD VDDH VSS
 
 * CASCODE BIAS
 XMB IBH IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VC at VDDH - 1.65 V

@@ -1,23 +1,24 @@
 // The sequencer behind one input vector and one output vector, for d_cosim.
 `timescale 1ns/1ps
 module kulora_seq (
-    input  logic [22:0] vin,     // the first node of an XSPICE list is the vector's top bit
-    output logic [30:0] vout
+    input  logic [26:0] vin,     // the first node of an XSPICE list is the vector's top bit
+    output logic [31:0] vout
 );
     // The outputs leave complemented: in the top cell each bridge drives one kit inverter,
     // which restores the register's sense at the block's pin. A generated C++ interface may
     // reorder separate ports, hence the two vectors.
-    logic [30:0] q;
+    logic [31:0] q;
     assign vout = ~q;
 
     sequencer u_seq (
         // INPUT VECTOR
-        .clk     (vin[22]),
-        .rst_n   (vin[21]),
-        .trig    (vin[20]),
-        .code    (vin[19:14]),
-        .rng     (vin[13]),
-        .decay   (vin[12:9]),
+        .clk     (vin[26]),
+        .rst_n   (vin[25]),
+        .trig    (vin[24]),
+        .code    (vin[23:18]),
+        .rng     (vin[17]),
+        .decay   (vin[16:13]),
+        .decaya  (vin[12:9]),
         .pw      (vin[8:1]),
         .cmp     (vin[0]),
         // OUTPUT VECTOR
@@ -39,6 +40,7 @@ module kulora_seq (
         .snk_e1  (q[3]),
         .snk_e2  (q[2]),
         .rng_q   (q[1]),
-        .cmp_en  (q[0])
+        .cmp_en  (q[0]),
+        .pre     (q[31])
     );
 endmodule

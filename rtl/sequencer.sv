@@ -15,7 +15,8 @@ module sequencer
     input  logic       trig,
     input  logic [5:0] code,
     input  logic       rng,
-    input  logic [3:0] decay,
+    input  logic [3:0] decay,      // cathodic leak setting
+    input  logic [3:0] decaya,     // anodic leak setting
     input  logic [7:0] pw,
     input  logic       cmp,        // comparator: 1 when V(E1) > V(E2)
     output logic       busy,
@@ -36,7 +37,8 @@ module sequencer
     output logic       snk_e1,
     output logic       snk_e2,
     output logic       rng_q,
-    output logic       cmp_en
+    output logic       cmp_en,
+    output logic       pre         // mirror-gate precharge: PREPARE, REPLICATE and INTER
 );
     state_t     state, state_d;
     logic [7:0] cnt, cnt_d;          // cycles spent in the state
@@ -49,6 +51,8 @@ module sequencer
     logic [5:0] code_r;
     logic       rng_r;
     logic [3:0] decay_r;
+    logic [3:0] decaya_r;
+    logic [3:0] decq_r;              // the code that the splitter sees
     logic [7:0] pw_r;
     logic       zero_r;
     logic [4:0] reg_r;
@@ -147,6 +151,8 @@ module sequencer
             code_r   <= 6'd0;
             rng_r    <= 1'b0;
             decay_r  <= 4'd0;
+            decaya_r <= 4'd0;
+            decq_r   <= 4'd0;
             pw_r     <= 8'd0;
             zero_r   <= 1'b1;                 // after reset the storage gates sit at VSS
             reg_r    <= 5'b00001;
@@ -164,9 +170,14 @@ module sequencer
             if (state == S_IDLE && trig_rise) begin
                 code_r  <= code;
                 rng_r   <= rng;
-                decay_r <= decay;
-                pw_r    <= pw;
+                decay_r  <= decay;
+                decaya_r <= decaya;
+                pw_r     <= pw;
             end
+            // The splitter changes code one cycle into INTER, while its leak flows into the
+            // park, so the rest of INTER covers its settling before ANODIC.
+            if (state == S_IDLE && trig_rise)           decq_r <= decay;
+            else if (state == S_INTER && cnt == 8'd0)   decq_r <= decaya_r;
             // decoded from the captured code, one cycle later, so they always agree with it
             zero_r <= (code_r == 6'd0);
             reg_r  <= region(code_r);
@@ -179,19 +190,20 @@ module sequencer
         logic       busy, dac_en;
         logic [5:0] dac_d;
         logic       rep, a_on, b_on, c_on, leak_a, leak_b;
-        logic       src_e1, src_e2, src_dump, snk_e1, snk_e2, cmp_en;
+        logic       src_e1, src_e2, src_dump, snk_e1, snk_e2, cmp_en, pre;
     } ctl_t;
 
     function automatic ctl_t decode(input state_t s, input logic [7:0] n, input logic d,
-                                    input logic [5:0] c, input logic [3:0] dk);
+                                    input logic [5:0] c, input logic [3:0] dk,
+                                    input logic [3:0] dka);
         ctl_t o;
         o = '0;
         o.snk_e1 = 1'b1;                  // IDLE: both electrodes to VSS
         o.snk_e2 = 1'b1;
         case (s)
             S_IDLE: ;
-            S_PREPARE:   begin o.busy = 1; o.dac_en = 1; end
-            S_REPLICATE: begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.rep = 1; end
+            S_PREPARE:   begin o.busy = 1; o.dac_en = 1; o.pre = 1; end
+            S_REPLICATE: begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.rep = 1; o.pre = 1; end
             // the DAC stays on for the first hold cycle: IN must not fall while the
             // diode switches are still opening
             S_WARM_C:    begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.a_on = 1; o.c_on = 1; o.src_dump = 1; end
@@ -199,13 +211,13 @@ module sequencer
             S_CATHODIC:  begin o.busy = 1; o.a_on = 1; o.c_on = 1; o.src_e2 = 1;
                                o.snk_e2 = 0; o.leak_a = (dk != 4'd0); end
             S_INTER: begin
-                o.busy = 1; o.src_dump = 1; o.snk_e2 = 0; o.dac_en = 1;
+                o.busy = 1; o.src_dump = 1; o.snk_e2 = 0; o.dac_en = 1; o.pre = 1;
                 if (n >= 8'(INTER_CYC - INTER_REP)) begin o.dac_d = c; o.rep = 1; end
             end
             S_WARM_A:    begin o.busy = 1; o.dac_en = 1; o.dac_d = c; o.b_on = 1; o.c_on = 1; o.src_dump = 1; o.snk_e2 = 0; end
             S_MBB_A:     begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1; o.snk_e2 = 0; end
             S_ANODIC:    begin o.busy = 1; o.b_on = 1; o.c_on = 1; o.src_e1 = 1;
-                               o.snk_e1 = 0; o.leak_b = (dk != 4'd0); end
+                               o.snk_e1 = 0; o.leak_b = (dka != 4'd0); end
             S_BAL_WAIT:  begin o.busy = 1; o.c_on = 1; o.src_dump = 1; o.snk_e1 = 0; o.cmp_en = 1; end
             S_BAL_PULSE: begin
                 // 0: both sinks; 1: source to the chosen electrode (its sink closed);
@@ -228,8 +240,8 @@ module sequencer
 
     ctl_t ctl_q;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) ctl_q <= decode(S_IDLE, 8'd0, 1'b0, 6'd0, 4'd0);
-        else        ctl_q <= decode(state_d, cnt_d, dir_d, code_r, decay_r);
+        if (!rst_n) ctl_q <= decode(S_IDLE, 8'd0, 1'b0, 6'd0, 4'd0, 4'd0);
+        else        ctl_q <= decode(state_d, cnt_d, dir_d, code_r, decay_r, decaya_r);
     end
 
     assign busy     = ctl_q.busy;
@@ -247,9 +259,10 @@ module sequencer
     assign snk_e1   = ctl_q.snk_e1;
     assign snk_e2   = ctl_q.snk_e2;
     assign cmp_en   = ctl_q.cmp_en;
+    assign pre      = ctl_q.pre;
     // the registers that the blocks see
     assign zero     = zero_r;
     assign reg_sel  = reg_r;
-    assign decay_q  = decay_r;
+    assign decay_q  = decq_r;
     assign rng_q    = rng_r;
 endmodule

@@ -40,9 +40,10 @@ R4 k2_s snk_e2 1k
 R5 k1_s snk_e1 1k
 R6 rg_s range 1k
 R7 mo_s moff 1k
+RPRE 0 pre 1k
 
 * DUT
-XDUT in_p ibh_p src_e1 src_e2 src_dump snk_e1 snk_e2 range moff e1 e2 vdd vddh vss hbridge
+XDUT in_p ibh_p src_e1 src_e2 src_dump snk_e1 snk_e2 range moff pre e1 e2 vdd vddh vss hbridge
 
 * LOAD
 * In the DC cases E2 sees a source instead.

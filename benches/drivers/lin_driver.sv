@@ -3,15 +3,15 @@
 module lin_driver
     import kulora_pkg::*;
 (
-    input  logic [22:0] vin,
-    output logic [30:0] vout
+    input  logic [26:0] vin,
+    output logic [31:0] vout
 );
-    wire rng = vin[13];
-    wire unused = &{1'b0, vin[22:14], vin[12:0]};   // the other inputs are ignored
+    wire rng = vin[17];
+    wire unused = &{1'b0, vin[26:18], vin[16:0]};   // the other inputs are ignored
 
     logic       dac_en, rep, hold;
     logic [5:0] dac_d, code;
-    logic [30:0] o;
+    logic [31:0] o;
     assign vout = ~o;                           // complemented, as rtl/kulora_seq.sv
     always_comb begin
         o        = '0;
@@ -27,6 +27,7 @@ module lin_driver
         o[3]     = 1'b1;                        // snk_e1: E1 to VSS
         o[2]     = 1'b0;                        // snk_e2: open, E2 is the bench's
         o[1]     = rng;
+        o[31]    = dac_en & ~o[5];              // pre: precharge while the source is off
     end
 
     initial begin

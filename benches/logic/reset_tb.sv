@@ -3,8 +3,8 @@
 module reset_tb;
     logic        clk;
     logic        rst_n;
-    logic [20:0] pins;               // {trig, code, rng, decay, pw, cmp}
-    wire  [30:0] vout;
+    logic [24:0] pins;               // {trig, code, rng, decay, decaya, pw, cmp}
+    wire  [31:0] vout;
     int          unknowns = 0;
     int          looks = 0;
 
@@ -12,7 +12,7 @@ module reset_tb;
 
     task automatic look(input string when);
         looks++;
-        for (int i = 0; i < 31; i++) begin
+        for (int i = 0; i < 32; i++) begin
             if ($isunknown(vout[i])) begin
                 unknowns++;
                 if (unknowns <= 20) $display("  unknown: vout[%0d] = %b %s", i, vout[i], when);
@@ -20,7 +20,7 @@ module reset_tb;
         end
     endtask
 
-    task automatic edges_in_reset(input int n, input logic [20:0] during, input string label);
+    task automatic edges_in_reset(input int n, input logic [24:0] during, input string label);
         for (int i = 0; i < n; i++) begin
             #250 pins = during;
             #250 clk = 1'b0;
@@ -32,12 +32,12 @@ module reset_tb;
 
     // one pattern: inputs set preset reset, reset with the clock stopped, then clock edges in
     // reset with the inputs moving between X, 0 and 1
-    task automatic pattern(input logic [20:0] preset, input logic clock, input string label);
+    task automatic pattern(input logic [24:0] preset, input logic clock, input string label);
         pins = preset;
         clk = clock;
         #300 rst_n = 1'b0;
         #1 look({"at reset, clock stopped, ", label});
-        edges_in_reset(1, {21{1'bx}}, label);
+        edges_in_reset(1, {25{1'bx}}, label);
         edges_in_reset(1, '0, label);
         edges_in_reset(1, '1, label);
         edges_in_reset(1, preset, label);
@@ -58,18 +58,18 @@ module reset_tb;
             #500 clk = 1'b0;
         end
         if (vout[30] !== 1'b0) $display("  note: BUSY not seen preset the mid-pulse reset");
-        pattern({21{1'bx}}, 1'b0, "mid-pulse, inputs X");
+        pattern({25{1'bx}}, 1'b0, "mid-pulse, inputs X");
     endtask
 
     initial begin
         // power-up: registers and inputs unknown, clock stopped
         #1;
-        pattern({21{1'bx}}, 1'bx, "power-up, clock and inputs X");
+        pattern({25{1'bx}}, 1'bx, "power-up, clock and inputs X");
         pattern('0, 1'b0, "inputs 0");
         pattern('1, 1'b1, "inputs 1, clock high");
-        pattern(21'h0AAAAA, 1'b0, "inputs 0101");
-        pattern(21'h155555, 1'b0, "inputs 1010");
-        pattern({21{1'bz}}, 1'bz, "clock and inputs Z");
+        pattern(25'h0AAAAAA, 1'b0, "inputs 0101");
+        pattern(25'h1555555, 1'b0, "inputs 1010");
+        pattern({25{1'bz}}, 1'bz, "clock and inputs Z");
         pulse_then_reset();
         $display("looks = %0d", looks);
         $display("reset_unknowns = %0d", unknowns);

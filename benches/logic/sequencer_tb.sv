@@ -21,16 +21,16 @@ module sequencer_tb;
     logic  trig  = 1'b0;
     pins_t pins  = '0;
     wire   cmp;
-    wire [30:0] vout;
+    wire [31:0] vout;
 
     always #500 clk = ~clk;
 
     // DUT
     // The d_cosim wrapper is the unit under test, so its vector map and its complement are
     // checked too.
-    kulora_seq dut (.vin({clk, rst_n, trig, pins.code, pins.rng, pins.decay, pins.pw, cmp}), .vout(vout));
+    kulora_seq dut (.vin({clk, rst_n, trig, pins.code, pins.rng, pins.decay, pins.decay, pins.pw, cmp}), .vout(vout));
 
-    wire [30:0] q = ~vout;
+    wire [31:0] q = ~vout;
     typedef struct packed {
         logic       busy, dac_en;
         logic [5:0] dac_d;

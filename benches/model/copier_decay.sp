@@ -49,10 +49,11 @@ XDAC ib_dac dac_d0 dac_d1 dac_d2 dac_d3 dac_d4 dac_d5 dac_en idac vdd 0 dac
 XCP idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 + dec0 dec1 dec2 dec3 is_spl ib_cp vdd 0 copier
 VICP icp_h icp 0
-XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero e1 e2 vdd vddh 0 hbridge
+XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero pre e1 e2 vdd vddh 0 hbridge
 
 * the H-bridge runs into its dump with both sinks closed; the comparator's bias branch is off
 RSD hi_s src_dump 1k
+RPRE lo_s pre 1k
 RSE1 lo_s src_e1 1k
 RSE2 lo_s src_e2 1k
 RKE1 hi_s snk_e1 1k

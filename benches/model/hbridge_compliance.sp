@@ -19,8 +19,9 @@ CICP icp_s 0 0.2p
 
 * BLOCKS
 XBIAS iref ib_dac ib_cmp is_spl ib_cp ib_hb vdd vddh 0 bias
-XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero e1 e2 vdd vddh 0 hbridge
+XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero pre e1 e2 vdd vddh 0 hbridge
 RSD lo_s src_dump 1k
+RPRE lo_s pre 1k
 RSE1 lo_s src_e1 1k
 RSE2 hi_s src_e2 1k
 RKE1 hi_s snk_e1 1k
