@@ -27,13 +27,16 @@ residual voltage after the pulse and the sequencer balances it with short pulses
 | TRIG | digital | in | 1.8 V | a rising edge starts one pulse; counts only after TRIG was seen low after reset, and is ignored while BUSY |
 | CODE5..CODE0 | digital | in | 1.8 V | amplitude, LSB = full scale / 64 (15.625 uA or 1.5625 uA) |
 | RANGE | digital | in | 1.8 V | full scale: 0 = 100 uA, 1 = 1 mA |
-| DECAY3..DECAY0 | digital | in | 1.8 V | leak setting, 0 = constant current; the leak is DECAY x about 0.12 nA |
+| DECAY3..DECAY0 | digital | in | 1.8 V | cathodic leak setting, 0 = constant current; the leak is DECAY x about 0.12 nA |
+| DECAYA3..DECAYA0 | digital | in | 1.8 V | anodic leak setting, as DECAY; equal to DECAY for today's symmetric pulse |
 | PW7..PW0 | digital | in | 1.8 V | width of each phase in us (1 to 255); 0 gives no pulse |
 | E1, E2 | analog | out | 5 V | electrode pins: the cathodic phase sinks at E1 and sources at E2 |
 | BUSY | digital | out | 1.8 V | high from an accepted TRIG to the end of balance |
 
-CODE, RANGE, DECAY and PW are captured at the TRIG edge and held for the whole pulse, so
-they may change at any time.
+CODE, RANGE, DECAY, DECAYA and PW are captured at the third rising CLK edge after TRIG
+rises, the edge at which BUSY rises, which is 2 to 3 us after TRIG's edge. They must be
+stable from TRIG's rising edge until BUSY is high, a hold time of 3 us after TRIG. From then
+on the pulse uses the captured values, and the pins may change freely until the next TRIG.
 
 ## Default conditions
 Unless a row says otherwise: VDD = 1.8 V, VDDH = 5 V, 27 C, typical process, IREF = 10 uA,
