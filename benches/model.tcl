@@ -211,13 +211,16 @@ proc main {mode} {
 
     # SPLITTER LEAK AT EVERY CODE
     set leaks [read_figures [simulate splitter_leak.sp splitter_leak $common {}]]
-    for {set code 1} {$code <= 15} {incr code} {
+    for {set code 0} {$code <= 15} {incr code} {
         if {![dict exists $leaks leak_na_$code]} { error "no leak at DECAY $code" }
     }
-    # each leak is the park current's change from DECAY 0, so a leak that falls with DECAY is negative
+    # Each leak is the park current's change from the baseline with the park open, so DECAY 0
+    # and DECAY 10 are judged apart, and a leak of the wrong sense is negative.
     set leak [expr {[dict get $leaks leak_na_$decay] * 1e-9}]
+    set leak0 [expr {[dict get $leaks leak_na_0] * 1e-9}]
     if {$mode eq "leak"} {
         puts [format "leak_na = %.4f" [expr {$leak * 1e9}]]
+        puts [format "leak0_na = %.4f" [expr {$leak0 * 1e9}]]
         return
     }
     if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }

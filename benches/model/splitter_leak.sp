@@ -21,13 +21,16 @@ RK1 k1_s dec1 1k
 RK2 k2_s dec2 1k
 RK3 k3_s dec3 1k
 
-* the copier holds with both leak switches open, so the leak is drawn from IBC through the park
+* The copier holds with both leak switches open, so the leak is drawn from IBC through the
+* park. With both closed the park opens, the leak goes to the storage gates, and the held
+* pin's current is the baseline without any leak.
+VLK lk_s 0 0
 RREP lo_s rep 1k
 RAON lo_s a_on 1k
 RBON lo_s b_on 1k
 RCON lo_s c_on 1k
-RLKA lo_s leak_a 1k
-RLKB lo_s leak_b 1k
+RLKA lk_s leak_a 1k
+RLKB lk_s leak_b 1k
 RZERO lo_s zero 1k
 RG4 hi_s reg4 1k
 RG3 lo_s reg3 1k
@@ -56,11 +59,16 @@ let vpm = vp*1000
 echo "vpark_mv = $&vpm"
 alter VHOLD dc = $&vp
 alter RHOLD = 1m
+let vv = v(vdd)
+set vdd = $&vv
+alter VLK dc = $vdd
 op
 let base = i(vhold)
 set base = $&base
-let vv = v(vdd)
-set vdd = $&vv
+alter VLK dc = 0
+op
+let leak = ($base - i(vhold))*1e9
+echo "leak_na_0 = $&leak"
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b0 = $vdd*($n - 2*floor($n/2))
   let b1 = $vdd*(floor($n/2) - 2*floor($n/4))
