@@ -42,7 +42,7 @@ module sequencer
 );
     state_t     state, state_d;
     logic [7:0] cnt, cnt_d;          // cycles spent in the state
-    logic [4:0] npulse, npulse_d;    // balance pulses given
+    logic [4:0] npulse, npulse_d;    // balance pulses that the comparator asked for
     logic       dir, dir_d;          // balance direction: 1 = current into E2
     logic       first, first_d;      // no pulse given yet in BALANCE
     logic       rd_valid, rd_valid_d;
@@ -74,6 +74,45 @@ module sequencer
     wire trig_rise = trig_s[1] & ~trig_s[2];
     wire cmp_q     = cmp_s[1];
 
+    // BALANCE COUNT
+    // Unequal leak codes leave the phases unequal charges. A phase of PW us delivers
+    // I0 PW (1 - PW / (2 tau') + PW^2 / (6 tau'^2)) with tau' = 8880 us / DECAY, so 80 % of
+    // the difference, in balance pulses of I0/2 for 1 us, is
+    //   PW^2 |DECAY - DECAYA| (26640 - PW (DECAY + DECAYA)) / 295,704,000
+    // and I0 cancels. The product is formed by shift and add over the code sum, PW, PW and
+    // the code difference in the 25 cycles after the capture edge, long before BALANCE.
+    // BALANCE then gives one open-loop pulse for every PULSE_WEIGHT in it, toward E2 when
+    // the cathodic code is the larger, because that phase delivered less.
+    localparam logic [34:0] PULSE_WEIGHT = 35'd295_704_000;
+    localparam int          MUL_STEPS    = 25;
+
+    logic [4:0]  mul_step;           // MUL_STEPS when done
+    logic [30:0] mcand;
+    logic [34:0] owed, owed_d;       // the product, then what balance still owes
+    wire  [4:0]  dsum  = {1'b0, decay_r} + {1'b0, decaya_r};
+    wire  [3:0]  ddiff = (decay_r > decaya_r) ? decay_r - decaya_r : decaya_r - decay_r;
+    wire  [30:0] product = owed[30:0];   // the last stage's result
+    wire         owing   = (owed >= PULSE_WEIGHT);
+
+    // multiplier bit and stage start of each step
+    logic        mul_bit, mul_start;
+    logic [30:0] mul_operand;
+    always_comb begin
+        mul_start   = 1'b0;
+        mul_operand = mcand;
+        if (mul_step < 5) begin
+            mul_bit = dsum[3'(5'd4 - mul_step)];
+            if (mul_step == 0) begin mul_start = 1'b1; mul_operand = 31'(pw_r); end
+        end else if (mul_step < 21) begin
+            mul_bit = pw_r[3'(5'd12 - mul_step)];   // bits 7..0, twice
+            if (mul_step == 5)  begin mul_start = 1'b1; mul_operand = 31'd26640 - product; end
+            if (mul_step == 13) begin mul_start = 1'b1; mul_operand = product; end
+        end else begin
+            mul_bit = ddiff[2'(5'd24 - mul_step)];
+            if (mul_step == 21) begin mul_start = 1'b1; mul_operand = product; end
+        end
+    end
+
     // cmp_q read in cycle n of BAL_WAIT was sampled at the edge that began cycle n - 1,
     // so the first read waits one cycle past SETTLE_CYC for the synchroniser.
     localparam int READ_FROM = SETTLE_CYC + 1;
@@ -88,6 +127,9 @@ module sequencer
         first_d    = first;
         rd_valid_d = rd_valid;
         rd_prev_d  = rd_prev;
+        owed_d     = owed;
+        if (mul_step < 5'(MUL_STEPS))
+            owed_d = (mul_start ? 35'd0 : owed << 1) + (mul_bit ? 35'(mul_operand) : 35'd0);
         case (state)
             S_IDLE: begin
                 cnt_d = 8'd0;
@@ -108,7 +150,12 @@ module sequencer
                              npulse_d = 5'd0; first_d = 1'b1; rd_valid_d = 1'b0;
                          end
             S_BAL_WAIT: begin
-                if (cnt >= 8'(READ_FROM)) begin
+                if (cnt == 8'd0 && owing) begin
+                    state_d = S_BAL_PULSE;             // open loop, no read
+                    dir_d   = (decay_r > decaya_r);
+                    owed_d  = owed - PULSE_WEIGHT;
+                    cnt_d   = 8'd0;
+                end else if (cnt >= 8'(READ_FROM)) begin
                     // one read a cycle; act on two that agree
                     rd_valid_d = 1'b1;
                     rd_prev_d  = cmp_q;
@@ -123,6 +170,7 @@ module sequencer
                             state_d  = S_BAL_PULSE;
                             dir_d    = cmp_q;              // V(E1) > V(E2): current into E2
                             first_d  = 1'b0;
+                            npulse_d = npulse + 5'd1;
                             cnt_d    = 8'd0;
                         end
                     end
@@ -131,7 +179,6 @@ module sequencer
             S_BAL_PULSE: if (cnt == 8'd4) begin
                 state_d    = S_BAL_WAIT;
                 cnt_d      = 8'd0;
-                npulse_d   = npulse + 5'd1;
                 rd_valid_d = 1'b0;
             end
             default: begin state_d = S_IDLE; cnt_d = 8'd0; end
@@ -156,6 +203,9 @@ module sequencer
             pw_r     <= 8'd0;
             zero_r   <= 1'b1;                 // after reset the storage gates sit at VSS
             reg_r    <= 5'b00001;
+            mul_step <= 5'(MUL_STEPS);
+            mcand    <= 31'd0;
+            owed     <= 35'd0;
         end else begin
             state    <= state_d;
             cnt      <= cnt_d;
@@ -164,6 +214,10 @@ module sequencer
             first    <= first_d;
             rd_valid <= rd_valid_d;
             rd_prev  <= rd_prev_d;
+            owed     <= owed_d;
+            if (state == S_IDLE && trig_rise)          mul_step <= 5'd0;
+            else if (mul_step < 5'(MUL_STEPS))         mul_step <= mul_step + 5'd1;
+            if (mul_start)                             mcand    <= mul_operand;
             // The capture enable takes the synchronised edge alone, never the raw PW pin:
             // a PW moving at this edge could otherwise start PREPARE with the last pulse's
             // registers. A PW of 0 captured here is refused in PREPARE.

@@ -1,9 +1,13 @@
 // Self-checking testbench of the sequencer around the channel's model on the bench load.
 `timescale 1ns/1ps
 module sequencer_tb;
-    localparam int  PULSE_CYCLES = 1200;     // hang limit of one pulse, balance included
-    localparam int  TOTAL_CYCLES = 200000;   // hang limit of the whole bench
+    localparam int  PULSE_CYCLES = 1800;     // hang limit of one pulse, balance included
+    localparam int  TOTAL_CYCLES = 400000;   // hang limit of the whole bench
     localparam int  BAL_PULSES   = 16;
+    localparam int  READ_FROM    = 5;        // first comparator read, in cycles of BAL_WAIT
+    localparam int  GIVE_UP      = 9;        // reads before balance gives up
+    localparam real OPEN_SHARE   = 0.8;      // share of the phase imbalance balanced open loop
+    localparam real RESIDUAL_MAX = 50e-3;    // V, after balance
     localparam real C_LOAD       = 240e-9;
     localparam real TAU_D10      = 888e-6;
     localparam real REGION_SPAN  = 2.351;    // (0.46 / 0.30)^2, the copier's overdrive window
@@ -13,6 +17,7 @@ module sequencer_tb;
         logic [5:0] code;
         logic       rng;
         logic [3:0] decay;
+        logic [3:0] decaya;
         logic [7:0] pw;
     } pins_t;
 
@@ -28,21 +33,39 @@ module sequencer_tb;
     // DUT
     // The d_cosim wrapper is the unit under test, so its vector map and its complement are
     // checked too.
-    kulora_seq dut (.vin({clk, rst_n, trig, pins.code, pins.rng, pins.decay, pins.decay, pins.pw, cmp}), .vout(vout));
+    kulora_seq dut (.vin({clk, rst_n, trig, pins.code, pins.rng, pins.decay, pins.decaya, pins.pw, cmp}), .vout(vout));
 
     wire [31:0] q = ~vout;
     typedef struct packed {
         logic       busy, dac_en;
         logic [5:0] dac_d;
         logic       rep, a_on, b_on, c_on, leak_a, leak_b;
-        logic       src_e1, src_e2, src_dump, snk_e1, snk_e2, cmp_en;
+        logic       src_e1, src_e2, src_dump, snk_e1, snk_e2, cmp_en, pre;
     } ctl_t;
     ctl_t ctl;
-    assign ctl = {q[30:17], q[6:2], q[0]};
+    assign ctl = {q[30:17], q[6:2], q[0], q[31]};
     wire       zero    = q[16];
     wire [4:0] reg_sel = q[15:11];
     wire [3:0] decay_q = q[10:7];
     wire       rng_q   = q[1];
+
+    // the block registers, and what they must hold between pulses
+    typedef struct packed {
+        logic       zero;
+        logic [4:0] reg_sel;
+        logic [3:0] decay_q;
+        logic       rng_q;
+    } regs_t;
+    regs_t regs;
+    assign regs = {zero, reg_sel, decay_q, rng_q};
+    regs_t rest = {1'b1, 5'b00001, 4'd0, 1'b0};   // as reset leaves them
+
+    // the comparator as the sequencer's flops sample it: at the last edge and the one before
+    logic cmp_edge = 1'b0, cmp_edge_before = 1'b0;
+    always @(posedge clk) begin
+        cmp_edge_before = cmp_edge;
+        cmp_edge = cmp;
+    end
 
     // CHANNEL
     channel_model load (
@@ -105,12 +128,12 @@ module sequencer_tb;
         e.snk_e1 = 1'b1;
         e.snk_e2 = 1'b1;
         if (t < 4) begin
-            e.dac_en = 1'b1;
+            e.dac_en = 1'b1; e.pre = 1'b1;
             return e;
         end
         t -= 4;
         if (t < 16) begin
-            e.dac_en = 1'b1; e.dac_d = p.code; e.rep = 1'b1;
+            e.dac_en = 1'b1; e.dac_d = p.code; e.rep = 1'b1; e.pre = 1'b1;
             return e;
         end
         t -= 16;
@@ -132,12 +155,12 @@ module sequencer_tb;
         t -= p.pw;
         e.snk_e2 = 1'b0;
         if (t < 2) begin
-            e.dac_en = 1'b1; e.src_dump = 1'b1;
+            e.dac_en = 1'b1; e.src_dump = 1'b1; e.pre = 1'b1;
             return e;
         end
         t -= 2;
         if (t < 16) begin
-            e.dac_en = 1'b1; e.dac_d = p.code; e.rep = 1'b1; e.src_dump = 1'b1;
+            e.dac_en = 1'b1; e.dac_d = p.code; e.rep = 1'b1; e.src_dump = 1'b1; e.pre = 1'b1;
             return e;
         end
         t -= 16;
@@ -153,7 +176,7 @@ module sequencer_tb;
         t -= 1;
         if (t < p.pw) begin
             e.b_on = 1'b1; e.c_on = 1'b1; e.src_e1 = 1'b1; e.snk_e1 = 1'b0; e.snk_e2 = 1'b1;
-            e.leak_b = (p.decay != 4'd0);
+            e.leak_b = (p.decaya != 4'd0);
             return e;
         end
         return e;
@@ -165,6 +188,20 @@ module sequencer_tb;
 
     function automatic int anodic_start(input pins_t p);
         return 4 + 16 + 2 + p.pw + 20;
+    endfunction
+
+    // the splitter takes the anodic code one cycle into INTER
+    function automatic regs_t pulse_regs(input int k, input pins_t p);
+        regs_t r;
+        r.zero = (p.code == 6'd0);
+        r.reg_sel = region_bits(p.code);
+        r.decay_q = (k < cathodic_start() + p.pw + 1) ? p.decay : p.decaya;
+        r.rng_q = p.rng;
+        return r;
+    endfunction
+
+    function automatic regs_t reset_regs();
+        return {1'b1, 5'b00001, 4'd0, 1'b0};
     endfunction
 
     // Balance steps: rest, then one pulse as both sinks, source to the electrode, its sink
@@ -218,20 +255,49 @@ module sequencer_tb;
         endcase
     endfunction
 
+    function automatic logic [4:0] region_bits(input int c);
+        for (int r = 0; r < 4; r++) if (c <= region_top(r)) return 5'b00001 << r;
+        return 5'b10000;
+    endfunction
+
+    // Open-loop balance pulses for unequal codes: a share of the phases' charge difference
+    // in pulses of I0/2 for 1 us, from each array's charge over the phase.
+    function automatic real open_pulses_real(input pins_t p);
+        real w;
+        w = p.pw * 1e-6;
+        return OPEN_SHARE * (leak_charge(w, p.decaya) - leak_charge(w, p.decay)) / 1e-6;
+    endfunction
+
+    function automatic int open_pulses(input pins_t p);
+        real n;
+        n = open_pulses_real(p);
+        if (n < 0.0) n = -n;
+        return $rtoi($floor(n + 1e-6));
+    endfunction
+
     // REGION TABLE (filled by the first case)
     logic [4:0] region_seen [0:63];
-    bit         table_known = 1'b0;
 
     // GENERIC CHECKS
     function automatic string show(input ctl_t c);
-        return $sformatf("busy %b dac %b/%0d rep %b abc %b%b%b leak %b%b src e1/e2/dump %b%b%b snk %b%b cmp_en %b",
+        return $sformatf("busy %b dac %b/%0d rep %b abc %b%b%b leak %b%b src e1/e2/dump %b%b%b snk %b%b cmp_en %b pre %b",
                          c.busy, c.dac_en, c.dac_d, c.rep, c.a_on, c.b_on, c.c_on, c.leak_a, c.leak_b,
-                         c.src_e1, c.src_e2, c.src_dump, c.snk_e1, c.snk_e2, c.cmp_en);
+                         c.src_e1, c.src_e2, c.src_dump, c.snk_e1, c.snk_e2, c.cmp_en, c.pre);
+    endfunction
+
+    function automatic string show_regs(input regs_t r);
+        return $sformatf("zero %b region %b decay_q %0d rng %b", r.zero, r.reg_sel, r.decay_q, r.rng_q);
     endfunction
 
     function automatic bit known(input ctl_t c);
         return !$isunknown({c, zero, reg_sel, decay_q, rng_q});
     endfunction
+
+    // between pulses: every output bit
+    task automatic check_rest(input string why);
+        if (ctl !== idle_outputs()) fail($sformatf("%s: %s", why, show(ctl)));
+        if (regs !== rest) fail($sformatf("%s: %s, expected %s", why, show_regs(regs), show_regs(rest)));
+    endtask
 
     // make before break: a source reaches an electrode only while that electrode's sink is
     // closed, and one sink always holds; a floating electrode is judged by its voltage
@@ -262,13 +328,17 @@ module sequencer_tb;
         real   t_capture;
         pins_t p;
         ctl_t  e;
-        int    k, step, pulses, bal_cycles;
-        bit    into_e2, dir_known, done;
+        int    k, pulses, opened, owed;
+        bit    done, open_dir;
         real   i0, q_before, q_pulse, q_expect;
-        real   residual_start, residual_end, tolerance;
+        real   residual_start, residual_loop, residual_end, tolerance, v_before;
+        // the bench's own model of balance: rest cycles, pulse steps, reads
+        bit    resting, first, have_read, last_read, dir, read;
+        int    at;
 
         pins = held;
         load.clear();
+        v_before = load.vcap;
         @(posedge clk);
         #(trig_offset);
         trig = 1'b1;
@@ -304,12 +374,16 @@ module sequencer_tb;
         else if (ctl.busy) p = held;
         else p = (moved.pw == 8'd0) ? moved : held;
 
+        // captured registers, the decoded ones a cycle later
+        if (rng_q !== p.rng) fail("RANGE register differs from the captured pin");
+        if (decay_q !== p.decay) fail("DECAY register differs from the captured pin");
+        if (zero !== rest.zero || reg_sel !== rest.reg_sel) fail("ZERO or the region moved at the capture edge");
+        rest = pulse_regs(0, p);
+
         if (p.pw == 8'd0) begin
             if (ctl.busy) fail("TRIG accepted with PW = 0");
-            repeat (40) begin
-                sample_wait();
-                if (ctl !== idle_outputs()) fail($sformatf("outputs left IDLE with PW = 0: %s", show(ctl)));
-            end
+            sample_wait();
+            idle_for(40, "outputs left IDLE with PW = 0");
             trig = 1'b0;
             return;
         end
@@ -320,17 +394,13 @@ module sequencer_tb;
             return;
         end
 
-        // captured registers
-        if (rng_q !== p.rng) fail("RANGE register differs from the captured pin");
-        if (decay_q !== p.decay) fail("DECAY register differs from the captured pin");
-
         if (meddle == MEDDLE_PW_REG) begin
             for (k = 0; k < 8; k++) begin
                 if (k > 0 && ctl.busy) begin
                     if (ctl.rep || ctl.a_on || ctl.b_on || ctl.c_on || ctl.src_e1 || ctl.src_e2)
                         fail($sformatf("a phase began with PW register 0: %s", show(ctl)));
                 end
-                if (k >= 4 && ctl !== idle_outputs()) fail("PW register 0 did not return to IDLE");
+                if (k >= 4) check_rest("PW register 0 did not return to IDLE");
                 sample_wait();
             end
             trig = 1'b0;
@@ -339,11 +409,18 @@ module sequencer_tb;
 
         // the timed part
         pulses = 0;
-        step = 0;
-        dir_known = 0;
+        opened = 0;
+        owed = open_pulses(p);
+        open_dir = (p.decay > p.decaya);
         done = 0;
-        bal_cycles = 0;
         residual_start = 0.0;
+        residual_loop = 0.0;
+        residual_end = 0.0;
+        resting = 1;
+        at = 0;
+        first = 1;
+        have_read = 0;
+        dir = 0;
         i0 = (p.code == 6'd0) ? 0.0 : p.code * lsb(p.rng);
         prev_ctl = idle_outputs();
         for (k = 0; k < PULSE_CYCLES && !done; k++) begin
@@ -356,9 +433,8 @@ module sequencer_tb;
             end
             if (!known(ctl)) fail("unknown output");
             check_handover(ctl, prev_ctl);
-            if (k >= 1 && zero !== (p.code == 6'd0)) fail("ZERO differs from the captured code");
-            if (k >= 1 && table_known && reg_sel !== region_seen[p.code]) fail("region differs from the captured code's");
-            if (rng_q !== p.rng || decay_q !== p.decay) fail("a block register moved while BUSY");
+            if (k >= 1 && regs !== pulse_regs(k, p))
+                fail($sformatf("cycle %0d: %s, expected %s", k, show_regs(regs), show_regs(pulse_regs(k, p))));
 
             if (meddle == MEDDLE_INPUTS && k % 7 == 3) pins = $urandom;
             if (meddle == MEDDLE_TRIG && k < anodic_start(p) + p.pw - 2 && k % 3 == 0) trig = !trig;
@@ -378,48 +454,65 @@ module sequencer_tb;
                 if (i0 == 0.0 && (load.iload > 1e-12 || load.iload < -1e-12) && !(ctl.snk_e1 && ctl.snk_e2))
                     fail("load current at code 0");
             end else begin
-                // balance
-                if (bal_cycles == 0) begin
+                // BALANCE, against the bench's own model of it
+                if (k == anodic_start(p) + p.pw) begin
                     residual_start = load.vcap;
+                    residual_loop = load.vcap;
                     q_expect = i0 / 2.0 * (p.pw * 1e-6 + leak_charge(p.pw * 1e-6, p.decay));
                     if (i0 > 0.0 && (load.q_cathodic < 0.99 * q_expect || load.q_cathodic > 1.01 * q_expect))
                         fail($sformatf("cathodic charge %.4g C, expected %.4g C", load.q_cathodic, q_expect));
-                    q_expect = i0 / 2.0 * (p.pw * 1e-6 + (1.0 + load.mismatch) * leak_charge(p.pw * 1e-6, p.decay));
+                    q_expect = i0 / 2.0 * (p.pw * 1e-6 + (1.0 + load.mismatch) * leak_charge(p.pw * 1e-6, p.decaya));
                     if (i0 > 0.0 && (load.q_anodic < 0.99 * q_expect || load.q_anodic > 1.01 * q_expect))
                         fail($sformatf("anodic charge %.4g C, expected %.4g C", load.q_anodic, q_expect));
                 end
-                bal_cycles++;
-                if (ctl.busy) residual_end = load.vcap;
                 if (!ctl.busy) begin
                     done = 1;
-                end else if (step == 0) begin
-                    if (ctl === balance_step(1, 1'b0)) begin
-                        step = 2;
-                        q_before = load.q_cathodic + load.q_anodic;
-                    end else if (ctl !== balance_step(0, 1'b0)) begin
-                        fail($sformatf("balance rest: %s", show(ctl)));
-                    end
-                end else if (step == 2) begin
-                    if (ctl.src_e1 == ctl.src_e2) begin
-                        fail($sformatf("balance pulse with no electrode: %s", show(ctl)));
-                        step = 0;
-                    end else begin
-                        into_e2 = ctl.src_e2;
-                        if (ctl !== balance_step(2, into_e2)) fail($sformatf("balance step 2: %s", show(ctl)));
-                        check_direction(into_e2, pulses, dir_known);
-                        dir_known = 1;
-                        step = 3;
-                    end
+                    if (!(resting && at < 0)) fail($sformatf("balance ended %s %0d", resting ? "after rest cycle" : "in pulse step", at));
+                end else if (resting && at < 0) begin
+                    fail($sformatf("balance went on: %s", show(ctl)));
+                    done = 1;
                 end else begin
-                    if (ctl !== balance_step(step, into_e2)) fail($sformatf("balance step %0d: %s", step, show(ctl)));
-                    if (step == 4) begin
+                    residual_end = load.vcap;
+                    e = resting ? balance_step(0, 1'b0) : balance_step(at == 4 ? 0 : at + 1, dir);
+                    if (ctl !== e) fail($sformatf("balance %s %0d: %s, expected %s",
+                                                  resting ? "rest cycle" : "pulse step", at, show(ctl), show(e)));
+                    if (!resting && at == 0) q_before = load.q_cathodic + load.q_anodic;
+                    if (!resting && at == 1) begin
+                        if (first) begin
+                            if (dir != open_dir) fail("open-loop pulse toward the phase with less leak");
+                        end else begin
+                            check_direction(dir, pulses - 1, i0 / 2.0 * 1e-6 / C_LOAD);
+                        end
+                    end
+                    if (!resting && at == 3) begin
                         q_pulse = load.q_cathodic + load.q_anodic - q_before;
                         if (q_pulse < 0.99 * i0 / 2.0 * 1e-6 || q_pulse > 1.01 * i0 / 2.0 * 1e-6 + 1e-15)
                             fail($sformatf("balance pulse of %.4g C, expected %.4g C", q_pulse, i0 / 2.0 * 1e-6));
-                        pulses++;
-                        step = 0;
+                    end
+
+                    // the next cycle: reads in rest cycles READ_FROM on, of the sample taken
+                    // at the edge before this cycle's, two that agree to act
+                    if (!resting) begin
+                        if (at == 4) begin resting = 1; at = 0; have_read = 0; end
+                        else at++;
+                    end else if (at == 0 && opened < owed) begin
+                        resting = 0; dir = open_dir; opened++;
+                    end else if (at >= READ_FROM) begin
+                        read = cmp_edge_before;
+                        if (at == READ_FROM && first) residual_loop = load.vcap;
+                        if (at == READ_FROM + GIVE_UP) begin
+                            at = -1;
+                        end else if (have_read && last_read == read) begin
+                            if ((!first && read != dir) || pulses == BAL_PULSES) at = -1;
+                            else begin
+                                resting = 0; at = 0; dir = read; first = 0; pulses++;
+                            end
+                        end
+                        have_read = 1;
+                        last_read = read;
+                        if (resting && at >= 0) at++;
                     end else begin
-                        step++;
+                        at++;
                     end
                 end
             end
@@ -429,22 +522,27 @@ module sequencer_tb;
         if (!done) fail("BUSY never fell");
 
         // the end of balance
-        if (step != 0) fail("balance ended inside a pulse");
+        if (opened != owed) fail($sformatf("%0d open-loop pulses, expected %0d", opened, owed));
         if (pulses > BAL_PULSES) fail($sformatf("%0d balance pulses", pulses));
         if (want_pulses >= 0 && pulses != want_pulses)
             fail($sformatf("%0d balance pulses, expected %0d", pulses, want_pulses));
         if (load.cmp_mode == 0 && pulses < BAL_PULSES) begin
             // a working comparator: balance stops once the sign flips, within one step and
             // the load's own discharge through the closed sinks
-            tolerance = 1.05 * i0 / 2.0 * 1e-6 / C_LOAD + 0.005 * (residual_start > 0.0 ? residual_start : -residual_start);
+            tolerance = 1.05 * i0 / 2.0 * 1e-6 / C_LOAD + 0.005 * (residual_loop > 0.0 ? residual_loop : -residual_loop);
             if (pulses == 0) fail("no balance pulse with a working comparator");
-            else if (((residual_start - load.cmp_offset) > 0.0) == ((residual_end - load.cmp_offset) > 0.0))
+            else if (((residual_loop - load.cmp_offset) > 0.0) == ((residual_end - load.cmp_offset) > 0.0))
                 fail($sformatf("balance stopped before the sign flipped (%.3f mV)", residual_end * 1e3));
             if (residual_end - load.cmp_offset > tolerance || residual_end - load.cmp_offset < -tolerance)
                 fail($sformatf("residual %.3f mV after balance", residual_end * 1e3));
         end
-        $display("  %-28s code %0d range %0d decay %0d pw %0d: residual %.2f mV before balance, %.2f mV after %0d pulses",
-                 case_name, p.code, p.rng, p.decay, p.pw, residual_start * 1e3, load.vcap * 1e3, pulses);
+        // a load that a stuck comparator or an aborted pulse left charged is not held to it
+        if (load.cmp_mode == 0 && v_before < 10e-3 && v_before > -10e-3
+            && (residual_end > RESIDUAL_MAX || residual_end < -RESIDUAL_MAX))
+            fail($sformatf("residual %.3f mV after balance, beyond %.0f mV", residual_end * 1e3, RESIDUAL_MAX * 1e3));
+        $display("  %-28s code %0d range %0d decay %0d/%0d pw %0d: %.2f mV before balance, %0d open-loop pulses, %.2f mV, %0d more, %.2f mV",
+                 case_name, p.code, p.rng, p.decay, p.decaya, p.pw, residual_start * 1e3, opened,
+                 residual_loop * 1e3, pulses, residual_end * 1e3);
 
         // the model's alarms over the pulse
         if (load.no_path > 0) fail("held current with no steering path");
@@ -453,33 +551,39 @@ module sequencer_tb;
         if (load.ve_min < -0.3) fail($sformatf("electrode at %.3f V", load.ve_min));
 
         // IDLE after it, and no second pulse from a TRIG left high
-        repeat (12) begin
-            if (ctl !== idle_outputs()) fail($sformatf("not IDLE after the pulse: %s", show(ctl)));
-            sample_wait();
-        end
+        rest = pulse_regs(PULSE_CYCLES, p);
+        idle_for(12, "not IDLE after the pulse");
         trig = 1'b0;
         repeat (2) sample_wait();
     endtask
 
-    // a balance pulse goes toward zero as a working comparator sees it, and every pulse of one
-    // balance goes the same way
+    // A comparator pulse goes toward zero as a working comparator sees it, and every pulse
+    // of one balance goes the same way. Within half a step of the threshold the load's
+    // discharge since the reads may have crossed it, so the direction is not judged there.
     bit first_dir;
-    task automatic check_direction(input bit into_e2, input int given, input bit dir_known);
-        bit right;
+    task automatic check_direction(input bit into_e2, input int given, input real step);
+        bit right, near;
+        near = (load.vcap - load.cmp_offset < step / 2.0) && (load.vcap - load.cmp_offset > -step / 2.0);
         case (load.cmp_mode)
             1: right = 1'b1;
             2: right = 1'b0;
             default: right = (load.vcap > load.cmp_offset);
         endcase
         if (load.cmp_mode == 3) fail("balance pulse from a comparator that never agreed with itself");
-        else if (into_e2 != right) fail($sformatf("balance pulse %0d the wrong way (%.2f mV)", given + 1, load.vcap * 1e3));
-        if (dir_known && into_e2 != first_dir) fail("balance changed direction");
+        else if (into_e2 != right && !(load.cmp_mode == 0 && near))
+            fail($sformatf("balance pulse %0d the wrong way (%.2f mV)", given + 1, load.vcap * 1e3));
+        if (given > 0 && into_e2 != first_dir) fail("balance changed direction");
         first_dir = into_e2;
     endtask
 
+    // equal codes in both phases
     function automatic pins_t set(input int c, input int r, input int d, input int w);
+        return set_codes(c, r, d, d, w);
+    endfunction
+
+    function automatic pins_t set_codes(input int c, input int r, input int d, input int da, input int w);
         pins_t s;
-        s.code = c; s.rng = r; s.decay = d; s.pw = w;
+        s.code = c; s.rng = r; s.decay = d; s.decaya = da; s.pw = w;
         return s;
     endfunction
 
@@ -489,7 +593,7 @@ module sequencer_tb;
 
     task automatic idle_for(input int n, input string why);
         repeat (n) begin
-            if (ctl !== idle_outputs()) fail($sformatf("%s: %s", why, show(ctl)));
+            check_rest(why);
             sample_wait();
         end
     endtask
@@ -502,6 +606,35 @@ module sequencer_tb;
         trig = 1'b1;
         repeat (33) @(posedge clk);
         #250;
+        rest = pulse_regs(30, s);
+    endtask
+
+    // Reads the balance count that the sequencer forms after a capture, then aborts the
+    // pulse with a reset. The count is compared with the bench's own, from the phase charges.
+    // Code 0 keeps the load's charge out of it.
+    task automatic count_only(input pins_t s);
+        int    got, want, lower;
+        real   n;
+        pins = s;
+        @(posedge clk);
+        #300;
+        trig = 1'b1;
+        repeat (3 + 26) @(posedge clk);
+        #100;
+        got = int'(dut.u_seq.owed / dut.u_seq.PULSE_WEIGHT);
+        n = open_pulses_real(s);
+        if (n < 0.0) n = -n;
+        want = open_pulses(s);
+        lower = $rtoi($floor(n - 1e-6));
+        if (got != want && got != lower)
+            fail($sformatf("decay %0d/%0d pw %0d: count %0d, expected %0d (%.4f)", s.decay, s.decaya, s.pw, got, want, n));
+        if ((dut.u_seq.decay_r > dut.u_seq.decaya_r) != (s.decay > s.decaya)) fail("count direction");
+        rst_n = 1'b0;
+        trig = 1'b0;
+        #1000;
+        rst_n = 1'b1;
+        rest = reset_regs();
+        #1000;
     endtask
 
     task automatic report();
@@ -514,6 +647,7 @@ module sequencer_tb;
 
     // CASES
     int c;
+    int count_widths [6] = '{1, 20, 64, 128, 200, 255};
     int first_code [0:4];
     int last_code [0:4];
     initial begin
@@ -558,7 +692,6 @@ module sequencer_tb;
                                                              c, last_code[c], region_top(c)));
         end
         if (!$onehot(region_seen[0])) fail("code 0: region not one-hot");
-        table_known = 1'b1;
         end_case();
 
         begin_case("nominal_code48");
@@ -662,6 +795,60 @@ module sequencer_tb;
         load.cmp_offset = 2e-3;
         end_case();
 
+        // Valid 4.5 us after enable and after each pulse: the first read of the two-flop
+        // synchroniser sees the wrong sign and the next two agree, one cycle later.
+        begin_case("comparator_valid_4us5");
+        load.cmp_valid = 4500.0;
+        pulse(set(48, 1, 10, 100));
+        load.mismatch = -0.02;
+        pulse(set(48, 1, 10, 100));
+        load.mismatch = 0.02;
+        load.cmp_valid = 1000.0;
+        end_case();
+
+        // unequal codes: an open-loop count toward the phase with more leak, then the comparator
+        begin_case("codes_15_0");
+        pulse(set_codes(48, 1, 15, 0, 200));
+        pulse(set_codes(48, 1, 15, 0, 255));
+        pulse(set_codes(48, 1, 15, 0, 20));
+        end_case();
+
+        begin_case("codes_0_15");
+        pulse(set_codes(48, 1, 0, 15, 200));
+        pulse(set_codes(48, 1, 0, 15, 255));
+        pulse(set_codes(48, 1, 0, 15, 20));
+        end_case();
+
+        begin_case("codes_9_4");
+        pulse(set_codes(48, 1, 9, 4, 200));
+        pulse(set_codes(48, 1, 4, 9, 200));
+        pulse(set_codes(48, 1, 9, 4, 60));
+        pulse(set_codes(48, 1, 4, 9, 60));
+        end_case();
+
+        // the count does not depend on the current: 100 uA range, and a small code
+        begin_case("codes_unequal_ranges");
+        pulse(set_codes(30, 0, 12, 3, 150));
+        pulse(set_codes(7, 1, 3, 12, 150));
+        end_case();
+
+        // a stuck comparator adds its 16 pulses after the count
+        begin_case("codes_unequal_stuck");
+        load.cmp_mode = 2;
+        run_pulse(set_codes(48, 1, 15, 0, 100), set_codes(48, 1, 15, 0, 100), 1e9, 300, MEDDLE_NONE, BAL_PULSES);
+        load.cmp_mode = 0;
+        pulse(set(48, 1, 10, 100));
+        end_case();
+
+        // the count over every pair of codes at six phase widths
+        begin_case("count_table");
+        foreach (count_widths[w])
+            for (int d = 0; d < 16; d++)
+                for (int da = 0; da < 16; da++)
+                    count_only(set_codes(0, 1, d, da, count_widths[w]));
+        pulse(set(48, 1, 10, 100));
+        end_case();
+
         // TRIG high through a reset never fires; it must be seen low first
         begin_case("trig_high_through_reset");
         pins = set(48, 1, 10, 50);
@@ -670,6 +857,7 @@ module sequencer_tb;
         rst_n = 1'b0;
         #2000;
         rst_n = 1'b1;
+        rest = reset_regs();
         idle_for(20, "TRIG high through reset");
         trig = 1'b0;
         #3000;
@@ -681,8 +869,9 @@ module sequencer_tb;
         start_pulse(set(48, 1, 10, 100));
         if (!(ctl.src_e2 && !ctl.snk_e2)) fail("not in the cathodic phase before the reset");
         rst_n = 1'b0;
+        rest = reset_regs();
         #5;
-        if (ctl !== idle_outputs()) fail($sformatf("outputs under reset: %s", show(ctl)));
+        check_rest("outputs under reset");
         #1000;
         rst_n = 1'b1;
         idle_for(20, "after a reset with TRIG high");
@@ -707,7 +896,7 @@ module sequencer_tb;
             @(posedge clk);
             #100;
             if (dut.u_seq.state !== kulora_pkg::S_IDLE) fail($sformatf("state %0d forced in a phase stayed", c));
-            if (ctl !== idle_outputs()) fail($sformatf("outputs one edge after state %0d: %s", c, show(ctl)));
+            check_rest($sformatf("outputs one edge after state %0d", c));
             #500;
             idle_for(10, "after an illegal state");
             trig = 1'b0;
