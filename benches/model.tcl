@@ -163,6 +163,56 @@ proc decay_pins {code node} {
     return [join $pins \n]
 }
 
+# The six CODE pins of a deck, MSB first: NAME$b from level or lo_s to NODE$b.
+proc code_pins {code name node level} {
+    set pins {}
+    for {set b 5} {$b >= 0} {incr b -1} {
+        set on [expr {($code >> $b) & 1 ? $level : "lo_s"}]
+        lappend pins "$name$b $on $node$b 1k"
+    }
+    return [join $pins \n]
+}
+
+# The copier's region pins for a code, as the sequencer decodes it (rtl/kulora_pkg.sv).
+proc region_pins {code} {
+    set region [expr {$code <= 2 ? 0 : $code <= 5 ? 1 : $code <= 12 ? 2 : $code <= 28 ? 3 : 4}]
+    set pins {}
+    for {set r 4} {$r >= 0} {incr r -1} {
+        lappend pins "RG$r [expr {$r == $region ? "hi_s" : "lo_s"}] reg$r 1k"
+    }
+    return [join $pins \n]
+}
+
+# Ve(t_ref) and Ve(t_end) - Ve(t_ref) of a phase that starts at start: {v_ref dv}.
+proc electrode_change {t ve start {t_ref 10e-6} {t_end 199.95e-6}} {
+    if {$t_end <= $t_ref} { error "electrode_change: the end comes before the reference" }
+    set v_ref [measure::interp $t $ve [expr {$start + $t_ref}]]
+    set v_end [measure::interp $t $ve [expr {$start + $t_end}]]
+    return [list $v_ref [expr {$v_end - $v_ref}]]
+}
+
+# The model's change of the electrode voltage against the transistors', in % of Ve(10 us).
+proc change_error_pct {dv_model dv_transistors v_ref} {
+    if {$v_ref <= 0} { error "change_error_pct: no electrode voltage at 10 us" }
+    return [expr {100.0 * ($dv_model - $dv_transistors) / $v_ref}]
+}
+
+# Fits the held current of a phase that starts at start, and its storage gate's slope, over
+# ages 0.5 us..length: {i0 tau slope}.
+proc phase_fit {t icp gate start length} {
+    set phase_t {}; set phase_i {}; set phase_g {}
+    foreach tk $t ik $icp gk $gate {
+        set age [expr {$tk - $start}]
+        if {$age >= 0.5e-6 && $age <= $length} {
+            lappend phase_t $age; lappend phase_i $ik; lappend phase_g $gk
+        }
+    }
+    lassign [fit_decay $phase_t $phase_i] i0 tau
+    set slope [lindex [line_fit $phase_t $phase_g] 0]
+    if {$slope >= 0} { error "the storage gate does not fall under the leak" }
+    return [list $i0 $tau $slope]
+}
+
 # Writes a deck from a template under benches/model and runs it in the run folder.
 proc simulate {template name substitutions outputs} {
     global here run_dir
@@ -226,25 +276,29 @@ proc main {mode} {
     if {$leak <= 0} { error "the splitter sinks no leak at DECAY $decay" }
 
     # COPIER DECAY
-    # The leak switch's control rises at 21 us in 2 ns, so the phase starts at 21.001 us.
-    simulate copier_decay.sp copier_decay $common copier_decay.txt
+    # Code 48 in both phases: the leak switch's control rises at 21 us in 2 ns, so the cathodic
+    # phase starts at 21.001 us, and the anodic one at 242.001 us.
+    set copier [list @CODE@ 48 @CODE_PINS@ [code_pins 48 RD dac_d code_s] \
+                    @REGION_PINS@ [region_pins 48] @END@ 342u @TABLE@ copier_decay.txt]
+    simulate copier_decay.sp copier_decay [concat $common $copier] copier_decay.txt
     set table [measure::read_table [file join $run_dir copier_decay.txt]]
     set t [measure::column $table time]
     set icp [measure::column $table i(vicp)]
-    set gate [measure::column $table v(xcp.ga)]
-    set start 21.001e-6
-    set phase_t {}; set phase_i {}; set phase_g {}
-    foreach tk $t ik $icp gk $gate {
-        set age [expr {$tk - $start}]
-        if {$age >= 0.5e-6 && $age <= 200e-6} {
-            lappend phase_t $age; lappend phase_i $ik; lappend phase_g $gk
-        }
-    }
-    lassign [fit_decay $phase_t $phase_i] i0 tau
-    set slope [lindex [line_fit $phase_t $phase_g] 0]
-    if {$slope >= 0} { error "the storage gate does not fall under the leak" }
+    lassign [phase_fit $t $icp [measure::column $table v(xcp.ga)] 21.001e-6 200e-6] i0 tau slope
     set cstore [expr {$leak / -$slope}]
     set vov [expr {$tau * -$slope}]
+    lassign [phase_fit $t $icp [measure::column $table v(xcp.gb)] 242.001e-6 100e-6] i0a taua slopea
+    set vova [expr {$taua * -$slopea}]
+
+    # Code 24 in region 3, cathodic phase alone: the held current and overdrive of another
+    # array size
+    set copier [list @CODE@ 24 @CODE_PINS@ [code_pins 24 RD dac_d code_s] \
+                    @REGION_PINS@ [region_pins 24] @END@ 222u @TABLE@ copier_decay_24.txt]
+    simulate copier_decay.sp copier_decay_24 [concat $common $copier] copier_decay_24.txt
+    set table [measure::read_table [file join $run_dir copier_decay_24.txt]]
+    lassign [phase_fit [measure::column $table time] [measure::column $table i(vicp)] \
+                 [measure::column $table v(xcp.ga)] 21.001e-6 200e-6] i0_r3 tau_r3 slope_r3
+    set vov_r3 [expr {$tau_r3 * -$slope_r3}]
 
     # OUTPUT STAGE
     set vref 2.0
@@ -255,7 +309,8 @@ proc main {mode} {
     lassign [fit_compliance [measure::column $table headroom] [measure::column $table iout] $iin $vref] \
         ratio lambda vsat
 
-    set params [dict create i0 $i0 tau $tau cstore $cstore vov $vov ileak [expr {$leak / $decay}] \
+    set params [dict create i0 $i0 tau $tau cstore $cstore vov $vov vova $vova taua $taua \
+                    vov_r3 $vov_r3 ileak [expr {$leak / $decay}] \
                     ratio $ratio lambda $lambda vsat $vsat vref $vref decay $decay]
     set f [open [file join $run_dir params.txt] w]
     dict for {name value} $params { puts $f "$name $value" }
@@ -268,14 +323,35 @@ proc main {mode} {
     set q_model [model_charge $params $common 3.7e3 240e-9 model_phase]
 
     # TRANSISTORS
-    simulate channel_phase.sp channel_phase $common channel_phase.txt
-    set table [measure::read_table [file join $run_dir channel_phase.txt]]
+    set table [channel_phase $common 48 3.7k 240n channel_phase]
     set t [measure::column $table time]
     set start [crossing $t [measure::column $table v(xdut.snk_e2)] [expr {$env(SIGNOFF_VDD) / 2.0}] fall 10e-6]
     set q_transistors [integrate $t [measure::column $table i(vload)] [expr {$start - 0.5e-6}] [lindex $t end]]
 
-    # FIGURES (all but q_transistors_nc are the model's)
+    # A CASE OUTSIDE THE FIT
+    # Code 24 into 2.2 kOhm + 470 nF, with region 3's held current and overdrive from the
+    # copier alone: the load, the output stage and the electrode are outside the fit.
+    set outside [dict replace $params i0 $i0_r3 vov $vov_r3]
+    model_charge $outside $common 2.2e3 470e-9 model_outside
+    set table [measure::read_table [file join $run_dir model_outside.txt]]
+    lassign [electrode_change [measure::column $table time] [measure::column $table v(e2)] 5e-6] \
+        v_model dv_model
+    set table [channel_phase $common 24 2.2k 470n channel_outside]
+    set t [measure::column $table time]
+    set ve {}
+    foreach a [measure::column $table v(e2)] b [measure::column $table v(e1)] { lappend ve [expr {$a - $b}] }
+    set start_out [crossing $t [measure::column $table v(xdut.snk_e2)] [expr {$env(SIGNOFF_VDD) / 2.0}] fall 10e-6]
+    lassign [electrode_change $t $ve $start_out] v_transistors dv_transistors
+
+    # FIGURES (all but q_transistors_nc and dv_transistors_mv are the model's)
     puts [format "charge_err_pct = %.4f" [charge_error_pct $q_model $q_transistors]]
+    puts [format "dv_err_pct = %.4f" [change_error_pct $dv_model $dv_transistors $v_transistors]]
+    puts [format "dv_model_mv = %.2f" [expr {$dv_model * 1e3}]]
+    puts [format "dv_transistors_mv = %.2f" [expr {$dv_transistors * 1e3}]]
+    puts [format "tau_anodic_us = %.1f" [expr {$taua * 1e6}]]
+    puts [format "vov_anodic_mv = %.1f" [expr {$vova * 1e3}]]
+    puts [format "vov_region3_mv = %.1f" [expr {$vov_r3 * 1e3}]]
+    puts [format "tau_region3_us = %.1f" [expr {$tau_r3 * 1e6}]]
     puts [format "q_model_nc = %.3f" [expr {$q_model * 1e9}]]
     puts [format "q_transistors_nc = %.3f" [expr {$q_transistors * 1e9}]]
     puts [format "i0_ua = %.4f" [expr {$i0 * 1e6}]]
@@ -287,6 +363,15 @@ proc main {mode} {
     puts [format "ratio = %.3f" $ratio]
     puts [format "vsat_mv = %.1f" [expr {$vsat * 1e3}]]
     puts [format "lambda_pct_per_v = %.4f" [expr {$lambda * 100}]]
+}
+
+# Runs the transistor channel for one code and load; returns its table.
+proc channel_phase {common code rload cload name} {
+    global run_dir
+    set subs [list @CODE@ $code @CHANNEL_CODE_PINS@ [code_pins $code RC c hi_s] \
+                  @RLOAD@ $rload @CLOAD@ $cload @TABLE@ $name.txt]
+    simulate channel_phase.sp $name [concat $subs $common] $name.txt
+    return [measure::read_table [file join $run_dir $name.txt]]
 }
 
 # Runs the model deck for one load and returns the delivered charge of its phase.

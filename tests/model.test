@@ -146,6 +146,64 @@ test decay-pins {DECAY 10 as the deck's pins, MSB first} -body {
     decay_pins 10 k
 } -result "RK3 hi_s k3 1k\nRK2 lo_s k2 1k\nRK1 hi_s k1 1k\nRK0 lo_s k0 1k"
 
+test code-pins {CODE 24 as the deck's pins, MSB first} -body {
+    code_pins 24 RC c hi_s
+} -result "RC5 lo_s c5 1k\nRC4 hi_s c4 1k\nRC3 hi_s c3 1k\nRC2 lo_s c2 1k\nRC1 lo_s c1 1k\nRC0 lo_s c0 1k"
+
+test region-pins {the region of each boundary code, as the sequencer decodes it} -body {
+    set regions {}
+    foreach code {2 3 5 6 12 13 28 29 63} {
+        regexp {RG(\d) hi_s} [region_pins $code] -> r
+        lappend regions $r
+    }
+    set regions
+} -result {0 1 1 2 2 3 3 4 4}
+
+# Ve rising 1 mV/us from 100 mV, from a start at 5 us
+proc ramp_record {} {
+    set t {}; set v {}
+    for {set k 0} {$k <= 2100} {incr k} {
+        set tk [expr {$k * 0.1e-6}]
+        lappend t $tk
+        lappend v [expr {$tk < 5e-6 ? 0.0 : 0.1 + 1e3 * ($tk - 5e-6)}]
+    }
+    list $t $v
+}
+
+test change-known {Ve at 10 us and its change to the end of a rising phase} -body {
+    lassign [ramp_record] t v
+    lassign [electrode_change $t $v 5e-6] v_ref dv
+    list [near $v_ref 0.11 1e-9] [near $dv 0.18995 1e-9]
+} -result {1 1}
+
+test change-outside {a phase that ends after the record fails} -body {
+    lassign [ramp_record] t v
+    electrode_change $t $v 50e-6
+} -returnCodes error -match glob -result {*outside the record}
+
+test change-error-sign {the change error's sign follows the model, in % of Ve(10 us)} -body {
+    list [change_error_pct 0.012 0.010 0.5] [change_error_pct 0.010 0.012 0.5]
+} -result {0.4 -0.4}
+
+test change-error-none {no electrode voltage at 10 us fails} -body {
+    change_error_pct 0.01 0.01 0.0
+} -returnCodes error -match glob -result {*no electrode voltage*}
+
+test phase-fit-known {the held current, its tau and the gate's slope of a phase that starts later} -body {
+    lassign [decaying 30e-6 800e-6] t i
+    set tt {}; set gate {}
+    foreach tk $t { lappend tt [expr {$tk + 242e-6}]; lappend gate [expr {0.9 - 50.0 * $tk}] }
+    lassign [phase_fit $tt $i $gate 242e-6 200e-6] i0 tau slope
+    list [near $i0 30e-6 1e-3] [near $tau 800e-6 1e-3] [near $slope -50.0 1e-6]
+} -result {1 1 1}
+
+test phase-fit-rising {a gate that does not fall fails} -body {
+    lassign [decaying 30e-6 800e-6] t i
+    set gate {}
+    foreach tk $t { lappend gate [expr {0.9 + 50.0 * $tk}] }
+    phase_fit $t $i $gate 0 200e-6
+} -returnCodes error -match glob -result {*does not fall*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

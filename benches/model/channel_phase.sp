@@ -1,4 +1,4 @@
-model: the transistor channel for the model's comparison, one cathodic phase, DECAY @DECAY@
+model: the transistor channel for the model's comparison, one cathodic phase, code @CODE@, DECAY @DECAY@
 .include @HEADER@
 .include @NETLIST@
 .include benches/top_common.inc
@@ -10,13 +10,8 @@ model: the transistor channel for the model's comparison, one cathodic phase, DE
 VTRG trg_s 0 pwl(0 0 3u 0 3.005u {vdd} 6u {vdd} 6.005u 0)
 RTRG trg_s trig 1k
 
-* CODE 48, RANGE 1, PW 200
-RC5 hi_s c5 1k
-RC4 hi_s c4 1k
-RC3 lo_s c3 1k
-RC2 lo_s c2 1k
-RC1 lo_s c1 1k
-RC0 lo_s c0 1k
+* CODE, RANGE 1, PW 200
+@CHANNEL_CODE_PINS@
 RRG hi_s rng 1k
 @CHANNEL_DECAY_PINS@
 RP7 hi_s p7 1k
@@ -28,16 +23,16 @@ RP2 lo_s p2 1k
 RP1 lo_s p1 1k
 RP0 lo_s p0 1k
 
-* BENCH LOAD
-RLOAD e2 nl 3.7k
+* LOAD
+RLOAD e2 nl @RLOAD@
 VLOAD nl nc 0
-CLOAD nc e1 240n
+CLOAD nc e1 @CLOAD@
 
 .save v(e1) v(e2) v(xdut.snk_e2) i(vload)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 50n 229u 0 0.1u
-wrdata channel_phase.txt v(e1) v(e2) v(xdut.snk_e2) i(vload)
+wrdata @TABLE@ v(e1) v(e2) v(xdut.snk_e2) i(vload)
 .endc
 .end

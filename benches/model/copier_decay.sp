@@ -1,4 +1,4 @@
-model: the copier's held current and its decay under the leak, code 48, DECAY @DECAY@
+model: the copier's held current and its decay under the leak, code @CODE@, DECAY @DECAY@
 .include @HEADER@
 .include @NETLIST@
 .option @OPTIONS@
@@ -14,33 +14,30 @@ VLO lo_s 0 0
 * SEQUENCE
 * The sequencer's steps for one cathodic phase: DAC on at 1 us, replication from 3 to 19 us,
 * MA and MC hold from 19 us with the DAC on into the park for one cycle, leak from 21 us.
+* Then an interphase and the anodic phase: DAC on at 222 us, replication from 224 to 240 us,
+* MB and MC hold from 240 us, leak from 242 us. A run that ends at 222 us has the cathodic
+* phase alone.
 * Edges are 2 ns behind 1 kOhm, as from the top cell's bridges and buffers. With 10 ns edges the
 * diode switches still conducted when the end of replication kicked IN, and the held current
 * came out 1.6 % high at ff_hot.
-VEN en_s 0 pwl(0 0 1u 0 1.002u {vdd} 20u {vdd} 20.002u 0)
-VCODE code_s 0 pwl(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0)
-VREP rep_s 0 pwl(0 0 3u 0 3.002u {vdd} 19u {vdd} 19.002u 0)
-VHOLD hold_s 0 pwl(0 0 19u 0 19.002u {vdd})
-VLEAK leak_s 0 pwl(0 0 21u 0 21.002u {vdd})
+VEN en_s 0 pwl(0 0 1u 0 1.002u {vdd} 20u {vdd} 20.002u 0 222u 0 222.002u {vdd} 241u {vdd} 241.002u 0)
+VCODE code_s 0 pwl(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0 224u 0 224.002u {vdd} 241u {vdd} 241.002u 0)
+VREP rep_s 0 pwl(0 0 3u 0 3.002u {vdd} 19u {vdd} 19.002u 0 224u 0 224.002u {vdd} 240u {vdd} 240.002u 0)
+VHA ha_s 0 pwl(0 0 19u 0 19.002u {vdd} 222u {vdd} 222.002u 0)
+VHB hb_s 0 pwl(0 0 240u 0 240.002u {vdd})
+VHC hc_s 0 pwl(0 0 19u 0 19.002u {vdd} 222u {vdd} 222.002u 0 240u 0 240.002u {vdd})
+VLEAK leak_s 0 pwl(0 0 21u 0 21.002u {vdd} 222u {vdd} 222.002u 0)
+VLEAKB leakb_s 0 pwl(0 0 242u 0 242.002u {vdd})
 REN en_s dac_en 1k
-RD5 code_s dac_d5 1k
-RD4 code_s dac_d4 1k
-RD3 lo_s dac_d3 1k
-RD2 lo_s dac_d2 1k
-RD1 lo_s dac_d1 1k
-RD0 lo_s dac_d0 1k
+@CODE_PINS@
 RREP rep_s rep 1k
-RAON hold_s a_on 1k
-RCON hold_s c_on 1k
-RBON lo_s b_on 1k
+RAON ha_s a_on 1k
+RCON hc_s c_on 1k
+RBON hb_s b_on 1k
 RLKA leak_s leak_a 1k
-RLKB lo_s leak_b 1k
+RLKB leakb_s leak_b 1k
 RZERO lo_s zero 1k
-RG4 hi_s reg4 1k
-RG3 lo_s reg3 1k
-RG2 lo_s reg2 1k
-RG1 lo_s reg1 1k
-RG0 lo_s reg0 1k
+@REGION_PINS@
 @DECAY_PINS@
 
 * BLOCKS
@@ -67,11 +64,11 @@ Cw_icp icp 0 30f
 Cw_e1 e1 0 200f
 Cw_e2 e2 0 200f
 
-.save i(vicp) v(xcp.ga)
+.save i(vicp) v(xcp.ga) v(xcp.gb)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 222u 0 0.5u
-wrdata copier_decay.txt i(vicp) v(xcp.ga)
+tran 50n @END@ 0 0.5u
+wrdata @TABLE@ i(vicp) v(xcp.ga) v(xcp.gb)
 .endc
 .end

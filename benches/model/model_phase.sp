@@ -9,9 +9,10 @@ VPH ph_s 0 pwl(0 0 @START@ 0 @START_EDGE@ {vdd} @STOP@ {vdd} @STOP_EDGE@ 0)
 RPH ph_s phase 1k
 CPH phase 0 10f
 
-NCH vddh e2 phase 0 kulora_channel
-.model kulora_channel kulora_channel i0=@I0@ cstore=@CSTORE@ vov=@VOV@ ileak=@ILEAK@ decay=@DECAY@
-+ ratio=@RATIO@ vsat=@VSAT@ lambda=@LAMBDA@ vref=@VREF@ vlogic={vdd}
+* the anodic control stays low, so E1 (on VSS) gets no current
+NCH vddh 0 e2 phase 0 0 kulora_channel
+.model kulora_channel kulora_channel i0=@I0@ cstore=@CSTORE@ vov=@VOV@ vova=@VOV@ ileak=@ILEAK@
++ decay=@DECAY@ decaya=@DECAY@ ratio=@RATIO@ vsat=@VSAT@ lambda=@LAMBDA@ vref=@VREF@ vlogic={vdd}
 
 * LOAD: access resistance and double layer; E1 on VSS as through the closed sink
 RLOAD e2 nl @RLOAD@
