@@ -5,11 +5,6 @@ kulora channel_split: one biphasic pulse with unequal cathodic and anodic leak c
 .include benches/clock.inc
 .model kulora_seq d_cosim(simulation="$ROOT/build/rtl/kulora_seq.so")
 
-* PARAMETERS
-* DECAY and DECAYA from the parameters dk and dka
-.param dk = 15
-.param dka = 0
-
 * SUPPLIES, REFERENCE AND RESET
 VDDH vddh 0 {vddh}
 VDD  vdd  0 {vdd}
@@ -26,7 +21,7 @@ XDUT vddh vdd 0 iref clk rst_n trig c5 c4 c3 c2 c1 c0 rng k3 k2 k1 k0 a3 a2 a1 a
 CBUSY busy 0 10f
 
 * SOURCES
-* CODE 48 = 110000, RANGE 1, PW 200 = 11001000
+* CODE 48 = 110000, RANGE 1, PW 200 = 11001000; DECAY and DECAYA from the row's dk and dka
 RC5 hi_s c5 1k
 RC4 hi_s c4 1k
 RC3 lo_s c3 1k
@@ -71,12 +66,14 @@ CLOAD nc e1 240n
 .save v(e1) v(e2) v(busy) v(xdut.src_e1)
 
 * CONTROL
-* The residual is read 0.5 us before BUSY falls, and before balance 3 us after the anodic
-* source is switched off.
+* The residual is read 0.5 us before BUSY falls, and before balance 0.5 us after the anodic
+* source is switched off: the computed count's first pulse closes E1's sink a cycle later.
 .control
+set xtrtol=7
+stop when time > 20u when v(busy) < 0.5
 tran 20n 1000u 0 0.1u
 meas tran ta when v(xdut.src_e1)=0.9 fall=1 td=1u
-let tq = ta + 3u
+let tq = ta + 0.5u
 meas tran tb when v(busy)=0.9 fall=1 td=1u
 let tr = tb - 0.5u
 let vdiff = v(e1) - v(e2)
