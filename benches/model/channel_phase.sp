@@ -32,6 +32,7 @@ CLOAD nc e1 @CLOAD@
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 tran 50n 229u 0 0.1u
 wrdata @TABLE@ v(e1) v(e2) v(xdut.snk_e2) i(vload)
 .endc
