@@ -75,43 +75,34 @@ module sequencer
     wire cmp_q     = cmp_s[1];
 
     // BALANCE COUNT
-    // Unequal leak codes leave the phases unequal charges. A phase of PW us delivers
-    // I0 PW (1 - PW / (2 tau') + PW^2 / (6 tau'^2)) with tau' = 8880 us / DECAY, so 80 % of
-    // the difference, in balance pulses of I0/2 for 1 us, is
-    //   PW^2 |DECAY - DECAYA| (26640 - PW (DECAY + DECAYA)) / 295,704,000
-    // and I0 cancels. The product is formed by shift and add over the code sum, PW, PW and
-    // the code difference in the 25 cycles after the capture edge, long before BALANCE.
-    // BALANCE then gives one open-loop pulse for every PULSE_WEIGHT in it, toward E2 when
-    // the cathodic code is the larger, because that phase delivered less.
-    localparam logic [34:0] PULSE_WEIGHT = 35'd295_704_000;
-    localparam int          MUL_STEPS    = 25;
+    // A phase of PW us delivers I0 PW (1 - PW / (2 tau') + PW^2 / (6 tau'^2)), with
+    // tau' = 8880 us / DECAY on the bench load. Unequal codes therefore leave a difference of
+    //   |DECAY - DECAYA| PW^2 (26640 - PW (DECAY + DECAYA)) / (8880 x 26640)
+    // balance pulses (I0/2 for 1 us), whatever I0. BALANCE gives 29 / 2^33 of that product
+    // (79.9 % of the difference) open loop, toward E2 when DECAY is the larger, because that
+    // phase delivered less.
+    // The product is formed by right-shift multiplication in one register: PW times the
+    // code sum, 26640 less that, times PW, times PW again, times 29 |DECAY - DECAYA|. It
+    // takes 76 cycles from capture, and BALANCE begins 42 + 2 PW cycles after capture, so a
+    // PW below 17 us finds no count. That is right, because the product gives none below
+    // 28 us.
+    localparam int COUNT_STEPS = 76;
 
-    logic [4:0]  mul_step;           // MUL_STEPS when done
-    logic [30:0] mcand;
-    logic [34:0] owed, owed_d;       // the product, then what balance still owes
-    wire  [4:0]  dsum  = {1'b0, decay_r} + {1'b0, decaya_r};
-    wire  [3:0]  ddiff = (decay_r > decaya_r) ? decay_r - decaya_r : decaya_r - decay_r;
-    wire  [30:0] product = owed[30:0];   // the last stage's result
-    wire         owing   = (owed >= PULSE_WEIGHT);
+    logic [6:0]  count_step;         // COUNT_STEPS when done
+    logic [39:0] product;            // multiplier and partial product, then the count on top
+    wire  [4:0]  dsum   = {1'b0, decay_r} + {1'b0, decaya_r};
+    wire  [3:0]  ddiff  = (decay_r > decaya_r) ? decay_r - decaya_r : decaya_r - decay_r;
+    wire  [8:0]  ddiff29 = {ddiff, 5'd0} - {4'd0, ddiff, 1'b0} - {5'd0, ddiff};
+    wire  [6:0]  open_count = product[39:33];
+    wire         owing  = (count_step == 7'(COUNT_STEPS)) && (open_count != 7'd0);
 
-    // multiplier bit and stage start of each step
-    logic        mul_bit, mul_start;
-    logic [30:0] mul_operand;
-    always_comb begin
-        mul_start   = 1'b0;
-        mul_operand = mcand;
-        if (mul_step < 5) begin
-            mul_bit = dsum[3'(5'd4 - mul_step)];
-            if (mul_step == 0) begin mul_start = 1'b1; mul_operand = 31'(pw_r); end
-        end else if (mul_step < 21) begin
-            mul_bit = pw_r[3'(5'd12 - mul_step)];   // bits 7..0, twice
-            if (mul_step == 5)  begin mul_start = 1'b1; mul_operand = 31'd26640 - product; end
-            if (mul_step == 13) begin mul_start = 1'b1; mul_operand = product; end
-        end else begin
-            mul_bit = ddiff[2'(5'd24 - mul_step)];
-            if (mul_step == 21) begin mul_start = 1'b1; mul_operand = product; end
-        end
-    end
+    // one step: add the multiplicand to the stage's top nine bits when the multiplier's
+    // last bit is set, then shift right
+    wire  [8:0] partial  = (count_step < 7'd6)  ? product[13:5]
+                         : (count_step < 7'd22) ? product[23:15]
+                         : (count_step < 7'd45) ? product[31:23] : product[39:31];
+    wire  [8:0] addend   = (count_step < 7'd45) ? {1'b0, pw_r} : ddiff29;
+    wire  [9:0] step_sum = {1'b0, partial} + (product[0] ? {1'b0, addend} : 10'd0);
 
     // cmp_q read in cycle n of BAL_WAIT was sampled at the edge that began cycle n - 1,
     // so the first read waits one cycle past SETTLE_CYC for the synchroniser.
@@ -127,9 +118,6 @@ module sequencer
         first_d    = first;
         rd_valid_d = rd_valid;
         rd_prev_d  = rd_prev;
-        owed_d     = owed;
-        if (mul_step < 5'(MUL_STEPS))
-            owed_d = (mul_start ? 35'd0 : owed << 1) + (mul_bit ? 35'(mul_operand) : 35'd0);
         case (state)
             S_IDLE: begin
                 cnt_d = 8'd0;
@@ -153,7 +141,6 @@ module sequencer
                 if (cnt == 8'd0 && owing) begin
                     state_d = S_BAL_PULSE;             // open loop, no read
                     dir_d   = (decay_r > decaya_r);
-                    owed_d  = owed - PULSE_WEIGHT;
                     cnt_d   = 8'd0;
                 end else if (cnt >= 8'(READ_FROM)) begin
                     // one read a cycle; act on two that agree
@@ -203,9 +190,8 @@ module sequencer
             pw_r     <= 8'd0;
             zero_r   <= 1'b1;                 // after reset the storage gates sit at VSS
             reg_r    <= 5'b00001;
-            mul_step <= 5'(MUL_STEPS);
-            mcand    <= 31'd0;
-            owed     <= 35'd0;
+            count_step <= 7'(COUNT_STEPS);
+            product  <= 40'd0;
         end else begin
             state    <= state_d;
             cnt      <= cnt_d;
@@ -214,10 +200,17 @@ module sequencer
             first    <= first_d;
             rd_valid <= rd_valid_d;
             rd_prev  <= rd_prev_d;
-            owed     <= owed_d;
-            if (state == S_IDLE && trig_rise)          mul_step <= 5'd0;
-            else if (mul_step < 5'(MUL_STEPS))         mul_step <= mul_step + 5'd1;
-            if (mul_start)                             mcand    <= mul_operand;
+            // BALANCE COUNT
+            if (state == S_IDLE && trig_rise) count_step <= 7'd0;
+            else if (count_step < 7'(COUNT_STEPS)) count_step <= count_step + 7'd1;
+            if (count_step == 7'd0)       product <= {35'd0, dsum};
+            else if (count_step < 7'd6)   product <= {26'd0, step_sum, product[4:1]};
+            else if (count_step == 7'd6)  product <= {25'd0, 15'd26640 - product[14:0]};
+            else if (count_step < 7'd22)  product <= {16'd0, step_sum, product[14:1]};
+            else if (count_step < 7'd45)  product <= {8'd0, step_sum, product[22:1]};
+            else if (count_step < 7'(COUNT_STEPS)) product <= {step_sum, product[30:1]};
+            else if (state == S_BAL_WAIT && cnt == 8'd0 && owing)
+                product[39:33] <= open_count - 7'd1;
             // The capture enable takes the synchronised edge alone, never the raw PW pin:
             // a PW moving at this edge could otherwise start PREPARE with the last pulse's
             // registers. A PW of 0 captured here is refused in PREPARE.

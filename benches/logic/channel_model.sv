@@ -30,6 +30,7 @@ module channel_model #(
     real cmp_offset = 2e-3;       // V, input-referred
     real cmp_valid  = 1000.0;     // ns from enable, and from the end of a pulse, to a valid output
     real mismatch   = 0.02;       // array B's stored current against A's and C's
+    bit  paused     = 1'b0;       // no integration, outputs held (cases that need no load)
 
     // STATE
     real ia = 0.0, ib = 0.0, ic = 0.0;        // stored currents at the output, A
@@ -64,7 +65,7 @@ module channel_model #(
         dt = STEP_NS * 1e-9;
         #(STEP_NS / 2.0);
         forever begin
-            step();
+            if (!paused) step();
             #(STEP_NS);
         end
     end
@@ -73,7 +74,9 @@ module channel_model #(
         real i0, vin, t;
         t = $realtime;
 
-        // copier: replication stores I0/2 on each array, the leak drains A's or B's overdrive
+        // copier: replication stores I0/2 on each array, and the leak drains A's overdrive
+        // (cathodic) or B's (anodic) at the rate of the code that the splitter holds, which
+        // the sequencer changes from DECAY to DECAYA one cycle into INTER
         if (rep) begin
             if (!dac_en) bad_rep++;
             i0 = (zero || !dac_en) ? 0.0 : dac_d * lsb(rng_q);

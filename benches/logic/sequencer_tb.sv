@@ -6,7 +6,8 @@ module sequencer_tb;
     localparam int  BAL_PULSES   = 16;
     localparam int  READ_FROM    = 5;        // first comparator read, in cycles of BAL_WAIT
     localparam int  GIVE_UP      = 9;        // reads before balance gives up
-    localparam real OPEN_SHARE   = 0.8;      // share of the phase imbalance balanced open loop
+    localparam real OPEN_SHARE   = 29.0 * 8880.0 * 26640.0 / 8589934592.0;   // 79.87 %, balanced open loop
+    localparam int  COUNT_CYCLES = 80;       // from capture to a finished count, and margin
     localparam real RESIDUAL_MAX = 50e-3;    // V, after balance
     localparam real C_LOAD       = 240e-9;
     localparam real TAU_D10      = 888e-6;
@@ -611,7 +612,6 @@ module sequencer_tb;
 
     // Reads the balance count that the sequencer forms after a capture, then aborts the
     // pulse with a reset. The count is compared with the bench's own, from the phase charges.
-    // Code 0 keeps the load's charge out of it.
     task automatic count_only(input pins_t s);
         int    got, want, lower;
         real   n;
@@ -619,9 +619,9 @@ module sequencer_tb;
         @(posedge clk);
         #300;
         trig = 1'b1;
-        repeat (3 + 26) @(posedge clk);
+        repeat (3 + COUNT_CYCLES) @(posedge clk);
         #100;
-        got = int'(dut.u_seq.owed / dut.u_seq.PULSE_WEIGHT);
+        got = dut.u_seq.open_count;
         n = open_pulses_real(s);
         if (n < 0.0) n = -n;
         want = open_pulses(s);
@@ -811,6 +811,7 @@ module sequencer_tb;
         pulse(set_codes(48, 1, 15, 0, 200));
         pulse(set_codes(48, 1, 15, 0, 255));
         pulse(set_codes(48, 1, 15, 0, 20));
+        pulse(set_codes(48, 1, 15, 0, 28));
         end_case();
 
         begin_case("codes_0_15");
@@ -840,12 +841,14 @@ module sequencer_tb;
         pulse(set(48, 1, 10, 100));
         end_case();
 
-        // the count over every pair of codes at six phase widths
+        // the count over every pair of codes at six phase widths, with the load set aside
         begin_case("count_table");
+        load.paused = 1'b1;
         foreach (count_widths[w])
             for (int d = 0; d < 16; d++)
                 for (int da = 0; da < 16; da++)
                     count_only(set_codes(0, 1, d, da, count_widths[w]));
+        load.paused = 1'b0;
         pulse(set(48, 1, 10, 100));
         end_case();
 
