@@ -8,6 +8,8 @@ module reset_tb;
     int          unknowns = 0;
     int          looks = 0;
 
+    localparam int RELEASE_EDGES = 24;
+
     kulora_seq dut (.vin({clk, rst_n, pins}), .vout(vout));
 
     task automatic look(input string when);
@@ -30,8 +32,21 @@ module reset_tb;
         end
     endtask
 
-    // one pattern: inputs set preset reset, reset with the clock stopped, then clock edges in
-    // reset with the inputs moving between X, 0 and 1
+    // After the release every output must stay known with known inputs: a register that
+    // reset leaves out shows here, before any TRIG loads it.
+    task automatic edges_after_release(input int n, input logic [24:0] preset, input string label);
+        pins = $isunknown(preset) ? '0 : preset;
+        #250 clk = 1'b0;
+        for (int i = 0; i < n; i++) begin
+            #250 clk = 1'b1;
+            #1 look($sformatf("after edge %0d past the release, %s", i + 1, label));
+            #249 clk = 1'b0;
+            #500;
+        end
+    endtask
+
+    // one pattern: inputs set before reset, reset with the clock stopped, then clock edges in
+    // reset with the inputs moving between X, 0 and 1, then edges after the release
     task automatic pattern(input logic [24:0] preset, input logic clock, input string label);
         pins = preset;
         clk = clock;
@@ -42,22 +57,28 @@ module reset_tb;
         edges_in_reset(1, '1, label);
         edges_in_reset(1, preset, label);
         #200 rst_n = 1'b1;
+        #1 look({"at the release, ", label});
+        edges_after_release(RELEASE_EDGES, preset, label);
     endtask
 
     // a started pulse, stopped by reset with unknown inputs
     task automatic pulse_then_reset();
         rst_n = 1'b1;
-        pins = {1'b0, 6'd48, 1'b1, 4'd10, 8'd100, 1'b0};
+        pins = {1'b0, 6'd48, 1'b1, 4'd10, 4'd10, 8'd100, 1'b0};
         repeat (3) begin
             #500 clk = 1'b1;
             #500 clk = 1'b0;
         end
-        pins[20] = 1'b1;
+        pins[24] = 1'b1;
         repeat (40) begin
             #500 clk = 1'b1;
             #500 clk = 1'b0;
         end
-        if (vout[30] !== 1'b0) $display("  note: BUSY not seen preset the mid-pulse reset");
+        // BUSY leaves complemented; without a pulse under way this pattern tests nothing
+        if (vout[30] !== 1'b0) begin
+            $display("reset_tb: no pulse under way before the mid-pulse reset");
+            $finish;
+        end
         pattern({25{1'bx}}, 1'b0, "mid-pulse, inputs X");
     endtask
 
