@@ -40,7 +40,11 @@ module sequencer
     output logic       cmp_en,
     output logic       pre         // mirror-gate precharge: PREPARE, REPLICATE and INTER
 );
-    state_t     state, state_d;
+    // Binary, never recoded: a one-hot state that loses its bit would hold every state
+    // flop at 0, and the unused codes decode to IDLE only in this encoding.
+    (* fsm_encoding = "none" *)
+    state_t     state;
+    state_t     state_d;
     logic [7:0] cnt, cnt_d;          // cycles spent in the state
     logic [4:0] npulse, npulse_d;    // balance pulses that the comparator asked for
     logic       dir, dir_d;          // balance direction: 1 = current into E2

@@ -75,6 +75,56 @@ test worst-empty {no corner fails} -body {
     worst {}
 } -returnCodes error -result {no slack}
 
+# STATE REGISTER IN A NETLIST
+test flops-binary {four state flops read by bit, whatever their drive or order} -body {
+    set flops [state_flops [slurp netlist_binary.v]]
+    list [dict get $flops 0] [dict get $flops 2] [dict size $flops]
+} -result [list {\state[0]$_DFF_PN0_} {\state[2]$_DFF_PN0_} 4]
+
+test flops-onehot {a recoded state register fails} -body {
+    state_flops [slurp netlist_onehot.v]
+} -returnCodes error -result {state register recoded: bit 4}
+
+test flops-missing {a netlist without one state bit fails} -body {
+    state_flops [slurp netlist_missing.v]
+} -returnCodes error -result {no flop for state bit 2}
+
+test flops-empty {a netlist without a state register fails} -body {
+    state_flops [slurp drc_clean.rpt]
+} -returnCodes error -result {no flop for state bit 0}
+
+test flops-access {the generated access names each flop's output, bit 3 first} -body {
+    set text [state_access [state_flops [slurp netlist_binary.v]]]
+    list [regexp -line {^wire \[3:0\] state_now = \{dut\.\\state\[3\]\$_DFF_PN0_ \.Q, .*\\state\[0\]\$_DFF_PN0_ \.Q\};$} $text] \
+         [regexp -all -line {^\s+if \(upset\[(\d)\]\) force dut\.\\state\[\1\]\S* \.Q = 1'b1; else force dut\.\\state\[\1\]\S* \.Q = 1'b0;$} $text] \
+         [regexp -all -line {^\s+release dut\.\\state\[\d\]\S* \.Q;$} $text]
+} -result {1 4 4}
+
+# UPSET TEST SUMMARY
+test upset-pass {a clean run reads its counts} -body {
+    upset_counts [slurp upset_pass.log]
+} -result {upsets 56 upset_failures 0}
+
+test upset-fail {failed upsets are counted} -body {
+    dict get [upset_counts [slurp upset_fail.log]] upset_failures
+} -result 2
+
+test upset-garbled {a count that is not a number fails} -body {
+    upset_counts [slurp upset_garbled.log]
+} -returnCodes error -match glob -result {*not a count*}
+
+test upset-cut {a run cut short fails} -body {
+    upset_counts [slurp upset_cut.log]
+} -returnCodes error -result {no single line 'upset_failures = N'}
+
+test upset-twice {two summaries fail} -body {
+    upset_counts "[slurp upset_pass.log][slurp upset_fail.log]"
+} -returnCodes error -result {no single line 'upsets = N'}
+
+test upset-none {a run that tried no upset fails} -body {
+    upset_counts [slurp upset_none.log]
+} -returnCodes error -result {no upset was tried}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
