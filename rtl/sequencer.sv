@@ -8,7 +8,8 @@ module sequencer
     parameter int INTER_CYC  = 18,   // + WARM_A + MBB_A = 20 us of interphase
     parameter int INTER_REP  = 16,   // replication in the last 16 us of INTER
     parameter int SETTLE_CYC = 4,    // comparator settling, from cmp_en to the first sample read
-    parameter int BAL_MAX    = 16
+    parameter int BAL_MAX    = 16,
+    parameter int GIVE_UP    = 9     // reads without two that agree
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -150,7 +151,7 @@ module sequencer
                     // one read a cycle; act on two that agree
                     rd_valid_d = 1'b1;
                     rd_prev_d  = cmp_q;
-                    if (cnt == 8'(READ_FROM + 9)) begin
+                    if (cnt == 8'(READ_FROM + GIVE_UP)) begin
                         state_d = S_IDLE;                  // no two reads agreed: give up
                     end else if (rd_valid && (rd_prev == cmp_q)) begin
                         if (!first && (cmp_q != dir)) begin
