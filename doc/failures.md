@@ -391,3 +391,56 @@ corner given.
    the old comments. Fix: both patches made again against the current files, with the same
    change each, and tests/faults.test dry-runs every patch under tests/faults/ so that a
    stale one fails the tests before sign-off.
+
+## balance count and sequencer upsets
+53. **The d_cosim build stopped on the first balance count.** Verilator's lint took the
+   multiplier's bit selection (a 32-bit difference of a constant and the 5-bit step
+   counter) for a width error, and vlnggen gives up on any warning. Fix: every selection index is formed
+   in 5-bit arithmetic and cast to the index width.
+54. **The first balance count tripled the sequencer.** It multiplied into a 35-bit
+   accumulator from a separate 31-bit multiplicand register and gave one pulse for every
+   295,704,000 of the product, through a 35-bit comparison and subtraction. The flow's
+   synthesis gave 1308 cells against 339, and detailed routing took 13.5 min (20.6
+   CPU-minutes on a loaded machine). Fix: one 40-bit register holds multiplier and
+   product, each right-shift step adds at a 10-bit adder, and the share is 29 / 2^33 in
+   place of exactly 80 %, so the count is the product's top seven bits and counts down in
+   place. The count now takes 76 cycles in place of 25, still before BALANCE for every PW
+   that gives one. The flow's synthesis gives 884 cells, and the routed block holds 976
+   (without fill and tap cells) in a core of 25,400 um2.
+55. **The count-table case left the bench load at -397 mV.** Each count was read 26 cycles
+   after capture and the pulse then aborted by reset, but the cathodic phase begins at
+   cycle 22, so 1536 aborted phases of 750 uA charged the load, and every later case
+   started far from zero. Fix: the count is read at code 0 (the count does not depend on
+   the current) with the load's integration paused, which also takes the logic bench from 58 to
+   17 CPU-seconds, and the 50 mV residual check applies only to pulses that begin
+   with the load within 10 mV.
+56. **A 100 uA-range case failed the balance direction check with the residual at 2.00 mV
+   against a 2 mV threshold.** At code 30 one balance pulse moves the load by 0.1 mV, and
+   the load's own discharge between the reads and the pulse crossed the threshold. Fix: the
+   bench judges a comparator pulse's direction only when the residual is more than half a
+   step from the threshold.
+57. **The reset test's mid-pulse pattern tested nothing once DECAYA joined the inputs.** Its
+   pin vector was still 21 bits wide, so TRIG landed on CODE[2], no pulse started, and the
+   test printed only a note. Fix: the vector carries DECAYA and TRIG on its own bit, and a
+   pattern with no pulse under way stops the test without its summary, which fails the
+   bench.
+58. **The routed sequencer locked up after one upset (the design review, S6).** Yosys
+   recoded the 4-bit state into 12 one-hot flops. With the IDLE flop held at 0 for one
+   cycle every state flop stayed at 0, and only RST_N recovered. The bench had forced
+   illegal codes into the RTL only. Fix: `(* fsm_encoding = "none" *)` on the state
+   register, a flow check that the synthesised and the routed netlists carry exactly four
+   state flops, and an upset test on the routed netlist in Icarus (row sequencer_upsets).
+59. **With code_r's reset deleted the reset test still passed, and ZERO was X until the first
+   capture (the design review, S7).** The test looked at the outputs only while reset was
+   asserted, and the bench's idle check compared the controls alone. Fix: the reset test
+   looks at every output bit for 24 edges after each release (144 unknowns with the
+   deletion), and the bench compares all 32 outputs in every idle cycle against the
+   registers that the last capture or reset left.
+60. **Three balance slips passed the bench (the design review, S9):** a one-flop comparator
+   synchroniser, SETTLE_CYC of 3, and the give-up moved from 9 to 200 reads. The bench
+   judged balance by its effect on the load, which all three leave within limits. Fix: the
+   bench runs its own cycle model of balance (rest cycles, reads of the sample taken two
+   edges back, two reads that agree, the sign change, the budget and the give-up) and
+   compares every balance cycle with it, and a comparator valid only 4.5 us after each
+   enable puts the synchroniser's depth into the timing of the reads. The three slips give
+   42, 7817 and 264 failed checks and are planted faults.
