@@ -83,11 +83,12 @@ module sequencer
     // A phase of PW us delivers I0 PW (1 - PW / (2 tau') + PW^2 / (6 tau'^2)), with
     // tau' = 8880 us / DECAY on the bench load. Unequal codes therefore leave a difference of
     //   |DECAY - DECAYA| PW^2 (26640 - PW (DECAY + DECAYA)) / (8880 x 26640)
-    // balance pulses (I0/2 for 1 us), whatever I0. BALANCE gives 29 / 2^33 of that product
-    // (79.9 % of the difference) open loop, toward E2 when DECAY is the larger, because that
-    // phase delivered less.
+    // balance pulses (I0/2 for 1 us), whatever I0. BALANCE gives 33 / 2^33 of that product
+    // (90.9 % of the difference) open loop, toward E2 when DECAY is the larger, because that
+    // phase delivered less. It comes as one pulse whose sink stays open for as many cycles as
+    // the count, so the load is shorted through both sinks once, not once a pulse.
     // The product is formed by right-shift multiplication in one register: PW times the
-    // code sum, 26640 less that, times PW, times PW again, times 29 |DECAY - DECAYA|. It
+    // code sum, 26640 less that, times PW, times PW again, times 33 |DECAY - DECAYA|. It
     // takes 76 cycles from capture, and BALANCE begins 42 + 2 PW cycles after capture, so a
     // PW below 17 us finds no count. That is right, because the product gives none below
     // 28 us.
@@ -97,7 +98,7 @@ module sequencer
     logic [39:0] product;            // multiplier and partial product, then the count on top
     wire  [4:0]  dsum   = {1'b0, decay_r} + {1'b0, decaya_r};
     wire  [3:0]  ddiff  = (decay_r > decaya_r) ? decay_r - decaya_r : decaya_r - decay_r;
-    wire  [8:0]  ddiff29 = {ddiff, 5'd0} - {4'd0, ddiff, 1'b0} - {5'd0, ddiff};
+    wire  [8:0]  ddiff33 = {ddiff, 5'd0} + {5'd0, ddiff};
     wire  [6:0]  open_count = product[39:33];
     wire         owing  = (count_step == 7'(COUNT_STEPS)) && (open_count != 7'd0);
 
@@ -106,7 +107,7 @@ module sequencer
     wire  [8:0] partial  = (count_step < 7'd6)  ? product[13:5]
                          : (count_step < 7'd22) ? product[23:15]
                          : (count_step < 7'd45) ? product[31:23] : product[39:31];
-    wire  [8:0] addend   = (count_step < 7'd45) ? {1'b0, pw_r} : ddiff29;
+    wire  [8:0] addend   = (count_step < 7'd45) ? {1'b0, pw_r} : ddiff33;
     wire  [9:0] step_sum = {1'b0, partial} + (product[0] ? {1'b0, addend} : 10'd0);
 
     // cmp_q read in cycle n of BAL_WAIT was sampled at the edge that began cycle n - 1,
@@ -172,6 +173,8 @@ module sequencer
                 state_d    = S_BAL_WAIT;
                 cnt_d      = 8'd0;
                 rd_valid_d = 1'b0;
+            end else if (cnt == 8'd2 && open_count > 7'd1) begin
+                cnt_d = 8'd2;                      // the open-loop pulse's sink stays open
             end
             default: begin state_d = S_IDLE; cnt_d = 8'd0; end
         endcase
@@ -214,7 +217,7 @@ module sequencer
             else if (count_step < 7'd22)  product <= {16'd0, step_sum, product[14:1]};
             else if (count_step < 7'd45)  product <= {8'd0, step_sum, product[22:1]};
             else if (count_step < 7'(COUNT_STEPS)) product <= {step_sum, product[30:1]};
-            else if (state == S_BAL_WAIT && cnt == 8'd0 && owing)
+            else if (state == S_BAL_PULSE && cnt == 8'd2 && open_count != 7'd0)
                 product[39:33] <= open_count - 7'd1;
             // The capture enable takes the synchronised edge alone, never the raw PW pin:
             // a PW moving at this edge could otherwise start PREPARE with the last pulse's
@@ -273,7 +276,8 @@ module sequencer
             S_BAL_WAIT:  begin o.busy = 1; o.c_on = 1; o.src_dump = 1; o.snk_e1 = 0; o.cmp_en = 1; end
             S_BAL_PULSE: begin
                 // 0: both sinks; 1: source to the chosen electrode (its sink closed);
-                // 2: that sink opens, 1 us of current; 3: the sink closes; 4: back to rest
+                // 2: that sink opens, 1 us of current (the count's us open loop);
+                // 3: the sink closes; 4: back to rest
                 o.busy = 1; o.c_on = 1; o.cmp_en = 1;
                 case (n)
                     8'd0: o.src_dump = 1;

@@ -6,7 +6,7 @@ module sequencer_tb;
     localparam int  BAL_PULSES   = 16;
     localparam int  READ_FROM    = 5;        // first comparator read, in cycles of BAL_WAIT
     localparam int  GIVE_UP      = 9;        // reads before balance gives up
-    localparam real OPEN_SHARE   = 29.0 * 8880.0 * 26640.0 / 8589934592.0;   // 79.87 %, balanced open loop
+    localparam real OPEN_SHARE   = 33.0 * 8880.0 * 26640.0 / 8589934592.0;   // 90.88 %, balanced open loop
     localparam int  COUNT_CYCLES = 80;       // from capture to a finished count, and margin
     localparam real RESIDUAL_MAX = 50e-3;    // V, after balance
     localparam real C_LOAD       = 240e-9;
@@ -329,7 +329,7 @@ module sequencer_tb;
         real   t_capture;
         pins_t p;
         ctl_t  e;
-        int    k, pulses, opened, owed;
+        int    k, pulses, opened, owed, open_len, open_held;
         bit    done, open_dir;
         real   i0, q_before, q_pulse, q_expect;
         real   residual_start, residual_loop, residual_end, tolerance, v_before;
@@ -487,17 +487,21 @@ module sequencer_tb;
                     end
                     if (!resting && at == 3) begin
                         q_pulse = load.q_cathodic + load.q_anodic - q_before;
-                        if (q_pulse < 0.99 * i0 / 2.0 * 1e-6 || q_pulse > 1.01 * i0 / 2.0 * 1e-6 + 1e-15)
-                            fail($sformatf("balance pulse of %.4g C, expected %.4g C", q_pulse, i0 / 2.0 * 1e-6));
+                        if (q_pulse < 0.99 * open_len * i0 / 2.0 * 1e-6
+                            || q_pulse > 1.01 * open_len * i0 / 2.0 * 1e-6 + 1e-15)
+                            fail($sformatf("balance pulse of %.4g C, expected %.4g C", q_pulse,
+                                           open_len * i0 / 2.0 * 1e-6));
                     end
 
                     // the next cycle: reads in rest cycles READ_FROM on, of the sample taken
                     // at the edge before this cycle's, two that agree to act
+                    // the open-loop pulse keeps its sink open for the whole count
                     if (!resting) begin
                         if (at == 4) begin resting = 1; at = 0; have_read = 0; end
+                        else if (at == 2 && open_held + 1 < open_len) open_held++;
                         else at++;
                     end else if (at == 0 && opened < owed) begin
-                        resting = 0; dir = open_dir; opened++;
+                        resting = 0; dir = open_dir; open_len = owed; opened = owed; open_held = 0;
                     end else if (at >= READ_FROM) begin
                         read = cmp_edge_before;
                         if (at == READ_FROM && first) residual_loop = load.vcap;
@@ -507,6 +511,7 @@ module sequencer_tb;
                             if ((!first && read != dir) || pulses == BAL_PULSES) at = -1;
                             else begin
                                 resting = 0; at = 0; dir = read; first = 0; pulses++;
+                                open_len = 1; open_held = 0;
                             end
                         end
                         have_read = 1;
