@@ -14,6 +14,7 @@ namespace eval datasheet {
         channel       {transistors, copier extracted}
         channel_code1 {transistors, copier extracted}
         channel_change {transistors, copier extracted}
+        powerup       {transistors, copier extracted}
         loop          {transistors, copier extracted}
         offset        {transistors, schematic}
         model         {model against transistors, copier extracted}
