@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it (findings R1 to R11), and the first
 channel as built was read again in its netlists and in whole-channel runs (findings F1 to
-F10). P1 to P4 are cases found while building the channel. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+F10). P1 to P4 are cases found while building the channel, and S2 comes from the design
+review of the signed-off channel. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it.
 Figures name their run: "signoff run" is `signoff run signoff/kulora.toml` on a clean clone,
 and "schematic" or "extracted" says which copier the channel benches simulated.
 
@@ -142,3 +143,8 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - high
      - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
      - function_tt and function on the extracted copier: -1.58 to -0.63 % over the corners
+   * - S2
+     - VDDH up before VDD: the level shifters' outputs float near VDDH/2, the slow-fall buffers draw 0.52 to 1.07 mA from VDDH, the source lines sit half on and the sinks close only by chance; no bench starts from power-up
+     - high
+     - a VDD-absent detector on VDDH sets every level shifter to IDLE's state (doc/design.md, 12); VDDH draws 0.7 to 15 nA while VDD is absent
+     - powerup_vddh_current, powerup_charge_vddh_first, powerup_charge_vdd_first, powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first at every corner (benches/powerup.sp); planted fault absent_detector_on_vddh

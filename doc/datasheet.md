@@ -61,6 +61,25 @@ One pulse runs through these states, one clock cycle a microsecond.
 The interphase, from the end of the cathodic current to the start of the anodic current, is
 20 us.
 
+### Power-up
+Either supply may come first. While VDD is absent the H-bridge parks its 5 V side in IDLE's
+state (source and mirror off, E1 and E2 tied to VSS), and VDDH draws at most 15 nA (ff_hot).
+RST_N must be held low until both supplies are up. With 20 us supply ramps, reset may be
+released as soon as both supplies are at their levels, so the wake-up time is 0 at every
+corner: the first pulse, with TRIG 3 us after the release, is within the function_tt row's
+5 % at every corner and in either order. The copier's VB5 is still settling then, and the
+first pulse reads up to 1.8 % below a settled one (ss_cold, VDDH first). With 2 us ramps the
+same pulse at ss_cold is -4.88 % with VDDH first and -1.85 % with VDD first.
+
+| Corner | VDDH first, released at once | VDD first, released at once | VDDH first, released 20 us later | settled (function) |
+|---|---|---|---|---|
+| tt | -1.87 % | -1.09 % | -1.15 % | -1.04 % |
+| ss_cold | -3.37 % | -1.63 % | -1.80 % | -1.58 % |
+| ff_hot | -0.44 % | -0.30 % | -0.24 % | -0.63 % |
+
+The figures are the powerup bench's amp_err_pct (first 5 us of the cathodic phase against
+750 uA), with the copier extracted. The settled column is the datasheet's function row.
+
 ## Parameters
 Min and max are over the three corners and, where a row has them, the mismatch samples; typ
 is at tt (the mean of the samples where there are several). The source says what was
@@ -375,6 +394,15 @@ line GA (segment 0) follows IN unless MOFF is high, and GR (segments 1..9) follo
 when RANGE is high. A line switch puts its line at VC (or at the mirror gate IN) when its
 input is high, and at VDDH when it is low.
 
+While VDD is absent the level shifters have no input, so the 5 V side is parked by a
+detector of its own on VDDH. Its output OFF is at VDDH until VDD passes about 1.2 V (1.14 to
+1.20 V over the corners) and returns once VDD falls below 0.76 to 0.89 V. OFF drives one 5 V
+NMOS at each level shifter, on the side that gives IDLE's state: every line switch's output
+low (every steering cascode and both segment gate lines at VDDH, so the source and the
+mirror are off) and each sink's output high (E1 and E2 tied to VSS). The latches then hold
+without static current, and VDDH draws 0.7 to 15 nA over the corners. Once VDD is up the
+detector costs 0.13 to 0.26 uA from VDDH.
+
 | Port | Direction | Domain | Description |
 |---|---|---|---|
 | IN | in | 5 V | mirror input, a cascoded PMOS diode from VDDH; the copier sinks Icp (0.625 to 39.4 uA, 30 uA at code 48); V(IN) = VDDH - 1.0 to 1.2 V |
@@ -397,7 +425,7 @@ Budget lines:
   VDDH-referred cascode bias on at least 25 pF of MIM and a 10 to 20 uA branch.
 - Make before break: the block switches cleanly only in the order the sequencer gives.
 - Overhead power: mirror input 150 uW at code 48; 5 V biases at most 75 uW (the IBH branch is
-  the only 5 V bias); level shifters static, about 0.
+  the only 5 V bias); level shifters static, about 0; the VDD-absent detector 0.9 uW at tt.
 - Output compression at most 0.05 LSB over codes 1..63 at VDDH - 2 V.
 - Code-0 output at most 10 nA at 70 C (MOFF).
 
@@ -431,6 +459,29 @@ figures are in benches/channel.ngs, shared with channel_change.
 | residual_pre_mv | the same, 3 us after the anodic phase's source turns off, before balance |
 | overhead_mw | mean over the 100 us cathodic phase of VDD x I(VDD) + VDDH x I(VDDH) - VDDH x I(load) |
 | emin_v | least of V(E1) and V(E2) from TRIG to the end of balance |
+
+#### powerup
+Rows (the project's own): powerup_vddh_current (powerup.ihabs_ua), powerup_charge_vddh_first
+and powerup_charge_vdd_first (powerup.charge_nc), powerup_first_pulse_vddh_first and
+powerup_first_pulse_vdd_first (powerup.amp_err_pct). The whole channel starts from zero
+(`uic`, every supply at 0). The first supply ramps from 2 us to its level in 20 us, and the
+second 20 us after the first is up, so both are up at 62 us. The parameter vddh_first
+picks the order (1: VDDH first, the default), wake the delay from both supplies up to the
+reset release (default 0), and tramp the ramps' length. IREF and the high input levels rise
+with VDD's ramp, because a reference and a driver on the same supply would. The clock starts
+once both supplies are up. TRIG rises 3 us after the release, with CODE 48, RANGE 1,
+DECAY 10 and PW 10 us, and the run ends 5 us into the cathodic phase. The run and its
+figures are in benches/powerup.ngs.
+
+| Figure | Definition |
+|---|---|
+| ihabs_ua | mean VDDH current from 5 us after VDDH is up to the start of VDD's ramp (27 to 42 us), VDDH first only |
+| ihabs_peak_ua | the largest VDDH current over the same window |
+| ihramp_peak_ua | the largest VDDH current from the start of VDDH's ramp to the start of VDD's, mostly the charging of the capacitance on VDDH, so it scales with the ramp's slope |
+| charge_nc | \|integral of the load current\| from 0 to the reset release |
+| charge_mv | the same charge as a voltage on the load's 240 nF |
+| amp_err_pct | as in channel, for the first pulse after power-up |
+| start_us | from TRIG's rise to the start of the cathodic phase |
 
 #### channel_change
 Rows (the project's own): inputs_registered (channel_change.amp_err_pct) and

@@ -12,7 +12,7 @@ are in the datasheet, doc/datasheet.md.
 | dac | cells/dac.spice | about 160 | 63 PMOS unit sources (one instance each, three 2.5/8 um fingers), cascoded, steered to OUT or a diode-connected NMOS dump; LSB = IB x 3/32 |
 | copier | cells/copier.spice | about 180 | three equal arrays MA, MB, MC of five region sizes each, every region with its own 1.8 V cascode; transmission-gate replication switches with half-size dummies, low-Vt on the storage-gate side; 1.4 pF MIM on each storage gate; 5 V NMOS output cascodes from a VSS-referred replica, and a dump cascode an array that holds an idle array's drain at its hold voltage |
 | splitter | cells/splitter.spice (inside the copier) | about 60 | MOS current splitter of IS = 1 uA: I_leak = DECAY x about 0.12 nA |
-| hbridge | cells/hbridge.spice | about 220 | cascoded 5 V PMOS mirror, 1:2.5 or 1:25 (one or ten segments), three steering cascodes a segment (E1, E2, dump), 29.6 pF MIM reservoir on the cascode bias, 5 V NMOS sinks, 1.8 V to VDDH level shifters |
+| hbridge | cells/hbridge.spice | about 220 | cascoded 5 V PMOS mirror, 1:2.5 or 1:25 (one or ten segments), three steering cascodes a segment (E1, E2, dump), 29.6 pF MIM reservoir on the cascode bias, 5 V NMOS sinks, 1.8 V to VDDH level shifters that a VDD-absent detector on VDDH sets to IDLE's state |
 | comparator | cells/comparator.spice | 24 | PMOS pair for a common mode at VSS, NMOS mirror load, second stage and inverters; 5 V NMOS isolation switches, inner inputs at VSS while off |
 | sequencer | rtl/sequencer.sv (+ rtl/kulora_pkg.sv, rtl/kulora_seq.sv) | logic | the pulse's states, PW counters, synchronisers, the code-to-region decode; in ngspice through d_cosim (Verilator) |
 | top | cells/kulora.spice | 31 output inverters | the blocks, the sequencer's bridges and the control buffers |
@@ -85,6 +85,13 @@ whose registers agree with one another.
    registers ZERO and the region from the captured code. The inputs CODE, RANGE, DECAY and
    PW must be stable from the rising edge of TRIG until three clock cycles (3 us) after it,
    when they are captured.
+12. **The H-bridge parks its 5 V side while VDD is absent.** The plan had the level shifters
+   alone, whose outputs float near VDDH/2 without VDD, so the slow-fall buffers drew 0.52 to
+   1.07 mA from VDDH and the lines sat half on (the design review, S2). A detector on VDDH
+   (hb_absent) holds its output OFF at VDDH until VDD passes about 1.2 V, and OFF sets each
+   level shifter to IDLE's state through one 5 V NMOS on the side that the line needs. The
+   detector's pull-up is a long PMOS stack with its gates on VDD, strong while VDD is absent
+   and about 0.2 uA once it is up.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges

@@ -391,3 +391,17 @@ corner given.
    the old comments. Fix: both patches made again against the current files, with the same
    change each, and tests/faults.test dry-runs every patch under tests/faults/ so that a
    stale one fails the tests before sign-off.
+
+## power-up
+53. **The first sizing run of the VDD-absent detector's pull-up (one 5 V PMOS of 0.42/100 um,
+   then 0.42/50 um) stopped ngspice with "could not find a valid modelname".** Cause: the
+   kit's 5 V PMOS bins end at L = 20.2 um. Fix: 0.42/20 um devices in series with their gates
+   on VDD. Four drew 0.36 uA from VDDH while VDD was up at tt, so the cell has eight (0.18 uA).
+54. **A sweep of the reset delay stopped with "the deck of bench powerup never uses {wake}".**
+   Cause: the deck used wake only inside an expression, {tup + wake}, and signoff looks for
+   the parameter in braces of its own. Fix: .param wake_time = {wake}, and the same for
+   tramp, so that `--at wake=...` and `--at tramp=...` reach the deck.
+55. **The VDDH-current row came out "not measured" at ss_cold.** The figure, 0.0007 uA
+   against a 2 uA limit, looked to signoff like a figure printed without its prefix. Cause:
+   the parked 5 V side leaks only 0.7 nA when cold. Fix: the bench lists ihabs_ua and
+   charge_nc in as_printed, since both are in the row's unit and are this small by design.
