@@ -21,9 +21,11 @@ XN3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 
 * VDD-ABSENT DETECTOR
 * OFF is at VDDH until VDD passes about 1.2 V, and again once VDD falls below about 0.8 V.
-* It forces every level shifter into IDLE's state. The long stack pulls X up with its gates
-* on VDD, so it costs about 0.2 uA once VDD is up. XH holds X high until XD is well on.
-.subckt hb_absent VDD OFF VDDH VSS
+* It forces every level shifter into IDLE's state, and OFFB turns the shifters' inputs off
+* meanwhile, because the dump lines' inputs are high in IDLE and would fight the force from
+* about 0.65 V of VDD. The long stack pulls X up with its gates on VDD, so it costs about
+* 0.2 uA once VDD is up. XH holds X high until XD is well on.
+.subckt hb_absent VDD OFF OFFB VDDH VSS
 XU1 u1 VDD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight in series: 0.2 uA
 XU2 u2 VDD u1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU3 u3 VDD u2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,13 +40,16 @@ XP1 XB X VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XN1 XB X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2 OFF XB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten force gates
 XN2 OFF XB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 OFFB OFF VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten enable gates
+XN3 OFFB OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hb_absent
 
 * LEVEL SHIFTER
-.subckt hb_ls A OUT OUTB VDD VDDH VSS
+.subckt hb_ls A OUT OUTB EN VDD VDDH VSS
 XI A AB VDD VSS hb_inv18
-XN1 OUTB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: 1.62 V Vgs, ss_cold
-XN2 OUT AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 OUTB A ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: 1.62 V Vgs, ss_cold
+XN2 OUT AB ns VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE ns EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ inputs off without VDD
 XP1 OUTB OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the NMOS wins
 XP2 OUT OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends hb_ls
@@ -61,8 +66,8 @@ XC VSS Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=5 ad=1.74 as=1.74 pd=12.58 p
 .ends hb_bufsf
 
 * LINE SWITCH
-.subckt hb_sw A LINE SRCV OFF VDD VDDH VSS
-XL A O OB VDD VDDH VSS hb_ls
+.subckt hb_sw A LINE SRCV OFF OFFB VDD VDDH VSS
+XL A O OB OFFB VDD VDDH VSS hb_ls
 XF O OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ line off without VDD
 XBP OB PG VDDH VSS hb_bufsf
 XBU O PU VDDH VSS hb_bufsf
@@ -71,8 +76,8 @@ XMU LINE PU VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 .ends hb_sw
 
 * SINK SWITCH
-.subckt hb_sink A E OFF VDD VDDH VSS
-XL A O OB VDD VDDH VSS hb_ls
+.subckt hb_sink A E OFF OFFB VDD VDDH VSS
+XL A O OB OFFB VDD VDDH VSS hb_ls
 XF OB OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sink closed without VDD
 XP1 m O VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 m O VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -102,8 +107,9 @@ XC4 P N sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .subckt hbridge IN IBH SRC_E1 SRC_E2 SRC_DUMP SNK_E1 SNK_E2 RANGE MOFF PRE E1 E2 VDD VDDH VSS
 
 * VDD-ABSENT DETECTOR
-XABS VDD OFF VDDH VSS hb_absent
+XABS VDD OFF OFFB VDDH VSS hb_absent
 Cw_off OFF VSS 40f $ estimated wire load, ten shifters
+Cw_offb OFFB VSS 40f $ estimated wire load, ten shifters
 
 * CASCODE BIAS
 XMB IBH IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VC at VDDH - 1.65 V
@@ -120,8 +126,8 @@ XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=6
 XIM MOFF MOFFB VDD VSS hb_inv18
 XIR RANGE RANGEB VDD VSS hb_inv18
 XNR RANGEB MOFF ENR VDD VSS hb_nor2
-XSWA MOFFB GA IN OFF VDD VDDH VSS hb_sw
-XSWR ENR GR IN OFF VDD VDDH VSS hb_sw
+XSWA MOFFB GA IN OFF OFFB VDD VDDH VSS hb_sw
+XSWR ENR GR IN OFF OFFB VDD VDDH VSS hb_sw
 Cw_gr GR VDDH 20f $ estimated wire load
 Cw_ga GA VDDH 5f $ estimated wire load
 
@@ -143,9 +149,9 @@ Cw_pre vclamp VSS 10f $ estimated wire load
 * STEERING LINES
 * Segment 0 and segments 1..9 have their own lines, so on the 100 uA range only segment 0's
 * lines move, with a tenth of the charge into VC and of the Miller current into the electrode.
-XSE1 SRC_E1 CE1A IBH OFF VDD VDDH VSS hb_sw
-XSE2 SRC_E2 CE2A IBH OFF VDD VDDH VSS hb_sw
-XSD DMP CDA IBH OFF VDD VDDH VSS hb_sw
+XSE1 SRC_E1 CE1A IBH OFF OFFB VDD VDDH VSS hb_sw
+XSE2 SRC_E2 CE2A IBH OFF OFFB VDD VDDH VSS hb_sw
+XSD DMP CDA IBH OFF OFFB VDD VDDH VSS hb_sw
 XIE1 SRC_E1 SE1B VDD VSS hb_inv18
 XIE2 SRC_E2 SE2B VDD VSS hb_inv18
 XNE1 SE1B RANGEB SE1R VDD VSS hb_nor2
@@ -157,9 +163,9 @@ XNDM SRC_DUMP NOEL DMPB VDD VSS hb_nor2
 XIDM DMPB DMP VDD VSS hb_inv18
 XNDR DMP RANGEB SDRB VDD VSS hb_nor2
 XIDR SDRB SDR VDD VSS hb_inv18
-XSE1R SE1R CE1R IBH OFF VDD VDDH VSS hb_sw
-XSE2R SE2R CE2R IBH OFF VDD VDDH VSS hb_sw
-XSDR SDR CDR IBH OFF VDD VDDH VSS hb_sw
+XSE1R SE1R CE1R IBH OFF OFFB VDD VDDH VSS hb_sw
+XSE2R SE2R CE2R IBH OFF OFFB VDD VDDH VSS hb_sw
+XSDR SDR CDR IBH OFF OFFB VDD VDDH VSS hb_sw
 Cw_ce1r CE1R VDDH 20f $ estimated wire load
 Cw_ce2r CE2R VDDH 20f $ estimated wire load
 Cw_cdr CDR VDDH 20f $ estimated wire load
@@ -171,6 +177,6 @@ Cw_e1 E1 VSS 30f $ estimated wire load
 Cw_e2 E2 VSS 30f $ estimated wire load
 
 * SINK SWITCHES
-XK1 SNK_E1 E1 OFF VDD VDDH VSS hb_sink
-XK2 SNK_E2 E2 OFF VDD VDDH VSS hb_sink
+XK1 SNK_E1 E1 OFF OFFB VDD VDDH VSS hb_sink
+XK2 SNK_E2 E2 OFF OFFB VDD VDDH VSS hb_sink
 .ends hbridge
