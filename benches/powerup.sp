@@ -25,6 +25,7 @@ kulora powerup: the whole channel from zero supplies, then reset, one TRIG and t
 .csparam vddh_first = {vddh_first}
 .csparam twin = {tsecond}
 .csparam tfirst = {tfirst}
+.csparam ramp = {ramp}
 
 * SUPPLIES
 VDDH vddh 0 pwl(0 0 {th0} 0 {th0 + ramp} {vddh})
@@ -44,8 +45,10 @@ VRST rst_s 0 pwl(0 0 {trst} 0 {trst + 5n} {vdd})
 RRST rst_s rst_n 1k
 
 * CLOCK
-* The clock starts once both supplies are up.
-VCLK clk_s 0 pulse(0 {vdd} {tup + 0.5u} 5n 5n 0.495u 1u)
+* The sequencer's model takes its asynchronous reset only at an edge, and holds zeros (sinks
+* open, MOFF low) until then. So the clock runs from the start of VDD's ramp, and its first
+* edge sets the registers that RST_N holds in silicon as soon as the logic has a supply.
+VCLK clk_s 0 pulse(0 {vdd} {tv0 + 0.5u} 5n 5n 0.495u 1u)
 RCLK clk_s clk 1k
 
 * DUT
