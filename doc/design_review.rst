@@ -146,5 +146,5 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
    * - S2
      - VDDH up before VDD: the level shifters' outputs float near VDDH/2, the slow-fall buffers draw 0.52 to 1.07 mA from VDDH, the source lines sit half on and the sinks close only by chance; no bench starts from power-up
      - high
-     - a VDD-absent detector on VDDH sets every level shifter to IDLE's state (doc/design.md, 12); VDDH draws 0.7 to 15 nA while VDD is absent
-     - powerup_vddh_current, powerup_charge_vddh_first, powerup_charge_vdd_first, powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first at every corner (benches/powerup.sp); planted fault absent_detector_on_vddh
+     - a VDD-absent detector on VDDH sets every level shifter to IDLE's state (doc/design.md, 12); VDDH draws 0.7 to 12 nA while VDD is absent
+     - powerup_vddh_current, powerup_vddh_current_ramp, powerup_charge_vddh_first, powerup_charge_vdd_first, powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first at every corner (benches/powerup.sp); planted fault absent_detector_on_vddh

@@ -63,7 +63,7 @@ The interphase, from the end of the cathodic current to the start of the anodic 
 
 ### Power-up
 Either supply may come first. While VDD is absent the H-bridge parks its 5 V side in IDLE's
-state (source and mirror off, E1 and E2 tied to VSS), and VDDH draws at most 15 nA (ff_hot).
+state (source and mirror off, E1 and E2 tied to VSS), and VDDH draws at most 12 nA (ff_hot).
 RST_N must be held low until both supplies are up. With 20 us supply ramps, reset may be
 released as soon as both supplies are at their levels, so the wake-up time is 0 at every
 corner: the first pulse, with TRIG 3 us after the release, is within the function_tt row's
@@ -73,7 +73,7 @@ same pulse at ss_cold is -4.88 % with VDDH first and -1.85 % with VDD first.
 
 | Corner | VDDH first, released at once | VDD first, released at once | VDDH first, released 20 us later | settled (function) |
 |---|---|---|---|---|
-| tt | -1.87 % | -1.09 % | -1.15 % | -1.04 % |
+| tt | -1.86 % | -1.09 % | -1.15 % | -1.04 % |
 | ss_cold | -3.37 % | -1.63 % | -1.80 % | -1.58 % |
 | ff_hot | -0.44 % | -0.30 % | -0.24 % | -0.63 % |
 
@@ -395,13 +395,15 @@ when RANGE is high. A line switch puts its line at VC (or at the mirror gate IN)
 input is high, and at VDDH when it is low.
 
 While VDD is absent the level shifters have no input, so the 5 V side is parked by a
-detector of its own on VDDH. Its output OFF is at VDDH until VDD passes about 1.2 V (1.14 to
-1.20 V over the corners) and returns once VDD falls below 0.76 to 0.89 V. OFF drives one 5 V
+detector of its own on VDDH. Its output OFF is at VDDH until VDD passes about 1.2 V (1.13 to
+1.20 V over the corners) and returns once VDD falls below 0.75 to 0.89 V. OFF drives one 5 V
 NMOS at each level shifter, on the side that gives IDLE's state: every line switch's output
 low (every steering cascode and both segment gate lines at VDDH, so the source and the
-mirror are off) and each sink's output high (E1 and E2 tied to VSS). The latches then hold
-without static current, and VDDH draws 0.7 to 15 nA over the corners. Once VDD is up the
-detector costs 0.13 to 0.26 uA from VDDH.
+mirror are off) and each sink's output high (E1 and E2 tied to VSS). Its complement OFFB
+turns off the shifters' input NMOS meanwhile, so a partly risen VDD cannot fight the forced
+state. The latches then hold without static current, and VDDH draws 0.7 to 12 nA over the
+corners. Once VDD is up the detector draws about 0.2 uA from VDDH, and the channel bench's
+overhead power at tt went from 0.27082 to 0.27171 mW with it.
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
@@ -461,23 +463,26 @@ figures are in benches/channel.ngs, shared with channel_change.
 | emin_v | least of V(E1) and V(E2) from TRIG to the end of balance |
 
 #### powerup
-Rows (the project's own): powerup_vddh_current (powerup.ihabs_ua), powerup_charge_vddh_first
-and powerup_charge_vdd_first (powerup.charge_nc), powerup_first_pulse_vddh_first and
-powerup_first_pulse_vdd_first (powerup.amp_err_pct). The whole channel starts from zero
-(`uic`, every supply at 0). The first supply ramps from 2 us to its level in 20 us, and the
-second 20 us after the first is up, so both are up at 62 us. The parameter vddh_first
-picks the order (1: VDDH first, the default), wake the delay from both supplies up to the
-reset release (default 0), and tramp the ramps' length. IREF and the high input levels rise
-with VDD's ramp, because a reference and a driver on the same supply would. The clock starts
-once both supplies are up. TRIG rises 3 us after the release, with CODE 48, RANGE 1,
-DECAY 10 and PW 10 us, and the run ends 5 us into the cathodic phase. The run and its
-figures are in benches/powerup.ngs.
+Rows (the project's own): powerup_vddh_current (powerup.ihabs_ua), powerup_vddh_current_ramp
+(powerup.ihvdd_ua), powerup_charge_vddh_first and powerup_charge_vdd_first
+(powerup.charge_nc), powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first
+(powerup.amp_err_pct). The whole channel starts from zero (`uic`, every supply at 0). The
+first supply ramps from 2 us to its level in 20 us, and the second 20 us after the first is
+up, so both are up at 62 us. The parameter vddh_first picks the order (1: VDDH first, the
+default), wake the delay from both supplies up to the reset release (default 0), and tramp
+the ramps' length. IREF and the high input levels rise with VDD's ramp, because a reference
+and a driver on the same supply would. The clock runs from the start of VDD's ramp, because
+the sequencer's model applies its asynchronous reset only at an edge (doc/failures.md, 57).
+TRIG rises 3 us after the release, with CODE 48, RANGE 1, DECAY 10 and PW 10 us, and the run
+ends 32 us after TRIG, 7.5 us into the cathodic phase. The run and its figures are in
+benches/powerup.ngs.
 
 | Figure | Definition |
 |---|---|
 | ihabs_ua | mean VDDH current from 5 us after VDDH is up to the start of VDD's ramp (27 to 42 us), VDDH first only |
 | ihabs_peak_ua | the largest VDDH current over the same window |
 | ihramp_peak_ua | the largest VDDH current from the start of VDDH's ramp to the start of VDD's, mostly the charging of the capacitance on VDDH, so it scales with the ramp's slope |
+| ihvdd_ua | mean VDDH current over VDD's ramp (42 to 62 us), VDDH first only; the bias block's 15 uA branch starts in it |
 | charge_nc | \|integral of the load current\| from 0 to the reset release |
 | charge_mv | the same charge as a voltage on the load's 240 nF |
 | amp_err_pct | as in channel, for the first pulse after power-up |
@@ -674,6 +679,19 @@ cases E2 reads into a source at VDDH - 2 V instead (E1 sunk, the source steered 
 | vmin_e1_mv, vmin_e2_mv | least node voltage through a make-before-break biphasic pulse |
 | ileak_moff_05v_na, ileak_moff_2v_na | current out of E2 at code 0 with MOFF high, at 70 C, E2 at 0.5 V and 2 V |
 | iibh_ua, idd_h_static_ua | VDDH current in the IBH branch, and VDDH current besides IN and IBH |
+
+#### hbridge_absent
+The H-bridge alone with its controls at IDLE's levels, the high ones taken from VDD itself
+behind 1 kOhm. VDDH ramps from 1 to 21 us with VDD at 0, VDD ramps up from 40 to 60 us and
+down from 100 to 140 us, and the bias block's 15 uA into IBH follows VDD. The load is 3.7 kOhm
++ 240 nF between E1 and E2.
+
+| Figure | Definition |
+|---|---|
+| ioff_na | VDDH current besides IBH from 25 to 40 us (VDDH up, VDD at 0) |
+| ion_ua | the same from 80 to 100 us (both up, IDLE) |
+| release_v, assert_v | VDD where OFF falls through 2 V on VDD's rise, and rises through 2 V on its fall |
+| park_ga, park_gr, park_ce1a, park_ce2r, park_gk1, park_gk2 | the segment gate lines, two steering lines and the sinks' gates at 148 us, after VDD has gone |
 
 #### splitter_unit
 IS is a bench current source of 1 uA in parallel with 10 MOhm, LEAK is held by a voltage source

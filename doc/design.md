@@ -89,9 +89,10 @@ whose registers agree with one another.
    alone, whose outputs float near VDDH/2 without VDD, so the slow-fall buffers drew 0.52 to
    1.07 mA from VDDH and the lines sat half on (the design review, S2). A detector on VDDH
    (hb_absent) holds its output OFF at VDDH until VDD passes about 1.2 V, and OFF sets each
-   level shifter to IDLE's state through one 5 V NMOS on the side that the line needs. The
-   detector's pull-up is a long PMOS stack with its gates on VDD, strong while VDD is absent
-   and about 0.2 uA once it is up.
+   level shifter to IDLE's state through one 5 V NMOS on the side that the line needs, while
+   OFFB turns the shifter's inputs off (doc/failures.md, 56). The detector's pull-up is a
+   long PMOS stack with its gates on VDD, strong while VDD is absent and about 0.2 uA once it
+   is up.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges

@@ -405,3 +405,18 @@ corner given.
    against a 2 uA limit, looked to signoff like a figure printed without its prefix. Cause:
    the parked 5 V side leaks only 0.7 nA when cold. Fix: the bench lists ihabs_ua and
    charge_nc in as_printed, since both are in the row's unit and are this small by design.
+56. **With VDDH up first, VDDH drew up to 1.5 mA while VDD ramped from 0.65 to 1.18 V.** Cause:
+   OFF held each shifter in IDLE's state until VDD passed 1.18 V, but a shifter whose input
+   was already high began to pull the other side down from about 0.65 V of VDD. Both sides
+   of such a latch sat low or in between, and the slow-fall buffers behind it conducted. In
+   IDLE these are the two dump lines; in that run the registers still held zeros (note 57),
+   which added the sinks and MOFF's line. Fix: the shifters' input NMOS share one source
+   switch whose gate is OFFB, so the inputs are off for as long as OFF forces the state. With
+   the registers in IDLE, the mean VDDH current over VDD's ramp (the bias block's 15 uA
+   branch starts in the same window) went from 37.6 to 8.3 uA at tt.
+57. **With VDD up first, E1 and E2 floated up to 3 V for 40 us of the power-up bench.** Cause:
+   the sequencer's model (Verilator through d_cosim) applies its asynchronous reset only at
+   an edge, and the first clock edge came when both supplies were up, so until then its
+   registers held zeros: both sinks open and MOFF low. Fix: the bench's clock runs from the
+   start of VDD's ramp, and its first edge sets the registers that RST_N holds in silicon.
+
