@@ -116,7 +116,7 @@ $PDK_ROOT.
   bench's driver, balance.toml and balance.tcl the balance record (`make balance`).
 - tools/: datasheet.tcl writes the datasheet's parameter table and this page's results from a
   signoff run, and linearity_plot.tcl draws doc/linearity.png (`make datasheet`).
-- signoff/: kulora.toml (cells, benches, settings, the project's own rows, two planted
+- signoff/: kulora.toml (cells, benches, settings, the project's own rows, three planted
   faults), copier.toml (the drawn copier, kind analog, with its two planted faults), the
   unchanged locked limits kulora.limits.toml and copier.limits.toml, and pending.
 - tests/: tests of the project's own measurements and scripts (tcltest), tests/cases/ their
