@@ -45,9 +45,9 @@ VRST rst_s 0 pwl(0 0 {trst} 0 {trst + 5n} {vdd})
 RRST rst_s rst_n 1k
 
 * CLOCK
-* The sequencer's model takes its asynchronous reset only at an edge, and holds zeros (sinks
-* open, MOFF low) until then. So the clock runs from the start of VDD's ramp, and its first
-* edge sets the registers that RST_N holds in silicon as soon as the logic has a supply.
+* The sequencer's model takes its asynchronous reset only at an edge and holds zeros until
+* then (sinks open, MOFF low). The clock runs from the start of VDD's ramp, so its first edge
+* applies the reset that RST_N gives in silicon as soon as the logic has a supply.
 VCLK clk_s 0 pulse(0 {vdd} {tv0 + 0.5u} 5n 5n 0.495u 1u)
 RCLK clk_s clk 1k
 
