@@ -16,6 +16,7 @@ namespace eval datasheet {
         channel_change {transistors, copier extracted}
         channel_split {transistors, copier extracted}
         leak_step     {transistors, copier extracted}
+        powerup       {transistors, copier extracted}
         loop          {transistors, copier extracted}
         offset        {transistors, schematic}
         model         {model against transistors, copier extracted}

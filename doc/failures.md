@@ -444,3 +444,32 @@ corner given.
    compares every balance cycle with it, and a comparator valid only 4.5 us after each
    enable puts the synchroniser's depth into the timing of the reads. The three slips give
    42, 7817 and 264 failed checks and are planted faults.
+
+## power-up
+61. **The first sizing run of the VDD-absent detector's pull-up (one 5 V PMOS of 0.42/100 um,
+   then 0.42/50 um) stopped ngspice with "could not find a valid modelname".** Cause: the
+   kit's 5 V PMOS bins end at L = 20.2 um. Fix: 0.42/20 um devices in series with their gates
+   on VDD. Four drew 0.36 uA from VDDH while VDD was up at tt, so the cell has eight (0.18 uA).
+62. **A sweep of the reset delay stopped with "the deck of bench powerup never uses {wake}".**
+   Cause: the deck used wake only inside an expression, {tup + wake}, and signoff looks for
+   the parameter in braces of its own. Fix: .param wake_time = {wake}, and the same for
+   tramp, so that `--at wake=...` and `--at tramp=...` reach the deck.
+63. **The VDDH-current row came out "not measured" at ss_cold.** The figure, 0.0007 uA
+   against a 2 uA limit, looked to signoff like a figure printed without its prefix. Cause:
+   the parked 5 V side leaks only 0.7 nA when cold. Fix: the bench lists ihabs_ua and
+   charge_nc in as_printed, since both are in the row's unit and are this small by design.
+64. **With VDDH up first, VDDH drew up to 1.5 mA while VDD ramped from 0.65 to 1.18 V.** Cause:
+   OFF held each shifter in IDLE's state until VDD passed 1.18 V, but a shifter whose input
+   was already high began to pull the other side down from about 0.65 V of VDD. Both sides
+   of such a latch sat low or in between, and the slow-fall buffers behind it conducted. In
+   IDLE these are the two dump lines; in that run the registers still held zeros (note 65),
+   which added the sinks and MOFF's line. Fix: the shifters' input NMOS share one source
+   switch whose gate is OFFB, so the inputs are off for as long as OFF forces the state. With
+   the registers in IDLE, the mean VDDH current over VDD's ramp (the bias block's 15 uA
+   branch starts in the same window) went from 37.6 to 8.3 uA at tt.
+65. **With VDD up first, E1 and E2 floated up to 3 V for 40 us of the power-up bench.** Cause:
+   the sequencer's model (Verilator through d_cosim) applies its asynchronous reset only at
+   an edge, and the first clock edge came when both supplies were up, so until then its
+   registers held zeros: both sinks open and MOFF low. Fix: the bench's clock runs from the
+   start of VDD's ramp, and its first edge sets the registers that RST_N holds in silicon.
+
