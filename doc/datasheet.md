@@ -51,18 +51,27 @@ One pulse runs through these states, one clock cycle a microsecond.
 
 | State | Cycles | What happens |
 |---|---|---|
-| IDLE | - | E1 and E2 at VSS, source off, DAC off, the copier holds |
-| PREPARE | 4 | DAC on and settling; a captured PW of 0 returns to IDLE |
-| REPLICATE | 16 | all three copier arrays copy the DAC's current |
+| IDLE | - | E1 and E2 at VSS, source off, DAC off, the copier holds; the output mirror's segment gates are parked at VDDH |
+| PREPARE | 4 | DAC on and settling; the mirror's gate is precharged; a captured PW of 0 returns to IDLE |
+| REPLICATE | 16 | all three copier arrays copy the DAC's current; the precharge goes on |
 | WARM_C, MBB_C | 2 | the held current flows into the dump, then is steered to E2 while E2's sink is still closed |
-| CATHODIC | PW | current from E2 to E1 through the load; the leak drains array A's storage gate |
-| INTER | 18 | source into the dump; the arrays copy the DAC again in the last 16 cycles |
+| CATHODIC | PW | current from E2 to E1 through the load; the leak, at DECAY, drains array A's storage gate |
+| INTER | 18 | source into the dump and the mirror's gate precharged; the splitter takes DECAYA one cycle in; the arrays copy the DAC again in the last 16 cycles |
 | WARM_A, MBB_A | 2 | as WARM_C and MBB_C, toward E1 |
-| ANODIC | PW | current from E1 to E2; the leak drains array B's storage gate |
-| BALANCE | up to 16 pulses | the comparator reads V(E1) - V(E2) with no current flowing; two agreeing reads give a 1 us pulse of half the current toward zero; stops when the sign flips or after 16 pulses |
+| ANODIC | PW | current from E1 to E2; the leak, at DECAYA, drains array B's storage gate |
+| BALANCE | - | with unequal codes, first one open-loop pulse of half the current toward the phase with more leak, as many microseconds long as the computed count; then the comparator reads V(E1) - V(E2) with no current flowing, and two agreeing reads give a 1 us pulse of half the current toward zero; stops when the sign flips or after 16 such pulses |
 
 The interphase, from the end of the cathodic current to the start of the anodic current, is
 20 us.
+
+With unequal codes the two phases deliver unequal charges. The sequencer computes the
+difference from DECAY, DECAYA and PW with tau' = 8880 us / DECAY (the bench load's trim), in
+units of balance pulses (half the current for 1 us, so the amplitude cancels), and gives
+33/2^33 of the product, 90.9 % of it, as the count. The count is 0 below PW 28 us and at
+most 85 (DECAY 15 against DECAYA 0 at PW 255). At code 48 on the 1 mA range, DECAY 15 and
+DECAYA 0 with PW 200 us leave 92.4 mV before balance; the count gives a 54 us pulse and the
+comparator the rest (residual_split_cathodic, schematic blocks with the copier extracted,
+tt).
 
 ### Power-up
 Either supply may come first. While VDD is absent the H-bridge parks its 5 V side in IDLE's
@@ -178,38 +187,55 @@ The sequencer through the stock OpenROAD flow on sky130hd (`make flow`): 339 cel
 13,180 um2.
 
 ## Model
-model/kulora.va (OpenVAF) models the cathodic phase for the records that are too long for the
-transistors. The time into the phase is the integral of a control voltage that the deck
+model/kulora.va (OpenVAF) models both phases for the records that are too long for the
+transistors. The time into each phase is the integral of its control voltage, which the deck
 drives with real edges.
 
     Icp(t) = I0/2 (1 + x^2),  x = max(1 - t/tau', 0),  tau' = C Vov / (DECAY x I_step)
-    Iout   = ratio x Icp x (1 + lambda (Vh - 2 V)) x tanh(Vh / vsat),  Vh = VDDH - V(E2)
+    Iout   = ratio x Icp x (1 + lambda (Vh - 2 V)) x tanh(Vh / vsat),  Vh = VDDH - V(E)
 
-The bench model takes every parameter from block runs at the same corner, with the copier
-extracted, and compares the model's charge with the transistor channel's (row model_charge).
+The cathodic phase sources into E2 with MA's overdrive Vov and DECAY, and the anodic phase
+into E1 with MB's overdrive Vova and DECAYA. The bench model takes every parameter from block
+runs at the same corner, with the copier extracted, and compares the model with the
+transistor channel twice: the charge of the phase it is fitted on (row model_charge), and the
+change of the electrode voltage from 10 us to the phase's end at code 24 into 2.2 kOhm and
+470 nF (row model_change). The copier's overdrive does not follow the square law between
+the codes of a region (435.8 mV at code 24 against 380.7 mV at code 20 in region 3, tt), so
+the model holds at the codes where it is fitted, 48 (region 4) and 24 (region 3).
 
 | Parameter | Block run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | I0 (uA) | copier at code 48 into the H-bridge's input | 29.820 | 29.703 | 29.960 |
-| tau' (us), DECAY 10 | fit of the copier's decay | 905.3 | 919.5 | 903.3 |
-| leak at DECAY 10 (nA) | splitter through the copier's park | 1.118 | 1.096 | 1.156 |
-| storage capacitance C (pF) | leak over the storage gate's slope | 2.489 | 2.660 | 2.318 |
-| overdrive Vov (mV) | tau' times the gate's slope | 406.7 | 378.7 | 450.4 |
+| tau' (us), DECAY 10, cathodic | fit of MA's decay | 905.3 | 919.5 | 903.3 |
+| tau' (us), DECAY 10, anodic | fit of MB's decay after the interphase | 931.6 | 941.7 | 935.8 |
+| tau' (us), DECAY 10, code 24 | fit of MA's decay, region 3 | 985.9 | 1012.1 | 972.3 |
+| leak at DECAY 10 (nA) | splitter through the copier's park, from the park open | 1.121 | 1.100 | 1.159 |
+| storage capacitance C (pF) | leak over the storage gate's slope | 2.496 | 2.670 | 2.324 |
+| overdrive Vov (mV), MA | tau' times the gate's slope | 406.7 | 378.7 | 450.4 |
+| overdrive Vova (mV), MB | as Vov, MB's gate | 416.5 | 386.3 | 464.3 |
+| overdrive (mV), code 24 | as Vov, region 3 | 435.8 | 410.6 | 476.4 |
 | mirror ratio, 1 mA range | H-bridge at 2 V of headroom | 25.013 | 24.978 | 25.025 |
 | compliance scale vsat (mV) | H-bridge, headroom swept to 25 mV | 130.7 | 125.9 | 139.8 |
 
 These come from `signoff sim signoff/kulora.toml model --corner CORNER` (model, copier
-extracted); the CI run's model_charge figures are in the parameter table.
+extracted); the CI run's model_charge and model_change figures are in the parameter table.
 
 ## Sequencer
 rtl/sequencer.sv is synchronous to CLK, with an asynchronous active-low reset. TRIG, and the
-comparator's output, pass two-flop synchronisers, and CODE, RANGE, DECAY and PW are captured
-on the synchronised TRIG edge. A TRIG edge counts only after TRIG was seen low after reset,
-and every unused state code returns to IDLE at the next edge. The logic bench checks every
-state's length and every control against the timeline above, in 24 cases (changed inputs,
-stuck and slow comparators, PW 0, 1 and 255, TRIG while busy or through a reset, illegal
-states, reset in mid-pulse). The flow closes at the slow and the fast library with a 5 %
-derate; its figures are in the parameter table.
+comparator's output, pass two-flop synchronisers, and CODE, RANGE, DECAY, DECAYA and PW are
+captured on the synchronised TRIG edge. A TRIG edge counts only after TRIG was seen low after
+reset. The state register keeps its binary encoding through synthesis
+(`fsm_encoding = "none"`), and every unused state code returns to IDLE at the next edge; the
+flow upsets the routed register in every unused code and every single bit of every state,
+and each time the register returns to IDLE and the next pulse is the same as before any upset
+(row sequencer_upsets). The balance count is formed after capture by a right-shift multiply
+in one 40-bit register (76 cycles, before BALANCE for every PW that gives a count). The logic
+bench checks every output every cycle against the timeline above and against its own cycle
+model of balance, in 31 cases (changed inputs, unequal codes both ways and the count over
+every code pair at six widths, stuck and slow comparators, PW 0, 1 and 255, TRIG while busy
+or through a reset, illegal states, reset in mid-pulse). The routed block holds 976 cells
+(without fill and tap cells) and closes at the slow and the fast library with a 5 % derate;
+its figures are in the parameter table.
 
 ## Blocks
 The sequencer's inputs and the comparator's output enter the logic through bridges with
@@ -569,35 +595,59 @@ lowest and highest code of each region and prints the least phase margin (pm_deg
 gain margin and the highest unity-gain frequency, with each code's figures beside them.
 
 #### model and model_leak
-Rows: model_charge (model.charge_err_pct) and the project's row splitter_leak
-(model_leak.leak_na). benches/model.tcl is a command bench. At each corner it runs the blocks
-for the model's parameters (the splitter's leak at every DECAY code, the copier's decay at
-code 48, DECAY 10, the H-bridge's compliance), fits them, then runs the model and the
-transistor channel: one 200 us cathodic phase at code 48 on the 1 mA range, DECAY 10, into
-the bench load.
+Rows: model_charge (model.charge_err_pct), and the project's rows model_change
+(model.dv_err_pct), splitter_leak (model_leak.leak_na) and splitter_leak_off
+(model_leak.leak0_na). benches/model.tcl is a command bench. At each corner it runs the
+blocks for the model's parameters (the splitter's leak at every DECAY code, against the
+park's current with the park open; the copier's decay at code 48, DECAY 10, in both phases;
+the copier's decay at code 24; the H-bridge's compliance), fits them, then runs the model
+and the transistor channel: one 200 us cathodic phase at code 48 on the 1 mA range, DECAY 10,
+into the bench load, and one at code 24 into 2.2 kOhm + 470 nF.
 
 | Figure | Definition |
 |---|---|
 | charge_err_pct | 100 x (Q model - Q transistors) / Q transistors, each the load current integrated from 0.5 us before the phase starts to the end of the run |
-| leak_na | the current that DECAY 10 adds to the splitter's leak over DECAY 0 (model_leak, the splitter run alone) |
-| i0_ua, tau_us, cstore_pf, vov_mv, ratio, vsat_mv | the fitted parameters |
+| dv_err_pct | 100 x (dV model - dV transistors) / Ve(10 us) of the transistors, dV the electrode voltage's change from 10 us to 199.95 us into the phase, code 24 |
+| leak_na, leak0_na | the splitter's leak at DECAY 10 and at DECAY 0, each against the baseline with the park open (model_leak, the splitter run alone) |
+| i0_ua, tau_us, tau_anodic_us, tau_region3_us, cstore_pf, vov_mv, vov_anodic_mv, vov_region3_mv, ratio, vsat_mv | the fitted parameters |
 
 #### logic
 Rows: sequencer_bench (logic.failures) and sequencer_reset (logic.reset_unknowns).
 benches/logic.tcl compiles two testbenches in Icarus 13 from the same rtl/ files as the
 d_cosim build. benches/logic/sequencer_tb.sv drives the d_cosim wrapper around a real-valued
-channel model (benches/logic/channel_model.sv: the held current's decay, the bench load and a
-comparator with an offset and a valid delay) and compares every control with the expected
-timeline once a cycle. benches/logic/reset_tb.sv drives the inputs to X, 0, 1, Z and mixed
-levels around reset, and counts every output bit that is X or Z after RST_N falls and after
-each of four clock edges in reset.
+channel model (benches/logic/channel_model.sv: the held current's decay in each phase, the
+bench load and a comparator with an offset and a valid delay), compares all 32 outputs with
+the expected timeline every cycle, and runs its own cycle model of balance (rest cycles,
+reads, the open-loop count, the budget and the give-up). benches/logic/reset_tb.sv drives
+the inputs to X, 0, 1, Z and mixed levels around reset, and counts every output bit that is
+X or Z after RST_N falls, at four clock edges in reset and at 24 edges after each release.
+Three planted faults (a one-flop comparator synchroniser, a settling count of 3, a give-up
+after 200 reads) give 42, 7817 and 264 failed checks.
 
 #### flow
-Rows: flow_violations, flow_setup_slack and flow_hold_slack. flow/flow.tcl runs the stock
-OpenROAD-flow-scripts flow for sky130hd on rtl/sequencer.sv (CORNERS = slow fast with
-ss_n40C_1v60 and ff_n40C_1v95, a 1 us clock with a 5 % derate), then times the final database
-with OpenSTA at each library alone. Violations are the detailed router's DRC records plus the
-antenna check of the final database.
+Rows: flow_violations, flow_setup_slack, flow_hold_slack and the project's row
+sequencer_upsets (flow.upset_failures). flow/flow.tcl runs the stock OpenROAD-flow-scripts
+flow for sky130hd on rtl/sequencer.sv (CORNERS = slow fast with ss_n40C_1v60 and
+ff_n40C_1v95, a 1 us clock with a 5 % derate), checks that the synthesised and the routed
+netlists hold exactly four state flops, times the final database with OpenSTA at each
+library alone, and simulates the routed netlist in Icarus with the kit's functional cell
+models (benches/logic/upset_tb.sv): 56 upsets of the state register, each held for one
+cycle. Violations are the detailed router's DRC records plus the antenna check of the final
+database.
+
+#### channel_split
+Rows: residual_split_cathodic (DECAY 15, DECAYA 0) and residual_split_anodic (DECAY 0,
+DECAYA 15), both channel_split.residual_mv. benches/channel_split.sp is the channel bench with
+DECAYA on its own pins, PW 200 us, code 48 on the 1 mA range. It prints the residual 0.5 us
+before BUSY falls, the residual 0.5 us after the anodic source turns off (before the count's
+pulse) and the balance's length.
+
+#### leak_step
+Row: leak_step (leak_step.step_left_pct). benches/leak_step.sp holds the bias block and the
+copier with both leak switches open, so the splitter's leak flows into the park as in INTER,
+and holds the copier's IBC pin with a source near its own voltage. DECAY steps from 0 to 15
+and from 15 to 0 with 2 ns edges, and the figure is the larger part of the step still missing
+19 us later (the rest of INTER, WARM_A and MBB_A), against the operating points at both codes.
 
 #### copier (signoff/copier.toml)
 Row: copier_function (copier.amp_err_pct), the drawn copier's held output current against two
