@@ -93,6 +93,26 @@ whose registers agree with one another.
    OFFB turns the shifter's inputs off (doc/failures.md, 64). The detector's pull-up is a
    long PMOS stack with its gates on VDD, strong while VDD is absent and about 0.2 uA once it
    is up.
+13. **Separate cathodic and anodic leak codes.** DECAYA is captured with the other inputs, and
+   the splitter takes it one cycle into INTER, while its leak flows into the park. The rest of
+   INTER covers the splitter's settling: 19 us after the change at most 0.99 % of a step from
+   0 to 15 or back is missing (leak_step, ff_hot), against the plan's 2 %.
+14. **The balance count is arithmetic, and comes as one open-loop pulse.** The plan had a table
+   of about 80 % of the phases' charge difference in 1 us pulses. The sequencer instead forms
+   the difference from DECAY, DECAYA and PW by a right-shift multiply after capture (no table,
+   so no generator), and gives 33/2^33 of it (90.9 %) as one pulse whose sink stays open for
+   as many microseconds as the count. Separate 1 us pulses each short the load through both
+   sinks for four cycles, and 47 of them at PW 200 us cost 282 us of balance and a whole-channel
+   run of 25 CPU-minutes; one long pulse takes 138 us of balance in all and 6 CPU-minutes. With
+   one pulse the load loses less through the sinks, so the share rose from 80 % to 90.9 %,
+   which leaves the comparator 17 to 23 mV at PW 200 to 255 in the logic bench's model, within
+   its 16 pulses. The count assumes the bench load's trim (tau' = 8880 us / DECAY) and does not
+   follow the corner; the comparator takes up the rest, in either direction.
+15. **The model's overdrive is fitted at the code it is judged at.** Region 3's overdrive does
+   not follow the square law from code 20 to code 24 (doc/failures.md, 68), so the model
+   holds at the codes where a copier run fits it, 48 and 24, and is not scaled within a region.
+16. **The mirror is parked in IDLE, and the precharge runs from the sequencer's PRE** (PREPARE,
+   REPLICATE and all of INTER) in place of whenever every source line is low.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges

@@ -473,3 +473,38 @@ corner given.
    registers held zeros: both sinks open and MOFF low. Fix: the bench's clock runs from the
    start of VDD's ramp, and its first edge sets the registers that RST_N holds in silicon.
 
+
+## leak codes, the model outside its fit, and the cost of the benches
+66. **The first leak-step bench read +-50 nA of noise on a 1.7 nA step.** It held the copier's
+   IBC pin through a 1 mOhm resistor, as the splitter's DC bench does, and read the current in
+   a transient, where 50 pV of integration error across the resistor is 50 nA. Fix: the pin
+   is held by a source with no series resistor, near the voltage that the bias leaves it at
+   (one secant step from two operating points), with reltol 1e-6. What is left of the step
+   19 us after the code change then reads 0.006 % and 0.14 % at tt.
+67. **Device bypass moved the linearity bench's INL by 0.065 LSB.** With `bypass=1` one
+   linearity run took 277 CPU-seconds in place of 367 (sample 1, 100 uA range, tt) and read
+   INL 0.288 LSB against 0.223. Bypass stays off, as failure 22 found for the held storage
+   gates.
+68. **The model missed the electrode's change at code 24 by -1.02 % of Ve(10 us) (tt).** The
+   first version took region 3's overdrive from a copier run at code 20 and scaled it to code
+   24 by the square law (x sqrt(1.2), 417 mV). The copier at code 24 gives 435.8 mV, 1.145
+   times code 20's for 1.2 times the current, so the model's tau' came out short and its
+   electrode voltage fell by 14.0 mV against the transistors' 5.6 mV. Fix: region 3's held
+   current and overdrive come from a copier run at code 24 itself: -0.26 % at tt, -0.24 % at
+   ss_cold and -0.26 % at ff_hot.
+69. **The unequal-code bench read 1.09 mV before balance where the load held 92.4 mV.** It read
+   3 us after the anodic source turned off, as the channel bench does, but with a count the
+   first balance pulse starts at once and closes E1's sink a cycle later, so the reading fell
+   inside the pulse. Fix: the reading is 0.5 us after the anodic source turns off.
+70. **One run of the unequal-code bench took 25.6 CPU-minutes.** The count gave 47 separate
+   1 us pulses at PW 200 us, each with its five switching steps, so balance lasted 373 us.
+   Fix: the count comes as one pulse with its sink open for the count's microseconds (balance
+   138 us, 6.1 CPU-minutes). Separate pulses had also discharged the load through both sinks
+   four cycles each, and one pulse does not, so 80 % of the difference left 28.2 mV (PW 200)
+   and 39.7 mV (PW 255) to the comparator in the logic bench, more than its 16 pulses remove
+   at PW 255 (13.2 mV left). The share is now 33/2^33 of the product (90.9 %), which leaves
+   17.3 and 23.1 mV, and 1.4 and 0.6 mV after balance.
+71. **The unequal-code deck would have run DECAY 15 and DECAYA 0 for both of its rows.** Its own
+   `.param dk = 15` and `.param dka = 0` came after the values that signoff writes for each
+   row's `at`, and the last definition wins. Found in the generated deck before the second
+   row ran. Fix: the deck has no defaults of its own.
