@@ -3,9 +3,13 @@ Design review
 
 The plan was read by reviewers who had no part in it (findings R1 to R11), and the first
 channel as built was read again in its netlists and in whole-channel runs (findings F1 to
-F10). P1 to P4 are cases found while building the channel, and S2 comes from the design
-review of the signed-off channel. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it.
+F10). P1 to P4 are cases found while building the channel. The signed-off channel was read
+again in its netlists, the model, the logic and the flow, with about 25 schematic runs
+(findings S1 to S12), and the plan for the two later modes and the rest of the layout was
+read against the circuit as built (findings M1 to M5). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. S11, S12,
+M1, M2, M4 and M5 belong to later steps (the layout of every block and the automatic leak
+calibration) and stay open here.
 Figures name their run: "signoff run" is `signoff run signoff/kulora.toml` on a clean clone,
 and "schematic" or "extracted" says which copier the channel benches simulated.
 
@@ -143,8 +147,88 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - high
      - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
      - function_tt and function on the extracted copier: -1.58 to -0.63 % over the corners
+   * - S1
+     - code 1 on the 1 mA range after a code-0 pulse: the anodic current is -13.2 % (tt), -12.1 % (ss_cold) and -17.3 % (ff_hot) over its first 1 us, because the mirror-gate precharge stopped through INTER
+     - high
+     - @S1FIX@
+     - @S1COV@
    * - S2
      - VDDH up before VDD: the level shifters' outputs float near VDDH/2, the slow-fall buffers draw 0.52 to 1.07 mA from VDDH, the source lines sit half on and the sinks close only by chance; no bench starts from power-up
      - high
      - a VDD-absent detector on VDDH sets every level shifter to IDLE's state (doc/design.md, 12); VDDH draws 0.7 to 12 nA while VDD is absent
      - powerup_vddh_current, powerup_vddh_current_ramp, powerup_charge_vddh_first, powerup_charge_vdd_first, powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first at every corner (benches/powerup.sp); planted fault absent_detector_on_vddh
+   * - S3
+     - IDLE power after a code-48 pulse is 162 uW against 105 uW after reset (tt): the precharge keeps the mirror on and the segments copy it into the dump
+     - medium
+     - @S3FIX@
+     - @S3COV@
+   * - S4
+     - the datasheet said the inputs may change at any time; they are captured 2 to 3 us after TRIG rises
+     - low
+     - the datasheet's pins section states a hold time of 3 us after TRIG
+     - sequencer_bench cases capture_edge_before, capture_edge_at and capture_edge_after
+   * - S5
+     - the control bridges drove 1.8 V at every corner, 0.18 V above the buffers' rail at ss_cold and below it at ff_hot
+     - low
+     - the bridges' high level is the corner's VDD (cells/kulora.spice)
+     - every whole-channel bench at ss_cold and ff_hot (the deck that signoff writes carries the corner's vdd)
+   * - S6
+     - the flow recoded the state into 12 one-hot flops, and one upset of the IDLE flop left every flop at 0 until RST_N
+     - high
+     - the state register keeps its binary encoding (fsm_encoding none); the flow checks that the synthesised and routed netlists hold four state flops (doc/failures.md, 58)
+     - sequencer_upsets (flow.upset_failures, 56 upsets of the routed register in Icarus with the kit's cell models): 0
+   * - S7
+     - with code_r's reset deleted the reset test passed and ZERO stayed X until the first capture
+     - medium
+     - the reset test looks at every output for 24 edges after each release, and the logic bench's idle check covers all 32 outputs (doc/failures.md, 59)
+     - sequencer_reset; the deletion gives 144 unknowns
+   * - S8
+     - the model passed model_charge with its overdrive 1.3 times too large (+2.45 %) while its flatness read 5.1 % against 0.81 %; at code 24 the copier's tau' differs from the model's
+     - medium
+     - the model's overdrive per region from a copier run at the judged code, and a second comparison outside the charge's fit (doc/failures.md, 68)
+     - model_change (model.dv_err_pct, code 24 into 2.2 kOhm + 470 nF): -0.26, -0.24 and -0.26 % at tt, ss_cold and ff_hot (signoff sim, copier extracted)
+   * - S9
+     - a one-flop comparator synchroniser, SETTLE_CYC 3 and a give-up after 200 reads all passed the logic bench
+     - medium
+     - the bench runs its own cycle model of balance and compares every balance cycle (doc/failures.md, 60)
+     - planted faults comparator_one_flop, settle_three_cycles and give_up_late (42, 7817 and 264 failed checks)
+   * - S10
+     - the planted fault splitter_bits_inverted was caught only because DECAY 0 leaked 15 steps into the row's baseline, and its header described another effect
+     - low
+     - DECAY 0 and DECAY 10 are each measured against the park's current with the park open; the header says what the patch does
+     - splitter_leak and splitter_leak_off; under the fault 0.57 nA and 1.70 nA (tt)
+   * - S11
+     - nothing checks the copier's matching: its memory halves redrawn A A B B C C pass LVS and copier_function
+     - medium
+     - open: belongs to the redraw of the copier by hand
+     - none yet
+   * - S12
+     - LPKB couples 0.203 fF to GA and 0.002 fF to GB, so MB holds 0.075 % less than MA (extracted, tt)
+     - low
+     - open: belongs to the redraw of the copier by hand
+     - none yet
+   * - M1
+     - a decision error of 10 mV spans several DECAY codes at short widths and on the 100 uA range
+     - high
+     - open: belongs to the automatic leak calibration
+     - none yet
+   * - M2
+     - phases without signal drive the calibrated codes to their limits
+     - high
+     - open: belongs to the automatic leak calibration
+     - none yet
+   * - M3
+     - DECAY 15 against DECAYA 0 at code 48, PW 200 us leaves 92 mV before balance, and 16 balance pulses remove at most 25 mV
+     - high
+     - BALANCE starts with one open-loop pulse of a computed count of microseconds toward the phase with more leak, then balances on the comparator (doc/design.md, 14; doc/failures.md, 70)
+     - @M3COV@
+   * - M4
+     - the anodic decision of a calibration reads the electrode's change with the wrong sign
+     - high
+     - open: belongs to the automatic leak calibration
+     - none yet
+   * - M5
+     - the control inverters of the top cell are in no drawn block, so the core's LVS cannot match
+     - medium
+     - open: belongs to the layout of every block
+     - none yet
