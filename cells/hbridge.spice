@@ -103,14 +103,14 @@ Cw_ga GA VDDH 5f $ estimated wire load
 * code 1's current, so a pulse after code 0 or a long idle does not slew 7 pF from VDDH on
 * code 1's own current. XPD pulls hard while the gate is high and stops where XMI and XPD
 * carry equal currents.
-XPRE SRC_E1 SRC_E2 SRC_DUMP pre VDD VSS hb_nor3
+XPRE SRC_E1 SRC_E2 SRC_DUMP quiet VDD VSS hb_nor3
 XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I2 about 0.47 uA
 XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, 0.5 uA
 XNS vclamp nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I2 through the replica
 XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one mirror unit
 XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source
 XPD pdrain vclamp IN IN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ XMI settles at 0.7 I2
-XPS pdrain pre VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: little charge from IN
+XPS pdrain quiet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: little charge from IN
 Cw_pre vclamp VSS 10f $ estimated wire load
 
 * STEERING LINES
