@@ -90,28 +90,40 @@ XMI AI IN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=17.4 as=17.4 p
 XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 $ equal mirror Vds
 
 * SEGMENT GATE LINES
-XIM MOFF MOFFB VDD VSS hb_inv18
+* In IDLE (PRE and every SRC line low) the lines park at VDDH as they do at code 0, so the
+* segments copy no precharge current into the dump and IDLE after a pulse is IDLE after reset.
 XIR RANGE RANGEB VDD VSS hb_inv18
-XNR RANGEB MOFF ENR VDD VSS hb_nor2
-XSWA MOFFB GA IN VDD VDDH VSS hb_sw
+XQT SRC_E1 SRC_E2 SRC_DUMP quiet VDD VSS hb_nor3
+XIQ quiet active VDD VSS hb_inv18
+* idle rises slowly, so the skew between PRE falling and SRC_DUMP rising at the end of
+* REPLICATE cannot park the lines for a moment
+XID1 idm PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak series pair: 8 ns rise at tt
+XID2 idle active idm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XID3 idle PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XID4 idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIDC VDD idle VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate on idle, inverted while it is low
+XNM MOFF idle LINK VDD VSS hb_nor2
+XIP LINK PARK VDD VSS hb_inv18
+XNR RANGEB PARK ENR VDD VSS hb_nor2
+XSWA LINK GA IN VDD VDDH VSS hb_sw
 XSWR ENR GR IN VDD VDDH VSS hb_sw
 Cw_gr GR VDDH 20f $ estimated wire load
 Cw_ga GA VDDH 5f $ estimated wire load
 
 * MIRROR GATE PRECHARGE
-* While every SRC is low the gate is pulled to where XMI carries about 0.4 uA, just under
-* code 1's current, so a pulse after code 0 or a long idle does not slew 7 pF from VDDH on
-* code 1's own current. XPD pulls hard while the gate is high and stops where XMI and XPD
-* carry equal currents.
-XPRE SRC_E1 SRC_E2 SRC_DUMP quiet VDD VSS hb_nor3
+* While PRE is high (PREPARE, REPLICATE and INTER) the gate is pulled to where XMI carries
+* about 0.4 uA, just under code 1's current, so neither phase of a small code slews 7 pF from
+* where IDLE or INTER left it on the code's own current. XPD pulls hard while the gate is high
+* and stops where XMI and XPD carry equal currents.
 XPB nbias IBH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I2 about 0.47 uA
 XNB nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, 0.5 uA
 XNS vclamp nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I2 through the replica
 XRP vrep vrep VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one mirror unit
 XFP vclamp vclamp vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ well on its source
 XPD pdrain vclamp IN IN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ XMI settles at 0.7 I2
-XPS pdrain quiet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: little charge from IN
+XPS pdrain PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: little charge from IN
 Cw_pre vclamp VSS 10f $ estimated wire load
+Cw_prl PRE VSS 5f $ estimated wire load
 
 * STEERING LINES
 * Segment 0 and segments 1..9 have their own lines, so on the 100 uA range only segment 0's
