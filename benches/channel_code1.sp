@@ -41,17 +41,28 @@ VLOAD nl nc 0
 CLOAD nc e1 240n
 
 * SAVES
-.save v(busy) v(xdut.snk_e2) i(vload)
+.save v(busy) v(xdut.snk_e2) v(xdut.snk_e1) i(vload)
 
 * CONTROL
-* The code-1 phase starts near 278 us at every corner.
+* The code-1 cathodic phase starts near 278 us and the anodic one 30 us later, at every corner.
 .control
-tran 20n 300u 0 0.1u
+tran 20n 310u 0 0.1u
 meas tran tb1 when v(busy)=0.9 fall=1 td=1u
 meas tran t0 when v(xdut.snk_e2)=0.9 fall=1 td=$&tb1
+let t1 = t0 + 1u
 let t5 = t0 + 5u
 meas tran iavg avg i(vload) from=$&t0 to=$&t5
 let amp_err_pct = 100 * (iavg / 15.625u - 1)
 echo "amp_err_pct = $&amp_err_pct"
+meas tran icath1 avg i(vload) from=$&t0 to=$&t1
+let cathodic_1us_pct = 100 * (icath1 / 15.625u - 1)
+echo "cathodic_1us_pct = $&cathodic_1us_pct"
+
+* anodic phase: the load current is negative
+meas tran ta0 when v(xdut.snk_e1)=0.9 fall=1 td=$&t0
+let ta1 = ta0 + 1u
+meas tran ianod1 avg i(vload) from=$&ta0 to=$&ta1
+let anodic_1us_pct = 100 * (-ianod1 / 15.625u - 1)
+echo "anodic_1us_pct = $&anodic_1us_pct"
 .endc
 .end
