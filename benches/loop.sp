@@ -29,7 +29,7 @@ REN hi_s dac_en 1k
 RSE1 lo_s src_e1 1k
 RSE2 lo_s src_e2 1k
 RSD lo_s src_dump 1k
-RPRE lo_s pre 1k
+RPRE hi_s pre 1k
 RKE1 hi_s snk_e1 1k
 RKE2 hi_s snk_e2 1k
 RRNG hi_s rng 1k

@@ -33,6 +33,8 @@ VK2 k2_s 0 dc 0 pwl(0 1.8 {tsk2} 1.8 {tsk2+10n} 0 10.5u 0 10.51u 1.8)
 VK1 k1_s 0 dc 1.8 pwl(0 1.8 10.5u 1.8 10.51u 0 16.5u 0 16.51u 1.8)
 VRG rg_s 0 {rngv}
 VMO mo_s 0 {moffv}
+* PRE as at the end of REPLICATE, until the dump takes the current at 0.5 us
+VPRE pre_s 0 dc 0 pwl(0 1.8 0.5u 1.8 0.51u 0)
 R1 cd_s src_dump 1k
 R2 ce2_s src_e2 1k
 R3 ce1_s src_e1 1k
@@ -40,7 +42,7 @@ R4 k2_s snk_e2 1k
 R5 k1_s snk_e1 1k
 R6 rg_s range 1k
 R7 mo_s moff 1k
-RPRE 0 pre 1k
+R8 pre_s pre 1k
 
 * DUT
 XDUT in_p ibh_p src_e1 src_e2 src_dump snk_e1 snk_e2 range moff pre e1 e2 vdd vddh vss hbridge

@@ -22,6 +22,7 @@ VCODE code_s 0 pwl(0 0 3u 0 3.002u {vdd} 20u {vdd} 20.002u 0)
 VREP rep_s 0 pwl(0 0 3u 0 3.002u {vdd} 19u {vdd} 19.002u 0)
 VHOLD hold_s 0 pwl(0 0 19u 0 19.002u {vdd})
 VLEAK leak_s 0 pwl(0 0 21u 0 21.002u {vdd})
+VPRE pre_s 0 pwl(0 0 1u 0 1.002u {vdd} 19u {vdd} 19.002u 0)
 REN en_s dac_en 1k
 RD5 code_s dac_d5 1k
 RD4 code_s dac_d4 1k
@@ -51,9 +52,10 @@ XCP idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 VICP icp_h icp 0
 XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero pre e1 e2 vdd vddh 0 hbridge
 
-* the H-bridge runs into its dump with both sinks closed; the comparator's bias branch is off
+* the H-bridge runs into its dump with both sinks closed, and its gate is precharged from the
+* DAC's start to the end of replication; the comparator's bias branch is off
 RSD hi_s src_dump 1k
-RPRE lo_s pre 1k
+RPRE pre_s pre 1k
 RSE1 lo_s src_e1 1k
 RSE2 lo_s src_e2 1k
 RKE1 hi_s snk_e1 1k
