@@ -92,7 +92,6 @@ XCI IN IBH AI VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=6
 * SEGMENT GATE LINES
 * In IDLE (PRE and every SRC line low) the lines park at VDDH as they do at code 0, so the
 * segments copy no precharge current into the dump and IDLE after a pulse is IDLE after reset.
-XIR RANGE RANGEB VDD VSS hb_inv18
 XQT SRC_E1 SRC_E2 SRC_DUMP quiet VDD VSS hb_nor3
 XIQ quiet active VDD VSS hb_inv18
 * idle rises slowly, so the skew between PRE falling and SRC_DUMP rising at the end of
@@ -102,7 +101,18 @@ XID2 idle active idm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 
 XID3 idle PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XID4 idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIDC VDD idle VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate on idle, inverted while it is low
-XNM MOFF idle LINK VDD VSS hb_nor2
+XIN idle awake VDD VSS hb_inv18
+
+* MOFF and RANGE differ between IDLE after reset and IDLE after a pulse, so in IDLE they reach
+* only gates whose off devices leak alike in both states: a stack of two or a long L.
+XLK1 lkm MOFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: little leak at ff_hot
+XLK2 LINK idle lkm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLK3 LINK MOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLK4 LINK idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB1 RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RANGEB high in IDLE
+XRB2 RANGEB awake VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB3 RANGEB RANGE rbm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L: little leak at ff_hot
+XRB4 rbm awake VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP LINK PARK VDD VSS hb_inv18
 XNR RANGEB PARK ENR VDD VSS hb_nor2
 XSWA LINK GA IN VDD VDDH VSS hb_sw
