@@ -96,7 +96,7 @@ XQT SRC_E1 SRC_E2 SRC_DUMP quiet VDD VSS hb_nor3
 XIQ quiet active VDD VSS hb_inv18
 * idle rises slowly, so the skew between PRE falling and SRC_DUMP rising at the end of
 * REPLICATE cannot park the lines for a moment
-XID1 idm PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak series pair: 8 ns rise at tt
+XID1 idm PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak series pair: about 8 ns rise at tt
 XID2 idle active idm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XID3 idle PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XID4 idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it (findings R1 to R11), and the first
 channel as built was read again in its netlists and in whole-channel runs (findings F1 to
-F10). P1 to P4 are cases found while building the channel. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+F10). P1 to P4 are cases found while building the channel, and the S rows come from the
+review of the signed-off channel. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it.
 Figures name their run: "signoff run" is `signoff run signoff/kulora.toml` on a clean clone,
 and "schematic" or "extracted" says which copier the channel benches simulated.
 
@@ -142,3 +143,13 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - high
      - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
      - function_tt and function on the extracted copier: -1.58 to -0.63 % over the corners
+   * - S1
+     - code 1 after a code-0 pulse, 1 mA range: the anodic phase's first 1 us -13.2 % (tt), -13.5 % (ss_cold), -15.4 % (ff_hot), because the mirror's gate rose 0.18 V in INTER with the precharge off
+     - high
+     - the precharge runs while PRE is high: PREPARE, REPLICATE and INTER (doc/failures.md, 53)
+     - the project row code1_start_anodic (benches/channel_code1.sp): +0.02 % (tt), -0.69 % (ss_cold), +1.22 % (ff_hot), copier extracted
+   * - S3
+     - IDLE after a code-48 pulse drew 162 uW against 105 uW after reset (tt), the precharge's 0.45 uA copied into the dump by ten segments
+     - medium
+     - no precharge in IDLE, and the segments' gates parked at VDDH as at code 0; in IDLE MOFF and RANGE reach only gates that leak alike in both states (doc/failures.md, 54 and 55)
+     - the project row idle_power_rise (benches/idle_power.sp): -0.029 uW (tt), -0.022 uW (ss_cold), +0.036 uW (ff_hot) against +57.1, +54.7 and +66.6 uW before, copier extracted

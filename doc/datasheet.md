@@ -48,7 +48,7 @@ One pulse runs through these states, one clock cycle a microsecond.
 
 | State | Cycles | What happens |
 |---|---|---|
-| IDLE | - | E1 and E2 at VSS, source off, DAC off, the copier holds |
+| IDLE | - | E1 and E2 at VSS, source off with its mirror parked, DAC off, the copier holds |
 | PREPARE | 4 | DAC on and settling; a captured PW of 0 returns to IDLE |
 | REPLICATE | 16 | all three copier arrays copy the DAC's current |
 | WARM_C, MBB_C | 2 | the held current flows into the dump, then is steered to E2 while E2's sink is still closed |
@@ -371,9 +371,15 @@ VC (= IBH) is the bias block's 15 uA in a PMOS diode, VDDH - 1.65 V, so the mirr
 0.37 V of Vsd at code 48 and the cascodes about 0.33 V at VDDH - 0.7 V. The reservoir on VC is
 four units of four 30 x 30 um MIM plates (about 7.4 pF a unit, 29.6 pF in all). The mirror
 units are W/L 20, with a vdsat of about 0.15 V at 19.7 uA a unit (code 63). The segment gate
-line GA (segment 0) follows IN unless MOFF is high, and GR (segments 1..9) follows it only
-when RANGE is high. A line switch puts its line at VC (or at the mirror gate IN) when its
-input is high, and at VDDH when it is low.
+line GA (segment 0) follows IN unless MOFF is high or the block is idle (PRE and every SRC
+line low, which only IDLE gives), and GR (segments 1..9) follows it under the same condition
+and only when RANGE is high. A line switch puts its line at VC (or at the mirror gate IN) when
+its input is high, and at VDDH when it is low. While PRE is high (PREPARE, REPLICATE and
+INTER) a PMOS follower pulls IN down to where the mirror input carries about 0.4 uA, just
+under code 1's current, so that both phases of a small code start at once. In IDLE the
+precharge is off and the segments' gates are parked, so no current is copied into the dump
+and IDLE after a pulse draws what IDLE after reset does. MOFF and RANGE, which differ between
+those two states, then reach only gates whose off devices leak alike in both.
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
@@ -386,6 +392,7 @@ input is high, and at VDDH when it is low.
 | SNK_E2 | in | 1.8 V logic | high: E2 tied to VSS |
 | RANGE | in | 1.8 V logic | 0: one segment (1:2.5, 100 uA range); 1: ten segments (1:25, 1 mA range) |
 | MOFF | in | 1.8 V logic | high: every segment's gate at VDDH (code 0, nothing reaches the load) |
+| PRE | in | 1.8 V logic | high: the mirror's gate is precharged; low with every SRC line low: every segment's gate at VDDH (IDLE) |
 | E1, E2 | out | 5 V | electrode pins, 0 to VDDH |
 | VDD, VDDH, VSS | supply | | |
 
@@ -441,9 +448,13 @@ registered its inputs on the accepted TRIG, so the figures must be those of chan
 figures are defined as in channel.
 
 #### channel_code1
-Row (the project's own): code1_start (channel_code1.amp_err_pct), the mean load current over
+Rows (the project's own): code1_start (channel_code1.amp_err_pct), the mean load current over
 the first 5 us of the cathodic phase of a code-1 pulse (PW 10 us) that follows a code-0 pulse
-(PW 1 us), against 15.625 uA, on the 1 mA range with DECAY 0. TRIG rises every 4 us from 5 us.
+(PW 1 us), against 15.625 uA, on the 1 mA range with DECAY 0, and code1_start_anodic
+(channel_code1.anodic_1us_pct), the mean over the first 1 us of the same pulse's anodic phase
+against 15.625 uA. TRIG rises every 4 us from 5 us. Each phase starts where its sink switch's
+control falls through VDD/2. The bench also prints cathodic_1us_pct, the cathodic phase's
+first 1 us, for comparison.
 
 #### compliance
 Row: headroom (compliance.droop_pct), with the rail at 4.5 V. The sequencer replicates CODE 48
@@ -463,6 +474,13 @@ us), at 70 C. The code-0 pulse (PW 100 us) is accepted at the first TRIG rise af
 falls, while the output mirror's gate and the copier's storage gates still carry the first
 pulse's charge. The figure is the largest magnitude of the mean load current over the first
 5 us or over the whole of either phase.
+
+#### idle_power
+Row (the project's own): idle_power_rise (idle_power.idle_rise_uw). One run reads the mean of
+VDD x I(VDD) + VDDH x I(VDDH) in IDLE after reset (10 to 30 us) and in IDLE after a pulse of
+CODE 48, RANGE 1, DECAY 10 and PW 100 us (TRIG at 32 us), from 20 to 40 us after BUSY falls at
+the end of balance. Both windows hold 20 whole clock periods. The figure is the second minus
+the first. The bench also prints both, and each supply's share.
 
 #### linearity
 Rows: inl_100u, dnl_100u, inl_1m, dnl_1m, their stretch rows and code1_from_zero

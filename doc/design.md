@@ -77,10 +77,13 @@ whose registers agree with one another.
    sets VB5, the 5 V cascodes' gate, runs at four times the output cascodes' current
    density at code 63, so the region cascodes stay saturated in hold over mismatch
    (doc/failures.md, 41).
-10. **The H-bridge precharges its output mirror's gate while the source is off** to where the
-   input diode carries about 0.4 uA, just under code 1's current, so code 1 after code 0 or
-   a long idle starts at once (doc/failures.md, 21). Its dump line is on whenever neither
-   electrode line is, so the segments' drain node never floats (doc/failures.md, 35).
+10. **The H-bridge precharges its output mirror's gate while PRE is high** (PREPARE,
+   REPLICATE and INTER) to where the input diode carries about 0.4 uA, just under code 1's
+   current, so both phases of code 1 after code 0 or a long idle start at once
+   (doc/failures.md, 21 and 53). In IDLE the precharge is off and the segments' gates park at
+   VDDH, as at code 0, so IDLE after a pulse draws what IDLE after reset does
+   (doc/failures.md, 54). Its dump line is on whenever neither electrode line is, so the
+   segments' drain node never floats (doc/failures.md, 35).
 11. **The sequencer counts a TRIG edge only after TRIG was seen low after reset**, and it
    registers ZERO and the region from the captured code. The inputs CODE, RANGE, DECAY and
    PW must be stable from the rising edge of TRIG until three clock cycles (3 us) after it,

@@ -391,3 +391,42 @@ corner given.
    the old comments. Fix: both patches made again against the current files, with the same
    change each, and tests/faults.test dry-runs every patch under tests/faults/ so that a
    stale one fails the tests before sign-off.
+
+## mirror gate at phase starts and in IDLE
+53. **The anodic phase of a code-1 pulse after a code-0 pulse started 13 to 15 % low (1 mA
+   range, first 1 us), while the cathodic phase was within 1.5 %.** Cause: the mirror-gate
+   precharge ran only while every SRC line was low. INTER holds SRC_DUMP high for 18 us while
+   no array drives, so the gate IN rose by about 0.18 V, and code 1's 0.625 uA had to bring
+   7 pF back down once the anodic phase began. Fix: the precharge runs while the sequencer's
+   PRE is high (PREPARE, REPLICATE and INTER). Figures (channel_code1 in `signoff sim`, copier
+   extracted, first 1 us of the anodic phase, before and after): -13.23 and +0.02 % at tt,
+   -13.54 and -0.69 % at ss_cold, -15.36 and +1.22 % at ff_hot. The row code1_start_anodic
+   (within 5 %) fails the old circuit at every corner. The 1 us window is clean: its start is the sink control's edge, and the
+   cathodic phase reads within 0.3 % of its own 5 us mean over the same first microsecond.
+54. **IDLE after a pulse drew 57 uW more than IDLE after reset (tt: 162.14 against
+   105.06 uW; 54.7 uW more at ss_cold, 66.6 uW at ff_hot).** Cause: in IDLE the precharge
+   held the mirror input at about 0.45 uA, and unless the last code was 0 the ten segments
+   copied it into the dump, 11.4 uA from VDDH. Fix: the precharge runs only while PRE is
+   high, and in IDLE (PRE and every SRC line low, which only IDLE gives) the segment gate
+   lines park at VDDH as MOFF parks them at code 0. The idle gate rises in about 8 ns at tt,
+   so the skew between PRE falling and SRC_DUMP rising at the end of REPLICATE lifts it by
+   4 mV only. This first fix left IDLE after a pulse 0.43 uW above IDLE after reset at
+   ff_hot, all of it from VDD (-0.03 and -0.02 uW at tt and ss_cold).
+55. **That 0.43 uW at ff_hot was leakage of the H-bridge's own 1.8 V gates.** Cause: RANGE is
+   high and MOFF low after a pulse, and the reverse after reset. In IDLE five NOR2 gates (the
+   line enables and the steering lines' range gates, 2 um PMOS at L 0.15) then hold one off
+   PMOS with the whole rail across it, in place of a stack of two. The H-bridge alone at
+   ff_hot (a run of the block with a bench current into IBH) drew 200 nA more from VDD in
+   the after-pulse state (122 nA before fix 54, whose MOFF gate added one such NOR2). Fix: in IDLE RANGEB is forced high by a NAND with long-L NMOS,
+   and MOFF reaches only a NOR2 of long-L PMOS. The block alone then draws within 0.005 nA in
+   both states. Figures (idle_power, IDLE after reset and after a code-48 pulse): 102.79 and
+   102.76 uW at tt (105.06 and 162.14 before fix 54), 91.14 and 91.12 uW at ss_cold (93.32 and
+   148.03), 118.57 and 118.60 uW at ff_hot (121.11 and 187.70). The 0.036 uW left at ff_hot
+   is 15 nA from VDD and 1.3 nA from VDDH. The H-bridge's own 1.8 V side accounts for none of
+   it in the block-alone run, so it lies in the other blocks whose registered inputs (ZERO,
+   RANGE, the region and the DECAY code) differ between the two states.
+56. **The PRE port and the precharge's NOR3 output shared one node inside the H-bridge.**
+   Cause: the NOR3's output node was named pre, and SPICE node names are case-insensitive,
+   so adding the port PRE tied the top cell's PRE buffer to the NOR3's output, and the two
+   disagree in IDLE and INTER. Seen in the netlist, not simulated. Fix: the NOR3's output
+   has its own node name, and it now feeds only the idle gate.
