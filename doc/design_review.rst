@@ -148,20 +148,20 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - the DAC stays on through the first hold cycle (WARM_C, WARM_A); a compact floorplan (doc/failures.md, 29 and 30)
      - function_tt and function on the extracted copier: -1.58 to -0.63 % over the corners
    * - S1
-     - code 1 on the 1 mA range after a code-0 pulse: the anodic current is -13.2 % (tt), -12.1 % (ss_cold) and -17.3 % (ff_hot) over its first 1 us, because the mirror-gate precharge stopped through INTER
+     - code 1 after a code-0 pulse, 1 mA range: the anodic phase's first 1 us -13.2 % (tt), -13.5 % (ss_cold), -15.4 % (ff_hot), because the mirror's gate rose 0.18 V in INTER with the precharge off
      - high
-     - @S1FIX@
-     - @S1COV@
+     - the precharge runs while PRE is high: PREPARE, REPLICATE and INTER (doc/failures.md, 72)
+     - the project row code1_start_anodic (benches/channel_code1.sp): +0.02 % (tt), -0.69 % (ss_cold), +1.22 % (ff_hot), copier extracted
    * - S2
      - VDDH up before VDD: the level shifters' outputs float near VDDH/2, the slow-fall buffers draw 0.52 to 1.07 mA from VDDH, the source lines sit half on and the sinks close only by chance; no bench starts from power-up
      - high
      - a VDD-absent detector on VDDH sets every level shifter to IDLE's state (doc/design.md, 12); VDDH draws 0.7 to 12 nA while VDD is absent
      - powerup_vddh_current, powerup_vddh_current_ramp, powerup_charge_vddh_first, powerup_charge_vdd_first, powerup_first_pulse_vddh_first and powerup_first_pulse_vdd_first at every corner (benches/powerup.sp); planted fault absent_detector_on_vddh
    * - S3
-     - IDLE power after a code-48 pulse is 162 uW against 105 uW after reset (tt): the precharge keeps the mirror on and the segments copy it into the dump
+     - IDLE after a code-48 pulse drew 162 uW against 105 uW after reset (tt), the precharge's 0.45 uA copied into the dump by ten segments
      - medium
-     - @S3FIX@
-     - @S3COV@
+     - no precharge in IDLE, and the segments' gates parked at VDDH as at code 0; in IDLE MOFF and RANGE reach only gates that leak alike in both states (doc/failures.md, 73 and 74)
+     - the project row idle_power_rise (benches/idle_power.sp): -0.029 uW (tt), -0.022 uW (ss_cold), +0.036 uW (ff_hot) against +57.1, +54.7 and +66.6 uW before, copier extracted
    * - S4
      - the datasheet said the inputs may change at any time; they are captured 2 to 3 us after TRIG rises
      - low

@@ -15,7 +15,8 @@ VLO lo_s 0 0
 * The sequencer's steps for one cathodic phase: DAC on at 1 us, replication from 3 to 19 us,
 * MA and MC hold from 19 us with the DAC on into the park for one cycle, leak from 21 us.
 * Then an interphase and the anodic phase: DAC on at 222 us, replication from 224 to 240 us,
-* MB and MC hold from 240 us, leak from 242 us. A run that ends at 222 us has the cathodic
+* MB and MC hold from 240 us, leak from 242 us. PRE is high from 1 to 19 us and from 222 to
+* 240 us. A run that ends at 222 us has the cathodic
 * phase alone.
 * Edges are 2 ns behind 1 kOhm, as from the top cell's bridges and buffers. With 10 ns edges the
 * diode switches still conducted when the end of replication kicked IN, and the held current
@@ -28,6 +29,7 @@ VHB hb_s 0 pwl(0 0 240u 0 240.002u {vdd})
 VHC hc_s 0 pwl(0 0 19u 0 19.002u {vdd} 222u {vdd} 222.002u 0 240u 0 240.002u {vdd})
 VLEAK leak_s 0 pwl(0 0 21u 0 21.002u {vdd} 222u {vdd} 222.002u 0)
 VLEAKB leakb_s 0 pwl(0 0 242u 0 242.002u {vdd})
+VPRE pre_s 0 pwl(0 0 1u 0 1.002u {vdd} 19u {vdd} 19.002u 0 222u 0 222.002u {vdd} 240u {vdd} 240.002u 0)
 REN en_s dac_en 1k
 @CODE_PINS@
 RREP rep_s rep 1k
@@ -48,9 +50,10 @@ XCP idac idac icp rep a_on b_on c_on leak_a leak_b zero reg0 reg1 reg2 reg3 reg4
 VICP icp_h icp 0
 XHB icp_h ib_hb src_e1 src_e2 src_dump snk_e1 snk_e2 rng zero pre e1 e2 vdd vddh 0 hbridge
 
-* the H-bridge runs into its dump with both sinks closed; the comparator's bias branch is off
+* the H-bridge runs into its dump with both sinks closed, and its gate is precharged from the
+* DAC's start to the end of replication; the comparator's bias branch is off
 RSD hi_s src_dump 1k
-RPRE lo_s pre 1k
+RPRE pre_s pre 1k
 RSE1 lo_s src_e1 1k
 RSE2 lo_s src_e2 1k
 RKE1 hi_s snk_e1 1k
