@@ -58,6 +58,7 @@ module sequencer
     logic [3:0] decay_r;
     logic [3:0] decaya_r;
     logic [3:0] decq_r;              // the code that the splitter sees
+    logic       rngq_r;              // the range that the H-bridge sees
     logic [7:0] pw_r;
     logic       zero_r;
     logic [4:0] reg_r;
@@ -195,6 +196,7 @@ module sequencer
             decay_r  <= 4'd0;
             decaya_r <= 4'd0;
             decq_r   <= 4'd0;
+            rngq_r   <= 1'b0;
             pw_r     <= 8'd0;
             zero_r   <= 1'b1;                 // after reset the storage gates sit at VSS
             reg_r    <= 5'b00001;
@@ -231,11 +233,16 @@ module sequencer
             end
             // The splitter changes code one cycle into INTER, while its leak flows into the
             // park, so the rest of INTER covers its settling before ANODIC.
+            // IDLE shows the blocks what reset leaves, so IDLE after a pulse is IDLE after
+            // reset: the storage gates at VSS, the mirror parked, the smallest region, no code.
             if (state == S_IDLE && trig_rise)           decq_r <= decay;
             else if (state == S_INTER && cnt == 8'd0)   decq_r <= decaya_r;
+            else if (state_d == S_IDLE)                 decq_r <= 4'd0;
+            if (state == S_IDLE && trig_rise)           rngq_r <= rng;
+            else if (state_d == S_IDLE)                 rngq_r <= 1'b0;
             // decoded from the captured code, one cycle later, so they always agree with it
-            zero_r <= (code_r == 6'd0);
-            reg_r  <= region(code_r);
+            zero_r <= (state == S_IDLE) || (state_d == S_IDLE) || (code_r == 6'd0);
+            reg_r  <= ((state == S_IDLE) || (state_d == S_IDLE)) ? 5'b00001 : region(code_r);
         end
     end
 
@@ -320,5 +327,5 @@ module sequencer
     assign zero     = zero_r;
     assign reg_sel  = reg_r;
     assign decay_q  = decq_r;
-    assign rng_q    = rng_r;
+    assign rng_q    = rngq_r;
 endmodule

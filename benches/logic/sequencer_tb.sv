@@ -60,6 +60,7 @@ module sequencer_tb;
     regs_t regs;
     assign regs = {zero, reg_sel, decay_q, rng_q};
     regs_t rest = {1'b1, 5'b00001, 4'd0, 1'b0};   // as reset leaves them
+    logic [4:0] pulse_region;                      // the region in the last pulse's cathodic phase
 
     // the comparator as the sequencer's flops sample it: at the last edge and the one before
     logic cmp_edge = 1'b0, cmp_edge_before = 1'b0;
@@ -383,6 +384,7 @@ module sequencer_tb;
 
         if (p.pw == 8'd0) begin
             if (ctl.busy) fail("TRIG accepted with PW = 0");
+            rest = reset_regs();
             sample_wait();
             idle_for(40, "outputs left IDLE with PW = 0");
             trig = 1'b0;
@@ -396,6 +398,7 @@ module sequencer_tb;
         end
 
         if (meddle == MEDDLE_PW_REG) begin
+            rest = reset_regs();
             for (k = 0; k < 8; k++) begin
                 if (k > 0 && ctl.busy) begin
                     if (ctl.rep || ctl.a_on || ctl.b_on || ctl.c_on || ctl.src_e1 || ctl.src_e2)
@@ -427,15 +430,18 @@ module sequencer_tb;
         for (k = 0; k < PULSE_CYCLES && !done; k++) begin
             if (k == 1 && !ctl.busy && change_at == 0.0 && (held.pw == 8'd0 || moved.pw == 8'd0)) begin
                 // the race at the capture edge left PW 0 in its register: refused in PREPARE
+                rest = reset_regs();
                 idle_for(12, "after a PW of 0 refused");
                 trig = 1'b0;
                 repeat (2) sample_wait();
                 return;
             end
             if (!known(ctl)) fail("unknown output");
+            if (k == cathodic_start()) pulse_region = reg_sel;
             check_handover(ctl, prev_ctl);
-            if (k >= 1 && regs !== pulse_regs(k, p))
-                fail($sformatf("cycle %0d: %s, expected %s", k, show_regs(regs), show_regs(pulse_regs(k, p))));
+            if (k >= 1 && regs !== (ctl.busy ? pulse_regs(k, p) : reset_regs()))
+                fail($sformatf("cycle %0d: %s, expected %s", k, show_regs(regs),
+                               show_regs(ctl.busy ? pulse_regs(k, p) : reset_regs())));
 
             if (meddle == MEDDLE_INPUTS && k % 7 == 3) pins = $urandom;
             if (meddle == MEDDLE_TRIG && k < anodic_start(p) + p.pw - 2 && k % 3 == 0) trig = !trig;
@@ -557,7 +563,7 @@ module sequencer_tb;
         if (load.ve_min < -0.3) fail($sformatf("electrode at %.3f V", load.ve_min));
 
         // IDLE after it, and no second pulse from a TRIG left high
-        rest = pulse_regs(PULSE_CYCLES, p);
+        rest = reset_regs();
         idle_for(12, "not IDLE after the pulse");
         trig = 1'b0;
         repeat (2) sample_wait();
@@ -674,7 +680,7 @@ module sequencer_tb;
         for (c = 0; c < 64; c++) begin
             run_pulse(set(c, c % 2, c % 16, 1 + c % 3), set(c, c % 2, c % 16, 1 + c % 3), 1e9, 300,
                       MEDDLE_NONE, -1);
-            region_seen[c] = reg_sel;
+            region_seen[c] = pulse_region;
         end
         for (c = 0; c < 5; c++) begin
             first_code[c] = 0;
@@ -904,6 +910,7 @@ module sequencer_tb;
             @(posedge clk);
             #100;
             if (dut.u_seq.state !== kulora_pkg::S_IDLE) fail($sformatf("state %0d forced in a phase stayed", c));
+            rest = reset_regs();
             check_rest($sformatf("outputs one edge after state %0d", c));
             #500;
             idle_for(10, "after an illegal state");
