@@ -51,7 +51,7 @@ One pulse runs through these states, one clock cycle a microsecond.
 
 | State | Cycles | What happens |
 |---|---|---|
-| IDLE | - | E1 and E2 at VSS, source off, DAC off, the copier holds; the output mirror's segment gates are parked at VDDH |
+| IDLE | - | E1 and E2 at VSS, source off, DAC off; the blocks see what reset leaves (ZERO high, so the copier's storage gates sit at VSS and the output mirror's gates at VDDH; the smallest region, RANGE 0, DECAY 0) |
 | PREPARE | 4 | DAC on and settling; the mirror's gate is precharged; a captured PW of 0 returns to IDLE |
 | REPLICATE | 16 | all three copier arrays copy the DAC's current; the precharge goes on |
 | WARM_C, MBB_C | 2 | the held current flows into the dump, then is steered to E2 while E2's sink is still closed |

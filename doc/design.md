@@ -114,6 +114,14 @@ whose registers agree with one another.
 15. **The model's overdrive is fitted at the code it is judged at.** Region 3's overdrive does
    not follow the square law from code 20 to code 24 (doc/failures.md, 68), so the model
    holds at the codes where a copier run fits it, 48 and 24, and is not scaled within a region.
+16. **IDLE shows the blocks what reset leaves.** The plan kept the captured registers on the
+   blocks' pins between pulses, and the copier held its last code. The held storage gates and
+   the registered RANGE, region and DECAY leak differently from their reset values, which left
+   IDLE after a pulse 0.036 uW above IDLE after reset at ff_hot even with the mirror parked
+   (doc/failures.md, 74). In IDLE the sequencer now drives ZERO high (storage gates at VSS,
+   mirror gates at VDDH), the smallest region, RANGE 0 and DECAY 0, and a pulse's capture sets
+   them again 20 us before its first phase. Every pulse replicates from storage gates at VSS,
+   which REPLICATE's 16 us cover down to code 1.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges
