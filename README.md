@@ -5,16 +5,21 @@ wearable neuromuscular stimulation. A current copier holds a 6-bit DAC's current
 gates; a sub-nanoamp leak from a current splitter drains one of them during each phase, so
 the current decays as a quadratic fit to an exponential and the electrode voltage stays flat
 through the phase. Around it: a cascoded 5 V H-bridge (100 uA or 1 mA full scale), a balance
-comparator for active charge balancing and a SystemVerilog sequencer. Everything analog is
-hand-written SPICE on sky130_fd_pr 1.8 V and g5v0d10v5 devices, simulated in ngspice; the
-sequencer runs in ngspice through XSPICE d_cosim and Verilator.
+comparator for active charge balancing and a SystemVerilog sequencer. The cathodic and the
+anodic phase take their own leak setting (DECAY and DECAYA), and balance starts with a pulse
+computed from the two to cover the charge that unequal settings leave. The channel is safe
+with either supply up first (its 5 V side parks itself while VDD is absent), draws the same
+power in IDLE after a pulse as after reset, and its sequencer returns to IDLE from any upset
+of its state. Everything analog is hand-written SPICE on sky130_fd_pr 1.8 V and g5v0d10v5
+devices, simulated in ngspice; the sequencer runs in ngspice through XSPICE d_cosim and
+Verilator.
 
     IREF ──► bias ──┬─► dac ──I_DAC──► copier (+ splitter) ──Icp──► hbridge ──► E1, E2 ──► load
                     │     ▲ D, EN         ▲ REP, A/B/C_ON, LEAK, REG, DECAY, ZERO         │
-                    │     │               │              ▲ SRC_*, SNK_*, RANGE, MOFF      │
+                    │     │               │              ▲ SRC_*, SNK_*, RANGE, MOFF, PRE │
                     └─────┼───────────────┼──────────► comparator ◄── E1, E2 (balance) ───┘
                           │               │              │ cmp
-    CLK, RST_N, TRIG, CODE, RANGE, DECAY, PW ─► sequencer ─► every control pin, through kit inverters
+    CLK, RST_N, TRIG, CODE, RANGE, DECAY, DECAYA, PW ─► sequencer ─► every control pin, through kit inverters
 
 ## Results
 
@@ -107,18 +112,22 @@ $PDK_ROOT.
   (kulora_seq.sv).
 - model/kulora.va: the channel's Verilog-A model (`make model`).
 - flow/: the sequencer through the stock OpenROAD flow (flow.tcl, config.mk, constraint.sdc).
-- benches/: the sign-off benches. Plain ngspice decks, and Tcl for the rest: flatness.tcl
+- benches/: the sign-off benches. Plain ngspice decks (among them channel_split.sp with
+  unequal leak codes, powerup.sp from zero supplies in either order, idle_power.sp and
+  leak_step.sp), and Tcl for the rest: flatness.tcl
   (the DECAY trim search), measure.tcl (INL, DNL, flatness, the comparator's offset),
   model.tcl (the model against the transistors), logic.tcl with benches/logic/ (the
-  sequencer's testbench and reset test), pulse.tcl (doc/pulse.png). benches/model/ holds the
+  sequencer's testbench, reset test and the routed netlist's upset test), pulse.tcl
+  (doc/pulse.png). benches/model/ holds the
   model's decks and the record over loads (`make decay-loads`), benches/blocks/ the blocks'
   development benches and the crossings (`make crossings`), benches/drivers/ the linearity
   bench's driver, balance.toml and balance.tcl the balance record (`make balance`).
 - tools/: datasheet.tcl writes the datasheet's parameter table and this page's results from a
   signoff run, and linearity_plot.tcl draws doc/linearity.png (`make datasheet`).
-- signoff/: kulora.toml (cells, benches, settings, the project's own rows, three planted
+- signoff/: kulora.toml (cells, benches, settings, the project's own rows, six planted
   faults), copier.toml (the drawn copier, kind analog, with its two planted faults), the
-  unchanged locked limits kulora.limits.toml and copier.limits.toml, and pending.
+  unchanged locked limits kulora.limits.toml, copier.limits.toml and drawn.limits.toml (the
+  corners of the blocks drawn later), and pending.
 - tests/: tests of the project's own measurements and scripts (tcltest), tests/cases/ their
   inputs, tests/faults/ the planted faults.
 - doc/: datasheet.md, design.md (the design and its departures from the plan), failures.md
