@@ -160,8 +160,8 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
    * - S3
      - IDLE after a code-48 pulse drew 162 uW against 105 uW after reset (tt), the precharge's 0.45 uA copied into the dump by ten segments
      - medium
-     - no precharge in IDLE, and the segments' gates parked at VDDH as at code 0; in IDLE MOFF and RANGE reach only gates that leak alike in both states (doc/failures.md, 73 and 74)
-     - the project row idle_power_rise (benches/idle_power.sp): -0.029 uW (tt), -0.022 uW (ss_cold), +0.036 uW (ff_hot) against +57.1, +54.7 and +66.6 uW before, copier extracted
+     - no precharge in IDLE and the segments' gates parked at VDDH (doc/failures.md, 73 and 74); in IDLE the sequencer shows the blocks what reset leaves, ZERO high with the storage gates at VSS (doc/design.md, 16)
+     - the project row idle_power_rise (benches/idle_power.sp): -0.012 uW (tt), -0.006 uW (ss_cold), -0.019 uW (ff_hot) against +57.1, +54.7 and +66.6 uW before (signoff run, copier extracted)
    * - S4
      - the datasheet said the inputs may change at any time; they are captured 2 to 3 us after TRIG rises
      - low
@@ -221,7 +221,7 @@ and "schematic" or "extracted" says which copier the channel benches simulated.
      - DECAY 15 against DECAYA 0 at code 48, PW 200 us leaves 92 mV before balance, and 16 balance pulses remove at most 25 mV
      - high
      - BALANCE starts with one open-loop pulse of a computed count of microseconds toward the phase with more leak, then balances on the comparator (doc/design.md, 14; doc/failures.md, 70)
-     - @M3COV@
+     - residual_split_cathodic and residual_split_anodic (benches/channel_split.sp, DECAY 15 against DECAYA 0 and the reverse, PW 200 us): -1.27 and 1.51 mV at tt, -1.36 and 1.66 mV at ss_cold, -0.56 and 0.90 mV at ff_hot, from 92.4 mV before balance (signoff run, copier extracted); leak_step 0.14 to 0.99 % of the splitter's step left when ANODIC begins; sequencer_bench cases for unequal codes and the count over every code pair
    * - M4
      - the anodic decision of a calibration reads the electrode's change with the wrong sign
      - high

@@ -547,3 +547,33 @@ corner given.
    so adding the port PRE tied the top cell's PRE buffer to the NOR3's output, and the two
    disagree in IDLE and INTER. Seen in the netlist, not simulated. Fix: the NOR3's output
    has its own node name, and it now feeds only the idle gate.
+
+## the clean-clone CI run of 2026-12-21 (commit f918a60)
+76. **The INL rows missed in two of their ten mismatch samples.** Sample 7 read 0.696 and
+   0.722 LSB at tt (100 uA and 1 mA range), 0.853 and 0.880 LSB at ss_cold and 0.524 and
+   0.548 LSB at ff_hot; sample 8 read 0.514 and 0.527 LSB at tt and 0.647 and 0.662 LSB at
+   ss_cold. The other eight samples read at most 0.474 LSB. In both samples the INL rises
+   through each copier region and steps up by 0.08 to 0.26 LSB at codes 13 and 29, so the
+   region boundaries carry part of it. The samples are new draws: the mismatch of every
+   device follows from the seed and the device's place in the netlist, and the devices
+   added to the top cell (PRE's buffer) and to the H-bridge moved every later draw. With
+   PRE's buffer moved after the analog blocks as a test, samples 1 to 8 at tt (1 mA) read
+   0.106 to 0.233 LSB, sample 7 0.162 LSB, against 0.134 to 0.722 LSB with it in its place,
+   so the circuit did not get worse between the two runs: its INL has a tail beyond 0.5 LSB
+   that the earlier ten draws did not reach. The buffer stays where it belongs, because an
+   order picked for its draws would only hide the tail. Not fixed yet: the rows stand in
+   signoff/pending until the cause inside these draws is found (the DAC's binary weights and
+   the copier's region steps are the first suspects).
+77. **CI does not fit in 30 minutes and 200 CPU-minutes on this machine.** On this machine a
+   whole-channel run takes 3.3 to 6 CPU-minutes and one linearity sample 6.1, four to five
+   times the figures of failures 22 and 42, and the signoff run of signoff/kulora.toml took
+   81 minutes of wall time on 8 cores (4866 s for the rows, 253 s for the planted faults),
+   with every core busy, so about 600 CPU-minutes. The 60 linearity runs alone take about
+   366 CPU-minutes: each of their 128 control edges costs about 70 time points at four
+   Newton iterations of 5.7 ms (13,500 points and 52,000 iterations a run), and the locked
+   rows ask for 10 samples on two ranges at three corners. What was tried: trtol 7 on the
+   clocked benches (a sixth off a channel run), stopping the channel's runs once BUSY has
+   fallen (4.7 to 3.3 CPU-minutes), one open-loop balance pulse in place of 47 (25.6 to 6.1
+   CPU-minutes a run, failure 70), and device bypass on the linearity bench, which moved its
+   INL by 0.065 LSB (failure 67) and was left off. The time-outs are five times a run alone
+   here, so the run completes, but the budget is not met on a machine of this speed.
