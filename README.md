@@ -96,7 +96,7 @@ CI aims at (doc/failures.md, 77). `.ci/run` prints both figures for its own run.
 doc/pulse.png: one biphasic pulse at code 48 on the 1 mA range into 3.7 kOhm + 240 nF, with
 DECAY 10 (the electrode voltage stays flat through each phase) and with DECAY 0 (it climbs
 with the double layer's charge); extracted copier, other blocks schematic, tt, from
-`make pulse`.
+`make pulse` on commit 197cfd1. The run stops once BUSY has fallen.
 
 Anything not met stands in signoff/pending with its reason, and CI prints that list: today
 the two INL rows.

@@ -158,7 +158,7 @@ within 0.3 LSB, the stretch row, is missed at every corner on both ranges.
 ![One pulse with decay on and off](pulse.png)
 
 One biphasic pulse at code 48 on the 1 mA range into the bench load, with DECAY 10 and with
-DECAY 0, at tt. Transistors with the copier extracted, from `make pulse`. With DECAY 10 the
+DECAY 0, at tt. Transistors with the copier extracted, from `make pulse` on commit 197cfd1. With DECAY 10 the
 electrode voltage stays flat through each phase; with DECAY 0 it climbs with the double
 layer's charge.
 
