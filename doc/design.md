@@ -283,21 +283,23 @@ figure `failures` counts every failed check. The bench stops itself after 200,00
 benches/logic/reset_tb.sv holds the reset test, in seven patterns. Each sets the inputs (all X
 with the clock X at power-up, then 0, 1, 0101, 1010, Z, and X in the middle of a pulse), asserts
 RST_N with the clock stopped, and gives four clock edges in reset with the inputs moved to X, 0, 1
-and back between them. Each of the 31 output bits is looked at after RST_N falls and after every
-edge in reset (35 looks), and `reset_unknowns` counts the bits that are X or Z.
+and back between them. Each of the 32 output bits is looked at after RST_N falls, after every
+edge in reset and for 24 edges after each release, and `reset_unknowns` counts the bits that
+are X or Z.
 
 `tclsh benches/logic.tcl` (bench `logic`, `make logic`) compiles both testbenches in Icarus 13
 from the same rtl/ files as the d_cosim build. It fails when Icarus is missing or older than 13
 (Icarus 12 refuses a return from a task), when a compile or a run fails, and when a summary
 line is missing or is not a count. Its parser has tests in tests/logic.test.
 
-Results (`signoff sim signoff/kulora.toml logic --corner tt`, RTL, about 3 s):
+Results (the clean-clone CI run of 2026-12-21, commit f918a60, RTL, about 20 CPU-seconds):
 | Figure | Result | Limit |
 |---|---|---|
-| failures | 0 of 24 cases | 0 |
+| failures | 0 of 31 cases | 0 |
 | reset_unknowns | 0 | 0 |
 
-The bench and the test fail where they should. These runs were made on patched copies:
+The bench and the test fail where they should. These runs were made on patched copies of
+the RTL of their time (24 cases then; the planted faults of the balance are in the datasheet):
 - The planted fault tests/faults/balance_reads_early.patch (first reads at samples 2 and 3 us
   after enable) gives failures = 6, all in comparator_valid_3us (pulses the wrong way).
 - The old capture (enabled by TRIG and the raw PW pin) gives 122 failed checks in
@@ -330,20 +332,23 @@ The figures come from OpenSTA on the final database (6_final.odb, its SDC and it
 one library loaded at a time. Violations are the detailed router's DRC records plus
 check_antennas on the final database.
 
-Results (`signoff sim signoff/kulora.toml flow --corner tt`, routed, two runs of 2 min 15 s and
-2 min 25 s wall, about 3 CPU-minutes each, the same figures):
-| Figure | ss_n40C_1v60 | ff_n40C_1v95 | Worst | Limit |
-|---|---|---|---|---|
-| setup slack (ns) | 794.36 | 798.22 | 794.36 | >= 0 |
-| hold slack (ns) | 0.844 | 0.222 | 0.222 | >= 0 |
-| DRC and antenna violations | | | 0 + 0 | 0 |
+Results (the clean-clone CI run of 2026-12-21, commit f918a60, routed, about 12 CPU-minutes):
+| Figure | Worst | Limit |
+|---|---|---|
+| setup slack (ns) | 795.75 | >= 0 |
+| hold slack (ns) | 0.237 | >= 0 |
+| DRC and antenna violations | 0 + 0 | 0 |
+| upsets of the routed state register that fail | 0 of 56 | 0 |
 
-Synthesis gives 339 cells (3,817 um2), placed on a die of 13,180 um2. doc/sequencer_layout.png is the
-flow's own picture of the routed block from that run, reduced.
+The routed block holds 1,262 instances with the tap cells (9,563 um2 of standard cells) on a
+die of 26,463 um2; before the balance count it had 339 cells on 13,180 um2.
+doc/sequencer_layout.png is the flow's own picture of the routed block from that run,
+reduced.
 
 ## Channel model
-model/kulora.va (module kulora_channel) models the cathodic phase: the copier's held current
-as the leak drains MA's storage gate, through the output mirror and its compliance. `make
+model/kulora.va (module kulora_channel) models both phases: the copier's held current as the
+leak drains MA's storage gate (cathodic, into E2) or MB's (anodic, into E1), through the
+output mirror and its compliance. `make
 model` compiles it with OpenVAF into build/model/kulora.osdi, and signoff loads it in every
 simulation ([spice] osdi in signoff/kulora.toml). The equations are these.
 
