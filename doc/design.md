@@ -121,7 +121,11 @@ whose registers agree with one another.
    (doc/failures.md, 74). In IDLE the sequencer now drives ZERO high (storage gates at VSS,
    mirror gates at VDDH), the smallest region, RANGE 0 and DECAY 0, and a pulse's capture sets
    them again 20 us before its first phase. Every pulse replicates from storage gates at VSS,
-   which REPLICATE's 16 us cover down to code 1.
+   which REPLICATE's 16 us cover down to code 1. The H-bridge's own IDLE park (the idle gate,
+   LINK and the forced RANGEB of failures 73 and 74) came first and is now redundant with
+   ZERO and RANGE 0 in IDLE. It stays in the netlist of the CI run of commit f918a60, because
+   removing it moves every later mismatch draw and so the INL samples that signoff/pending
+   quotes; it should go with the next whole run.
 
 ## Replication loop
 In replication each array is a diode through its two switches. The DAC's current charges
